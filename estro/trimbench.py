@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------
+# trimbench.py  Trim search and trip runs on the transistors
+# ------------------------------------------------------------------------------
+"""Command benches `trim` and `detect` of signoff/estro.toml.
+
+Each simulation is a deck of its own in $SIGNOFF_DIR that includes
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, the top level and the release RTL in
+d_cosim. Usage: python3 -m estro.trimbench trim|detect
+"""
+import os
+import sys
+from pathlib import Path
+
+from . import spice, tester
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
+TRIM_LEVEL = 1
+TRIM_TEMP = 27.0
+SLOW_RATE = 1.0            # V/s
+START_MARGIN = 0.03        # settled DC state this far above the expected trip
+SEARCH_SPAN = 0.03         # search ramps end this far below the target
+CHECK_SPAN = 0.08          # level ramps end this far below the level
+SETTLE = 1e-3              # s at the start level before the ramp
+TMAX = 100e-6
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.vcore = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise tester.TesterError(f"{missing} is not set; run this through signoff") from None
+        self.header_text = self.header.read_text()
+        self.netlist.read_text()
+        vvp = ROOT / "build/rtl/estro_release.vvp"
+        if not vvp.exists():
+            raise tester.TesterError(f"{vvp} is missing: run make rtl")
+        self.vvp = vvp
+        self.count = 0
+        wrapper = (ROOT / "benches/estro_release_ng.spice").read_text()
+        self.cosim = wrapper.replace("$ROOT/build/rtl/estro_release.vvp", "./estro_release.vvp")
+        fixture = (ROOT / "benches/estro_fixture.spice").read_text()
+        self.fixture = "\n".join(line for line in fixture.replace("$ROOT", str(ROOT)).splitlines()
+                                 if "estro_release_ng.spice" not in line)
+
+    # --------------------------------------------------------------------------
+    # Decks
+    # --------------------------------------------------------------------------
+    def deck(self, title, temp, lvl, code, vdda_points, tstop, test=1, tmax=TMAX, pd=0):
+        bits = {f"lvl{bit}": (lvl >> bit) & 1 for bit in range(3)}
+        bits |= {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
+        pwl = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in vdda_points)
+        lines = [
+            f"* {title}",
+            self.header_text.rstrip(),
+            f".temp {temp:g}",
+            f'.include "{self.netlist}"',
+            self.cosim,
+            self.fixture,
+            ".param " + " ".join(f"{name}={value}" for name, value in bits.items()),
+            f"vvdda vdda_src 0 pwl({pwl})",
+            f"vtest test_src 0 dc {self.vcore * test:g}",
+            f"vpd   pd_src   0 dc {self.vcore * pd:g}",
+            "vclk  clk_src  0 dc 0",
+            f".tran {tmax / 10:.3g} {tstop:.9g} 0 {tmax:.3g}",
+            ".control",
+            "run",
+            "wrdata wave.txt v(vdda) v(resetn)",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
+
+    def simulate(self, title, **settings):
+        self.count += 1
+        name = f"run{self.count:02d}"
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "estro_release.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(self.vvp)
+        spice.run(self.deck(title, **settings), self.folder / name, "deck")
+        rows = spice.read_columns(self.folder / name / "wave.txt")
+        return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+
+    # --------------------------------------------------------------------------
+    # Slow ramps
+    # --------------------------------------------------------------------------
+    def falling_trip(self, temp, lvl, code, expected, span):
+        """Falling trip on a 1 V/s ramp from the settled state above expected."""
+        for start_margin in (START_MARGIN, START_MARGIN + 0.10):
+            start = expected * (1 + start_margin)
+            stop = expected * (1 - span) if start_margin == START_MARGIN else expected * (1 + START_MARGIN - 0.01)
+            ramp = (start - stop) / SLOW_RATE
+            points = [(0, start), (SETTLE, start), (SETTLE + ramp, stop)]
+            times, vdda, resetn = self.simulate(f"LVL {lvl} TRIM {code} at {temp:g} C from {start:.4f} V",
+                                                temp=temp, lvl=lvl, code=code, vdda_points=points, tstop=SETTLE + ramp)
+            tester.check_complete(vdda, stop)
+            begin = next(index for index, time in enumerate(times) if time >= SETTLE)
+            trip, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], self.vcore / 2)
+            if state == "crossed":
+                return trip, state
+            if state == "after":
+                return trip, state
+        return trip, state
+
+    def trim(self):
+        """Binary search of TRIM at 27 C, test mode, on the 2.64 V level."""
+        target = LEVELS[TRIM_LEVEL]
+
+        def measure(code):
+            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, target, SEARCH_SPAN)
+            if state == "before":
+                return target * (1 + START_MARGIN + 0.10)
+            if state == "after":
+                return target * (1 - SEARCH_SPAN)
+            return trip
+
+        code, trips = tester.search(measure, target)
+        for measured, trip in trips.items():
+            print(f"search_trip_code{measured}_v = {trip:.5f}")
+        print(f"trim_code = {code}")
+        return code
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+def trim_bench():
+    bench = Bench()
+    code = bench.trim()
+    for lvl, level in LEVELS.items():
+        trip, state = bench.falling_trip(bench.temp, lvl, code, level, CHECK_SPAN)
+        if state != "crossed":
+            raise tester.TesterError(f"level {level} V at {bench.temp:g} C: no falling trip between the ramp's ends ({state})")
+        print(f"trip_lvl{lvl}_v = {trip:.5f}")
+        print(f"trip_err_pct = {tester.trip_error_pct(trip, level):.4f}")
+
+
+def detect_bench():
+    bench = Bench()
+    code = bench.trim()
+    level = LEVELS[TRIM_LEVEL]
+    trip, state = bench.falling_trip(bench.temp, TRIM_LEVEL, code, level, CHECK_SPAN)
+    if state != "crossed":
+        raise tester.TesterError(f"no static falling trip at {bench.temp:g} C ({state})")
+    print(f"static_trip_v = {trip:.5f}")
+    fall = spice_seconds(os.environ.get("SIGNOFF_TFALL", "100u"))
+    start, stop, delay = 3.3, 1.0, 200e-6
+    points = [(0, start), (delay, start), (delay + fall, stop)]
+    tstop = delay + fall * 1.2
+    times, vdda, resetn = bench.simulate(f"fall 3.3 to 1.0 V in {fall:g} s at {bench.temp:g} C",
+                                         temp=bench.temp, lvl=TRIM_LEVEL, code=code,
+                                         vdda_points=points + [(tstop, stop)], tstop=tstop,
+                                         tmax=min(TMAX, fall / 200))
+    begin = next(index for index, time in enumerate(times) if time >= delay)
+    end = next(index for index, time in enumerate(times) if time >= delay + fall)
+    reset, state = tester.read_trip(times[begin:end + 1], vdda[begin:end + 1], resetn[begin:end + 1], bench.vcore / 2)
+    if state == "before":
+        raise tester.TesterError("RESETN was already low before the fall began")
+    if state == "after":
+        raise tester.TesterError("RESETN did not fall before VDDA reached 1.0 V")
+    print(f"reset_vdda_v = {reset:.5f}")
+    print(f"detect_margin_mv = {1000 * (reset - (level - 0.15)):.2f}")
+
+
+def spice_seconds(text):
+    scales = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    text = text.strip().lower().rstrip("s")
+    if text and text[-1] in scales:
+        return float(text[:-1]) * scales[text[-1]]
+    return float(text)
+
+
+def main():
+    benches = {"trim": trim_bench, "detect": detect_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: python3 -m estro.trimbench {'|'.join(benches)}")
+    try:
+        benches[sys.argv[1]]()
+    except (tester.TesterError, spice.SimulationError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()
