@@ -9,6 +9,9 @@
 .param vcore={vdd}
 .param half={vdd/2}
 
+* XSPICE otherwise drops trtol to 1 and triples the time points
+.option xtrtol=7
+
 * supplies
 vvcore vcore   0 dc {vdd}
 rvdda  vdda_src vdda 10

@@ -3,6 +3,7 @@
 * hyst.sp  Falling and rising trips at 1 V/s, test mode
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/estro_fixture.spice
+.include $ROOT/benches/estro_nodeset_285_lvl1.spice
 
 * LVL 1, TRIM 8, test mode (vtest)
 .param lvl0=1 lvl1=0 lvl2=0 trim0=0 trim1=0 trim2=0 trim3=1
@@ -14,7 +15,7 @@ vpd   pd_src   0 dc 0
 vclk  clk_src  0 dc 0
 
 .tran 10u 901m 0 100u
-.meas tran vfall  find v(vdda) when v(resetn)=half fall=1
-.meas tran vrise  find v(vdda) when v(resetn)=half rise=1
+.meas tran vfall  find v(vdda) when v(resetn)=half fall=1 td=1m
+.meas tran vrise  find v(vdda) when v(resetn)=half rise=1 td=401m
 .meas tran hyst_mv param='(vrise-vfall)*1000'
 .end

@@ -3,6 +3,7 @@
 * mismatch.sp  Falling trip at 1 V/s, 2.64 V level, TRIM 8
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/estro_fixture.spice
+.include $ROOT/benches/estro_nodeset_285_lvl1.spice
 
 * LVL 1, TRIM 8, test mode (vtest)
 .param lvl0=1 lvl1=0 lvl2=0 trim0=0 trim1=0 trim2=0 trim3=1
@@ -14,5 +15,5 @@ vpd   pd_src   0 dc 0
 vclk  clk_src  0 dc 0
 
 .tran 10u 451m 0 200u
-.meas tran trip_v find v(vdda) when v(resetn)=half fall=1
+.meas tran trip_v find v(vdda) when v(resetn)=half fall=1 td=1m
 .end

@@ -20,17 +20,20 @@ vclk  clk_src  0 dc 0
 .meas tran vrise_first find v(vdda) when v(resetn)=half rise=1
 .meas tran release_margin_mv param='(vrise_first-vrise_slow)*1000'
 
-* bias current against VDDA on the power-up ramp
-.meas tran ibias_settled find BIAS_PROBE at=1.9m
-.meas tran bias_up_vdda_v find v(vdda) when BIAS_PROBE='0.9*ibias_settled' rise=1
-
 * bias restart after PD falls
 .meas tran tbias_ok when v(xtop.bias_ok)=1.65 rise=1 td=520m
 .meas tran bias_restart_us param='(tbias_ok-520.000005m)*1e6'
 
 .control
 run
+
+* highest RESETN before VDDA first passes the slow rising trip
 let passing = vrise_slow * 100u / 3.3
 meas tran early_high_v max v(resetn) from=0 to=$&passing
+
+* bias current (its degeneration voltage) against VDDA on the power-up ramp
+meas tran ibias_settled find v(xtop.xbias.vs) at=1.9m
+let ibias_90 = 0.9 * ibias_settled
+meas tran bias_up_vdda_v find v(vdda) when v(xtop.xbias.vs)=$&ibias_90 rise=1
 .endc
 .end

@@ -32,25 +32,27 @@ COLUMNS = ["device", "temp_c", "l_um", "vgs", "vds", "id_per_w_a_per_um", "gm_id
 
 
 def deck(device, temp):
+    """One device for each length, all on the same gate and drain sweep."""
     polarity, width, lengths, vds, (start, stop) = DEVICES[device]
     sign = 1 if polarity == "n" else -1
-    inner = f"@m.xm.msky130_fd_pr__{device}"
+    area, perimeter = f"{0.29 * width:.4f}", f"{2 * (width + 0.29):.4f}"
     lines = [
         f"* gm/ID sweep of {device} at {temp} C",
         spice.model_lines(PROCESS).strip(),
         f".temp {temp}",
-        f".param lval={lengths[0]}",
         f"vd d 0 dc {sign * vds}",
-        f"vg g 0 dc 0",
-        f"xm d g 0 0 sky130_fd_pr__{device} w={width} l={{lval}} nf=1 "
-        f"ad={0.29 * width:.4f} as={0.29 * width:.4f} pd={2 * (width + 0.29):.4f} ps={2 * (width + 0.29):.4f}",
-        f".dc vg {sign * start} {sign * stop} {sign * STEP}",
-        ".control",
-        f"save {inner}[id] {inner}[gm] {inner}[gds]",
+        "vg g 0 dc 0",
     ]
     for index, length in enumerate(lengths):
-        lines += [f"alterparam lval={length}", "reset"] if index else []
-        lines += ["run", f"wrdata sweep{index}.txt {inner}[id] {inner}[gm] {inner}[gds]"]
+        lines.append(f"xm{index} d g 0 0 sky130_fd_pr__{device} w={width} l={length} nf=1 "
+                     f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+    lines += [f".dc vg {sign * start} {sign * stop} {sign * STEP}", ".control"]
+    probes = []
+    for index in range(len(lengths)):
+        inner = f"@m.xm{index}.msky130_fd_pr__{device}"
+        probes.append(f"{inner}[id] {inner}[gm] {inner}[gds]")
+    lines += [f"save {' '.join(probes)}", "run"]
+    lines += [f"wrdata sweep{index}.txt {probe}" for index, probe in enumerate(probes)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -18,6 +18,9 @@ class TesterError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Trip reading
 # ------------------------------------------------------------------------------
+RIPPLE = 1e-3   # V of VDDA that load steps on the source impedance may move it back
+
+
 def read_trip(times, vdda, resetn, threshold, falling=True):
     """VDDA where RESETN first crosses threshold on a monotonic ramp of VDDA.
 
@@ -33,13 +36,13 @@ def read_trip(times, vdda, resetn, threshold, falling=True):
         raise TesterError("the waveform is empty or its columns differ in length")
     if any(not math.isfinite(value) for value in (*times, *vdda, *resetn)):
         raise TesterError("the waveform holds a value that is not a number")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise TesterError("the waveform's time does not increase")
+    if times[-1] <= times[0] or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise TesterError("the waveform's time runs backwards")
     swing = vdda[-1] - vdda[0]
     if (swing >= 0) if falling else (swing <= 0):
         raise TesterError("VDDA moves the other way from the ramp that was asked for")
     step = -1 if falling else 1
-    if any((later - earlier) * step < -1e-6 for earlier, later in zip(vdda, vdda[1:])):
+    if any((later - earlier) * step < -RIPPLE for earlier, later in zip(vdda, vdda[1:])):
         raise TesterError("VDDA is not monotonic over the ramp")
 
     def asserted(value):

@@ -11,7 +11,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import spice, tester
+from . import nodesets, spice, tester
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
@@ -51,7 +51,7 @@ class Bench:
     # --------------------------------------------------------------------------
     # Decks
     # --------------------------------------------------------------------------
-    def deck(self, title, temp, lvl, code, vdda_points, tstop, test=1, tmax=TMAX, pd=0):
+    def deck(self, title, temp, lvl, code, vdda_points, tstop, test=1, tmax=TMAX, pd=0, good=None):
         bits = {f"lvl{bit}": (lvl >> bit) & 1 for bit in range(3)}
         bits |= {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
         pwl = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in vdda_points)
@@ -67,9 +67,13 @@ class Bench:
             f"vtest test_src 0 dc {self.vcore * test:g}",
             f"vpd   pd_src   0 dc {self.vcore * pd:g}",
             "vclk  clk_src  0 dc 0",
+            # Inside the hysteresis band the operating point has two
+            # solutions. The one reached from above is the settled state.
+            "\n".join(nodesets.lines(good, lvl)) if good else "",
             f".tran {tmax / 10:.3g} {tstop:.9g} 0 {tmax:.3g}",
             ".control",
             "run",
+            "set numdgt=15",
             "wrdata wave.txt v(vdda) v(resetn)",
             ".endc",
             ".end",
@@ -92,35 +96,35 @@ class Bench:
     # --------------------------------------------------------------------------
     # Slow ramps
     # --------------------------------------------------------------------------
-    def falling_trip(self, temp, lvl, code, expected, span):
-        """Falling trip on a 1 V/s ramp from the settled state above expected."""
-        for start_margin in (START_MARGIN, START_MARGIN + 0.10):
-            start = expected * (1 + start_margin)
-            stop = expected * (1 - span) if start_margin == START_MARGIN else expected * (1 + START_MARGIN - 0.01)
-            ramp = (start - stop) / SLOW_RATE
-            points = [(0, start), (SETTLE, start), (SETTLE + ramp, stop)]
-            times, vdda, resetn = self.simulate(f"LVL {lvl} TRIM {code} at {temp:g} C from {start:.4f} V",
-                                                temp=temp, lvl=lvl, code=code, vdda_points=points, tstop=SETTLE + ramp)
-            tester.check_complete(vdda, stop)
-            begin = next(index for index, time in enumerate(times) if time >= SETTLE)
-            trip, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], self.vcore / 2)
-            if state == "crossed":
-                return trip, state
-            if state == "after":
-                return trip, state
-        return trip, state
+    def falling_trip(self, temp, lvl, code, start, stop):
+        """Falling trip on a 1 V/s ramp from the settled state at start."""
+        ramp = (start - stop) / SLOW_RATE
+        points = [(0, start), (SETTLE, start), (SETTLE + ramp, stop)]
+        times, vdda, resetn = self.simulate(f"LVL {lvl} TRIM {code} at {temp:g} C from {start:.4f} V",
+                                            temp=temp, lvl=lvl, code=code, vdda_points=points,
+                                            tstop=SETTLE + ramp, good=start)
+        tester.check_complete(vdda, stop)
+        begin = next(index for index, time in enumerate(times) if time >= SETTLE)
+        return tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], self.vcore / 2)
+
+    def level_trip(self, temp, lvl, code, level):
+        """Falling trip near a level; a trip above the first window is looked for higher up."""
+        trip, state = self.falling_trip(temp, lvl, code, level * (1 + START_MARGIN), level * (1 - CHECK_SPAN))
+        if state == "before":
+            trip, state = self.falling_trip(temp, lvl, code, level * (1 + START_MARGIN + CHECK_SPAN),
+                                            level * (1 + START_MARGIN - 0.01))
+        if state != "crossed":
+            raise tester.TesterError(f"level {level} V at {temp:g} C: no falling trip between the ramps' ends ({state})")
+        return trip
 
     def trim(self):
         """Binary search of TRIM at 27 C, test mode, on the 2.64 V level."""
         target = LEVELS[TRIM_LEVEL]
+        high, low = target * (1 + START_MARGIN), target * (1 - SEARCH_SPAN)
 
         def measure(code):
-            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, target, SEARCH_SPAN)
-            if state == "before":
-                return target * (1 + START_MARGIN + 0.10)
-            if state == "after":
-                return target * (1 - SEARCH_SPAN)
-            return trip
+            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, high, low)
+            return {"before": high, "after": low}.get(state, trip)
 
         code, trips = tester.search(measure, target)
         for measured, trip in trips.items():
@@ -136,9 +140,7 @@ def trim_bench():
     bench = Bench()
     code = bench.trim()
     for lvl, level in LEVELS.items():
-        trip, state = bench.falling_trip(bench.temp, lvl, code, level, CHECK_SPAN)
-        if state != "crossed":
-            raise tester.TesterError(f"level {level} V at {bench.temp:g} C: no falling trip between the ramp's ends ({state})")
+        trip = bench.level_trip(bench.temp, lvl, code, level)
         print(f"trip_lvl{lvl}_v = {trip:.5f}")
         print(f"trip_err_pct = {tester.trip_error_pct(trip, level):.4f}")
 
@@ -147,9 +149,7 @@ def detect_bench():
     bench = Bench()
     code = bench.trim()
     level = LEVELS[TRIM_LEVEL]
-    trip, state = bench.falling_trip(bench.temp, TRIM_LEVEL, code, level, CHECK_SPAN)
-    if state != "crossed":
-        raise tester.TesterError(f"no static falling trip at {bench.temp:g} C ({state})")
+    trip = bench.level_trip(bench.temp, TRIM_LEVEL, code, level)
     print(f"static_trip_v = {trip:.5f}")
     fall = spice_seconds(os.environ.get("SIGNOFF_TFALL", "100u"))
     start, stop, delay = 3.3, 1.0, 200e-6

@@ -139,7 +139,7 @@ def test_garbled_waveform_fails():
     with pytest.raises(tester.TesterError):
         tester.read_trip(times, vdda, resetn, 0.9)
     times, vdda, resetn = ramp(2.72, 2.56, 2.60)
-    times[60] = times[59]
+    times[60] = times[58]
     with pytest.raises(tester.TesterError):
         tester.read_trip(times, vdda, resetn, 0.9)
 
@@ -147,3 +147,10 @@ def test_garbled_waveform_fails():
 def test_trip_error_sign():
     assert tester.trip_error_pct(2.7456, 2.64) == pytest.approx(4.0)
     assert tester.trip_error_pct(2.5344, 2.64) == pytest.approx(-4.0)
+
+
+def test_non_monotonic_ramp_fails():
+    times, vdda, resetn = ramp(2.72, 2.56, 2.60)
+    vdda[80] += 0.01
+    with pytest.raises(tester.TesterError):
+        tester.read_trip(times, vdda, resetn, 0.9)

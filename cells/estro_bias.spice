@@ -1,0 +1,118 @@
+* ------------------------------------------------------------------------------
+* estro_bias.spice  Beta-multiplier bias, start-up, COLD, BIAS_OK, VDRAIN
+* ------------------------------------------------------------------------------
+* Current densities and gate voltages quoted below are from DC sweeps of single
+* kit devices (combined models, tt, 27 C unless noted). The unit current I0 is
+* 25 nA at tt, 27 C. Junction areas are written as one finger of the full
+* width, an upper bound for nf > 1.
+
+.subckt estro_bias VDDA VSS PD_H IBN COLD BIAS_OK VDRAIN
+
+* ------------------------------------------------------------------------------
+* Power-down inverter
+* ------------------------------------------------------------------------------
+Xpdp  pd_n PD_H VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xpdn  pd_n PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Beta multiplier
+* ------------------------------------------------------------------------------
+* NMOS unit 2/4 at 12.5 nA/um: Vgs 0.73 V, gm/ID 18 (n = 2.1), ratio 8
+Xn1   vn   vn   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xn2   vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16   l=4   nf=8 ad=4.64   as=4.64   pd=32.58 ps=32.58
+
+* PMOS unit 2/4 at 12.5 nA/um: Vsg 0.93 V at tt 27 C, 1.10 V at ss -40 C
+Xp1   vp   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xp2   vn   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* Degeneration, about 2.8 Mohm
+Xr    vs   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=3000
+
+* Power-down clamps
+Xpup  vp   pd_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xndn  vn   PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* START = NOR(BIAS_OK, PD_H) and its inverse
+Xsp1  st1  BIAS_OK VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xsp2  start PD_H  st1  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xsn1  start BIAS_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xsn2  start PD_H  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xsp3  start_n start VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xsn3  start_n start VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* PMOS injector from VDDA into vn, long to limit the kick. A switch from vp
+* to vn stacks both diodes and reached 90% of I0 only at 1.72 V at tt.
+Xinj  vn   start_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* BIAS_OK
+* ------------------------------------------------------------------------------
+* A half copy of Xp1 against a triple device on the source of Xn2. The
+* triple wins 3:1 while the degeneration is small and carries 3/8 of the copy
+* at I0, so ok rises near half the settled current. The copy comes from vp,
+* the side that lags the injector: an NMOS-side copy let a vp discharge
+* through Xn2 fire ok before the loop held, and the core then took 30 us to
+* grow back at ss -40 C.
+Xp3   ok   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xnd   ok   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3    l=4   nf=3 ad=0.87   as=0.87   pd=6.58  ps=6.58
+
+* Native leak keeps ok low if the core ever stops with BIAS_OK high
+Xnlk  ok   VSS  VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xokr  ok   PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Output buffer
+Xop1  ok_n ok   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xon1  ok_n ok   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xop2  BIAS_OK ok_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xon2  BIAS_OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* IBN
+* ------------------------------------------------------------------------------
+* Diode unit equal to Xn1, so each 2/4 device in the comparator mirrors I0
+Xp4   IBN  vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xnb   IBN  IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xibr  IBN  PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* VDRAIN
+* ------------------------------------------------------------------------------
+* vg = Vsg(PMOS diode) + Vgs(native diode), both at 60 nA/um. The follower
+* runs near 1.3 nA/um, so VDRAIN is the PMOS Vsg plus a PTAT native
+* difference. Result 1.18 V at tt 27 C, falling about 1.3 mV/K.
+* The PMOS diode's body is its own source, so VDDA does not reach vg.
+Xp5   vg   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xpa   vb   vb   vg   vg   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xnc   vb   vb   VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xvgr  vg   PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Follower 40/2 for a 40 to 60 nA load; L = 2 um keeps DIBL low
+Xnf   VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=40   l=2   nf=4 ad=11.6   as=11.6   pd=80.58 ps=80.58
+
+* ------------------------------------------------------------------------------
+* COLD
+* ------------------------------------------------------------------------------
+* Leakage device: native at Vgs = 0, L = 2 um. Its corner spread of the
+* threshold (ss about +14 K, ff about -16 K from tt) fits between -40 C and
+* 27 C; a pfet_01v8_lvt unit spreads +43 K and -40 K and cannot.
+* The PTAT copy (9 nA at 27 C) pulls up and the leak pulls down, so the
+* branch never carries more than the copy, even at ff and 85 C.
+Xp6   cold_s vp  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xnl   cold_s VSS VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=16   l=2   nf=2 ad=4.64   as=4.64   pd=32.58 ps=32.58
+
+* Hysteresis: a quarter more pull-up while COLD is set, 3 to 4 K. Two
+* L = 16 um devices in series, since the kit bins stop at L = 20 um.
+Xp7a  cold_m vp  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xp7b  cold_h vp  cold_m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xp8   cold_s cold_n cold_h VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Output buffer
+Xcp1  cold_n cold_s VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xcn1  cold_n cold_s VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xcp2  COLD cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xcn2  COLD cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+.ends estro_bias

@@ -1,0 +1,96 @@
+// -----------------------------------------------------------------------------
+// estro_release.sv  Reset release counter with test bypass
+// -----------------------------------------------------------------------------
+
+// d_cosim (ivlng) advances Icarus in whole ticks of the time unit, so the unit
+// must be fine against the clock edges. Without a timescale Icarus counts in
+// seconds and its outputs never move.
+`timescale 1ns / 1ns
+
+module estro_release (CLK, DEC_L, TEST, PD, RESETN);
+
+  input  wire CLK;
+  input  wire DEC_L;
+  input  wire TEST;
+  input  wire PD;
+  output wire RESETN;
+
+  localparam int COUNT_BITS   = 13;
+  localparam int COUNT_NORM   = 8191;
+  localparam int COUNT_TEST   = 16;
+  localparam int BLANK_CLOCKS = 16;
+
+  // ---------------------------------------------------------------------------
+  // PD release blanking
+  // ---------------------------------------------------------------------------
+
+  // The window has no reset of its own. It is a shift register rather than a
+  // counter so that clocking alone flushes an unknown state, which makes the
+  // outputs defined once DEC_L has been low with PD high, or low across the
+  // 16 clocks of one window.
+  logic [BLANK_CLOCKS-1:0] window;
+  logic                    dec_rose;
+  wire                     blank;
+
+  always_ff @(posedge CLK or posedge PD)
+    if (PD) window <= '1;
+    else    window <= {window[BLANK_CLOCKS-2:0], 1'b0};
+
+  always_ff @(posedge DEC_L or posedge PD)
+    if (PD) dec_rose <= 1'b0;
+    else    dec_rose <= 1'b1;
+
+  // window and dec_rose are settled before PD falls, so blank rises cleanly
+  // with PD and falls on a single flop edge. PD rising closes an open window,
+  // and a DEC_L that is still low then asserts RESETN.
+  assign blank = ~PD & window[BLANK_CLOCKS-1] & ~dec_rose;
+
+  // ---------------------------------------------------------------------------
+  // Gated asynchronous clear
+  // ---------------------------------------------------------------------------
+
+  // After PD falls, DEC_L can only fall once PD_H has crossed to the VDDA side
+  // and the decision has come back, many gate delays after blank has risen,
+  // so clear_n does not pulse low at the start of a window
+  wire clear_n = DEC_L | blank;
+
+  // ---------------------------------------------------------------------------
+  // Synchroniser
+  // ---------------------------------------------------------------------------
+
+  logic sync_first, sync_last;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      sync_first <= 1'b0;
+      sync_last  <= 1'b0;
+    end else begin
+      sync_first <= 1'b1;
+      sync_last  <= sync_first;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Release count
+  // ---------------------------------------------------------------------------
+
+  logic [COUNT_BITS-1:0] count;
+  logic                  done;
+  wire  [COUNT_BITS-1:0] terminal = TEST ? COUNT_BITS'(COUNT_TEST) : COUNT_BITS'(COUNT_NORM);
+  wire  [COUNT_BITS-1:0] count_next = count + 1'b1;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      count <= '0;
+      done  <= 1'b0;
+    end else if (sync_last && !done) begin
+      count <= count_next;
+      done  <= (count_next >= terminal);
+    end
+
+  // ---------------------------------------------------------------------------
+  // Output
+  // ---------------------------------------------------------------------------
+
+  assign RESETN = TEST ? DEC_L : (clear_n & done);
+
+endmodule
