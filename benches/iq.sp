@@ -13,6 +13,7 @@ vtest test_src 0 dc 0
 vpd   pd_src   0 dc 0
 vclk  clk_src  0 dc 0
 
+.save i(vvdda)
 .tran 1u 6m 0 20u
 .meas tran ivdda    avg i(vvdda) from=5m to=6m
 .meas tran ivdda_ua param='-ivdda*1e6'

@@ -14,6 +14,7 @@ vtest test_src 0 dc {vdd}
 vpd   pd_src   0 dc 0
 vclk  clk_src  0 dc 0
 
+.save v(vdda) v(resetn)
 .tran 10u 451m 0 200u
 .meas tran trip_v find v(vdda) when v(resetn)=half fall=1 td=1m
 .end

@@ -13,27 +13,35 @@ vtest test_src 0 dc {vdd}
 vpd   pd_src   0 pwl(0 0 515m 0 515.000005m {vdd} 520m {vdd} 520.000005m 0)
 vclk  clk_src  0 dc 0
 
+.save v(vdda) v(resetn) v(vcore) v(xtop.xbias.vs) v(xtop.bias_ok)
 .tran 1u 525m 0 20u
-
-* slow rising trip and the power-up release
-.meas tran vrise_slow  find v(vdda) when v(resetn)=half rise=1 td=8m
-.meas tran vrise_first find v(vdda) when v(resetn)=half rise=1
-.meas tran release_margin_mv param='(vrise_first-vrise_slow)*1000'
-
-* bias restart after PD falls
-.meas tran tbias_ok when v(xtop.bias_ok)=1.65 rise=1 td=520m
-.meas tran bias_restart_us param='(tbias_ok-520.000005m)*1e6'
 
 .control
 run
+let threshold = v(vcore)[0] / 2
+
+* power-up release against the slow rising trip
+meas tran vrise_first find v(vdda) when v(resetn)=$&threshold rise=1
+meas tran vrise_slow  find v(vdda) when v(resetn)=$&threshold rise=1 td=8m
+let release_margin_mv = (vrise_first - vrise_slow) * 1000
+print release_margin_mv
 
 * highest RESETN before VDDA first passes the slow rising trip
-let passing = vrise_slow * 100u / 3.3
+let passing = vrise_slow * 100e-6 / 3.3
 meas tran early_high_v max v(resetn) from=0 to=$&passing
 
 * bias current (its degeneration voltage) against VDDA on the power-up ramp
 meas tran ibias_settled find v(xtop.xbias.vs) at=1.9m
 let ibias_90 = 0.9 * ibias_settled
 meas tran bias_up_vdda_v find v(vdda) when v(xtop.xbias.vs)=$&ibias_90 rise=1
+
+* bias restart after PD falls
+let ok_level = v(vdda)[length(v(vdda)) - 1] / 2
+meas tran tbias_ok when v(xtop.bias_ok)=$&ok_level rise=1 td=520m
+let bias_restart_us = (tbias_ok - 520.000005e-3) * 1e6
+print bias_restart_us
+
+* batch mode would run the analysis again after this section
+quit
 .endc
 .end

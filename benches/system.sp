@@ -17,6 +17,7 @@ vpd   pd_src   0 pwl(0 0 3m 0 3.000005m {vdd} 3.5m {vdd} 3.500005m 0)
 vclk  clk_src  0 pulse(0 {vdd} 10u 5n 5n {period/2-5n} {period})
 vtest test_src 0 pwl(0 {vdd} 2.5m {vdd} 2.500005m 0)
 
+.save v(resetn) v(dec_l)
 .tran 1u 258m 0 2u
 
 * PD pulse: RESETN stays high

@@ -70,11 +70,13 @@ class Bench:
             # Inside the hysteresis band the operating point has two
             # solutions. The one reached from above is the settled state.
             "\n".join(nodesets.lines(good, lvl)) if good else "",
+            ".save v(vdda) v(resetn)",
             f".tran {tmax / 10:.3g} {tstop:.9g} 0 {tmax:.3g}",
             ".control",
             "run",
             "set numdgt=15",
             "wrdata wave.txt v(vdda) v(resetn)",
+            "quit",
             ".endc",
             ".end",
             "",
