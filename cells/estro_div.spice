@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * estro_div.spice  Quarter-unit PMOS divider with cold feed-forward
 * ------------------------------------------------------------------------------
-.subckt estro_div VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD DEC_H
+.subckt estro_div VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD DEC_H VREF IBN
 
 * ------------------------------------------------------------------------------
 * String
@@ -167,9 +167,11 @@ xe8n2 en8   BYP_N4 VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=
 * Capacitive divider
 * ------------------------------------------------------------------------------
 * Cb stays on TAP. Switched with COLD, its open plate drifts to an undefined voltage at
-* -40 C and steps TAP by -317 mV when COLD sets. Cff is 0.75 of the capacitive-ratio
-* value, because the string's own gate capacitance already couples VDDA to TAP (sized
-* on the fall at ss and -40 C).
+* -40 C and steps TAP by -317 mV when COLD sets.
+* Every Cff plate sits either on TAP or on the hold bus at VREF. A floating plate
+* followed VDDA below VSS on a fall and turned its TAP switch on backwards.
+* Cff11 is sized on the fall at tt and ss, -40 C, with the plates held (2.643 and
+* 2.690 V); the other segments take the same scale, not yet simulated one by one.
 xcb    TAP    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 
 xsw12  cff12  en12   TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -177,10 +179,68 @@ xsw11  cff11  en11   TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 a
 xsw10  cff10  en10   TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw9   cff9   en9    TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw8   cff8   en8    TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcff12 VDDA   cff12  sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
-xcff11 VDDA   cff11  sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-xcff10 VDDA   cff10  sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-xcff9  VDDA   cff9   sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
-xcff8  VDDA   cff8   sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcff12 VDDA   cff12  sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xcff11 VDDA   cff11  sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
+xcff10 VDDA   cff10  sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xcff9  VDDA   cff9   sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xcff8  VDDA   cff8   sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
+
+* ------------------------------------------------------------------------------
+* Plate hold
+* ------------------------------------------------------------------------------
+* enable inverters, logic size as the enables above
+xi12p  en12_n en12   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi12n  en12_n en12   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi11p  en11_n en11   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi11n  en11_n en11   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi10p  en10_n en10   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi10n  en10_n en10   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi9p   en9_n  en9    VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi9n   en9_n  en9    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi8p   en8_n  en8    VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi8n   en8_n  en8    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold switches, equal to the TAP switches so the two sides inject alike
+xh12   cff12  en12_n hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh11   cff11  en11_n hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh10   cff10  en10_n hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh9    cff9   en9_n  hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh8    cff8   en8_n  hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Hold buffer
+* ------------------------------------------------------------------------------
+* Current-mirror OTA in unity gain. The held plates (1.1 to 1.5 pF) are its only
+* high-impedance node and set the dominant pole. A Miller stage is avoided because its
+* compensation node must track VDDA on a fall, which slews a nA tail dry.
+* Four held segments take about 35 nA at 23 mV/us, so the output mirrors are 8 to 1.
+* IBN is grounded in power-down, so the buffer then draws no current.
+
+* tail, one IBN unit (25 nA)
+xbt    tail   IBN    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* input pair, 3.1 nA/um: gm/ID 26 at IC 0.15, L 4 um (27 C), 34 at -40 C, Vgs 0.04 to 0.12 V
+xba1   sink   hold   tail   VSS    sky130_fd_pr__nfet_05v0_nvt  w=2    l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xba2   source VREF   tail   VSS    sky130_fd_pr__nfet_05v0_nvt  w=2    l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* mirror units, 12.5 nA/um: gm/ID 17.8, L 4 um (27 C), long for output resistance
+xbd1   sink   sink   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xbd2   source source VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xbm1   sink_n sink   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xbn1   sink_n sink_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* output, eight 1 um fingers so that the ratio matches the w=1 units
+xbo    hold   source VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbs    hold   sink_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=8    l=4 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* power-down parking, logic size
+xbu1   sink   pd_n   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2   source pd_n   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu3   sink_n PD_H   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Native clamp for VDDA below about 1.3 V, where the buffer stops sourcing. With its gate
+* on VSS it carries 38 nA/um at a plate 0.2 V below VSS (-40 C), while a TAP switch
+* needs 0.7 V. Its leakage at the held 0.42 V is 1.2 nA/um at 27 C.
+xbcl   hold   VSS    VSS    VSS    sky130_fd_pr__nfet_05v0_nvt  w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 .ends estro_div

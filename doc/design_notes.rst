@@ -68,10 +68,55 @@ Reference and divider
   each Cff segment is now sized by simulation (about 0.75 times the formula).
 * PD and bypass switches of 2 um moved the ratio at ff, 85 C by 0.65%. They
   were widened to 10 um.
+* Cff11 sized at 0.75 of the capacitive-ratio value had been tuned on runs in
+  which the floating plates dragged TAP down, so with the plates held the fall
+  at tt, -40 C crossed 250 mV late. Cff11 was scaled by 1.2 in side (2.643 V
+  at tt and 2.690 V at ss on the divider alone), and the other segments by the
+  same factor.
+* A disengaged Cff plate floated, followed VDDA below VSS on a fast fall, and
+  its TAP switch (gate at 0 V) conducted with the plate as its source, pulling
+  TAP to -0.47 V until ngspice stopped on a time step. The same plate leaked
+  toward 60 mV, so engaging it stepped TAP by -43 mV. Every plate is now
+  switched either to TAP or to a hold bus driven by a unity-gain copy of VREF,
+  and engagement moves TAP by at most 1.2 mV. A native clamp from the bus to
+  VSS conducts before any TAP switch can once the buffer stops below 1.3 V.
+* A two-stage Miller buffer for the hold bus sagged 240 mV on a fall, because
+  its compensation node must follow VDDA and took the whole tail current. A
+  current-mirror amplifier with the plates as its only high-impedance node
+  replaced it.
+* Hold-buffer output mirrors of 2 um fingers against 1 um reference units gave
+  a 27 mV offset. Eight 1 um fingers brought it to +1 mV at tt.
 * Switching Cb with COLD removed the warm lag at ss, 27 C (3.5 mV early) but
   left its plate floating near 80 mV at -40 C, so COLD setting at a steady
   VDDA stepped TAP by -317 mV. Cb stays fixed on TAP in this cut, and the
   warm-lag case stays open.
+
+Bias and comparator
+-------------------
+
+* BIAS_OK rose at VDDA 1.0 V and stopped the start-up before the core ran, so
+  the core reached 90% only at 3.3 V. The injector and the BIAS_OK copy were
+  moved so that the NMOS gate line is charged before BIAS_OK can rise.
+* An injector switched from vp to vn stacked both diodes, so the core reached
+  90% only at 1.72 V at tt. A PMOS injector from VDDA into vn reaches it at
+  1.12 V at tt and 1.36 V at ss, -40 C.
+* A BIAS_OK copy on the NMOS side fired 0.4 us after PD fell, before the loop
+  held, and the comparator then took 9 us at ss, -40 C. The pull-up copy now
+  comes from vp, the lagging side.
+* Holding the comparator's internal node low before BIAS_OK made DEC_H pulse to
+  1.36 V on power-up. That node is now held high (decision low) by a PMOS
+  gated by BIAS_OK.
+* Without cascodes, kickback through Cgd into the high-impedance VREF cut the
+  hysteresis from 6.9 to 2.4 mV at ss, -40 C. The input pair has native
+  cascodes gated by IBN.
+* Latch hysteresis from a load ratio of 8/7 spread from 0.6 to 27 mV over
+  mismatch samples. The cross-coupled loads are 5/7 for gain only, and the
+  hysteresis comes from a 19 nA sink switched onto the winning side.
+* A pfet_g5v0d10v5 of L 32 um has no model bin (the bins stop at 20 um). Two
+  devices of L 16 um are placed in series.
+* A pfet_01v8_lvt leakage device for COLD moved its threshold by +43 K at ss
+  and -40 K at ff. A native at Vgs = 0 moves it by about 15 K, and COLD sets at
+  -6.5, 8.5 and -22.5 C at tt, ss and ff.
 
 Logic and co-simulation
 -----------------------
@@ -96,6 +141,16 @@ Benches and scripts
 * The first gm/ID script swept every length by ``alterparam`` and ``reset``,
   and every length but the first came out flat in ID/W. The script now places
   one device for each length on a single sweep.
+* The operating point at ss, -40 C failed with the default iteration limits and
+  fell back to a transient operating point, which left the string and TAP
+  unsettled. The runs use ``itl1=1000 itl6=500`` with gmin 1e-14 (1e-12 pulls
+  TAP 4% low, 1e-15 does not converge), and the ramp benches seed each string
+  node at its share of VDDA (``estro/nodesets.py``).
+* Inside the hysteresis band the operating point has two solutions, and a ramp
+  started 3% above the target could begin with DEC_H low. DEC_H is seeded high,
+  the state reached from above.
+* In batch mode ngspice ran a deck's analysis again after its control section,
+  and the co-simulated RTL can't run twice. Control sections end with quit.
 * ngspice's ``.meas`` cannot use another measure's result in a ``when`` or
   ``at`` value at parse time. Those measures run in the control section.
 * The trip reader refused equal time stamps, which ngspice's printed precision

@@ -116,3 +116,67 @@ in ``signoff/pending`` under the key given.
      - low
      - As B6.
      - As B6.
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave five more cases. The
+table keeps each case that held, with the run that shows it and its state in
+this cut. Open cases stand in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cb stays on TAP while COLD is clear, so a fall from 3.3 to 1.0 V in
+       100 us at ss, 27 C, where the string carries a few nA, is detected
+       late. A divider-only run crossed at 2.470 V, 170 mV late.
+     - high
+     - Open. Switching Cb with COLD removed the lag (3.5 mV early) but left
+       its plate floating, and COLD setting then stepped TAP by -317 mV. Cb
+       must be switched with its open plate held, as in R5, and the COLD
+       threshold placed where the bare string is fast enough.
+     - *pending* (``review_warm_fast_fall``); the divider run is
+       ``build/ref/case1_warm.sp``, not yet a kept bench.
+   * - R2
+     - PD released with VDDA below the level at ss, -40 C: TAP starts near
+       VDDA and only the bottom units discharge Cb, so DEC_L rises when
+       BIAS_OK does and RESETN stays high for hundreds of clocks.
+     - high
+     - Open. During blanking TAP must be settled through a switched
+       low-impedance divider, and DEC_H held low until it has.
+     - *pending* (``review_pd_release_low``); no run yet.
+   * - R3
+     - An oversized Cff trips early on fast dips from 3.6 V that stay above
+       the level (LVL 4, 3.6 to 2.05 V at 23 mV/us, ss, -40 C).
+     - medium
+     - Each Cff segment is sized by simulation at about 0.75 of the
+       capacitive-ratio value, not oversized. The upper limit on fast falls
+       from 3.6 V at every level has no row yet.
+     - *pending* (``review_early_trip_row``); the fall from 3.3 V at ss,
+       -40 C is 1.1% early in ``benches/div_fall.sp``.
+   * - R4
+     - Cff engages only while DEC_H is high, so a cold recovery charges Cb
+       through the string alone and the release is late by hundreds of
+       clocks, which counting from DEC_L's rise hides.
+     - medium
+     - Open. Feed-forward for rising VDDA with a segment slightly below the
+       DC ratio, and release counted from VDDA crossing the slow-ramp rising
+       trip.
+     - *pending* (``review_cold_recovery``); no run yet.
+   * - R5
+     - The disengaged Cff plate floats. When COLD sets at a steady VDDA the
+       plate's charge is shared onto TAP, and on a fast fall after DEC_H
+       drops the plate is pulled below VSS until its switch conducts and
+       drags TAP negative.
+     - high
+     - Open. The open plates must be held at a buffered copy of VREF.
+     - *pending* (``review_cff_plate``); COLD setting at 2.7 V, ss, -40 C
+       stepped TAP by -40 mV in ``build/ref/case5_coldset.sp``, and the
+       ``detect`` bench stops with a time-step error at VDDA 1.3 V.

@@ -2,8 +2,9 @@
 # nodesets.py  Operating-point guesses for the divider string
 # ------------------------------------------------------------------------------
 """At ss and -40 C the string carries picoamperes and the operating point does
-not converge from zero. Seeding each quarter node at its share of VDDA, and
-DEC_H at VDDA (the state reached from above), gives the settled state.
+not converge from zero. Seeding each quarter node at its share of VDDA, the
+plate hold bus near VREF, and DEC_H at VDDA (the state reached from above),
+gives the settled state.
 
 Usage: python3 -m estro.nodesets VDDA LVL > FILE
 """
@@ -12,6 +13,7 @@ import sys
 QUARTERS = 4
 TAP_QUARTER = 7
 UNITS = 12
+HOLD_GUESS = 0.42          # V, the Cff plate hold bus follows VREF
 
 
 def node(quarter):
@@ -31,6 +33,7 @@ def lines(vdda, lvl, instance="xtop"):
         name = node(quarter)
         path = f"{instance}.{name.lower()}" if name == "TAP" else f"{instance}.xdiv.{name}"
         found.append(f".nodeset v({path})={volts:.6g}")
+    found.append(f".nodeset v({instance}.xdiv.hold)={HOLD_GUESS:.6g}")
     found.append(f".nodeset v({instance}.dec_h)={vdda:.6g}")
     return found
 

@@ -161,13 +161,14 @@ def detect_bench():
                                          temp=bench.temp, lvl=TRIM_LEVEL, code=code,
                                          vdda_points=points + [(tstop, stop)], tstop=tstop,
                                          tmax=min(TMAX, fall / 200))
+    # RESETN may fall after VDDA has settled at 1.0 V; that reads as 1.0 V
     begin = next(index for index, time in enumerate(times) if time >= delay)
-    end = next(index for index, time in enumerate(times) if time >= delay + fall)
-    reset, state = tester.read_trip(times[begin:end + 1], vdda[begin:end + 1], resetn[begin:end + 1], bench.vcore / 2)
+    tester.check_complete(vdda, stop)
+    reset, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], bench.vcore / 2)
     if state == "before":
         raise tester.TesterError("RESETN was already low before the fall began")
     if state == "after":
-        raise tester.TesterError("RESETN did not fall before VDDA reached 1.0 V")
+        raise tester.TesterError(f"RESETN did not fall within {tstop - delay - fall:g} s of VDDA reaching 1.0 V")
     print(f"reset_vdda_v = {reset:.5f}")
     print(f"detect_margin_mv = {1000 * (reset - (level - 0.15)):.2f}")
 
