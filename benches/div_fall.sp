@@ -10,7 +10,7 @@
 
 * The string carries a few pA at ss and -40 C, so gmin is lowered to keep the
 * simulator's own shunt conductances below the string current.
-.option method=gear gmin=1e-15
+.option method=gear gmin=1e-14 itl1=1000 itl6=500
 
 * ------------------------------------------------------------------------------
 * Supply and controls
@@ -26,6 +26,13 @@ ebyp4   b4 0 vdda 0 1
 ecold   c1 0 vdda 0 {cold}
 edec    d1 0 vdda 0 {dech}
 vpd     p1 0 dc 0
+
+* stand-ins for the reference and the bias (VREF, and IBN at 25 nA)
+vref    vref_src 0 dc 0.42
+rref    vref_src vref 10k
+vbias   vbias   0 dc 3.3
+ibias   vbias   ibn dc 25n
+xnb     ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rbyp1   b1 byp_n1 5k
 rbyp2   b2 byp_n2 5k
 rbyp3   b3 byp_n3 5k
@@ -37,7 +44,7 @@ rpd     p1 pd_h   5k
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdiv vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold dec_h estro_div
+xdiv vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold dec_h vref ibn estro_div
 
 * wire and comparator input load on TAP
 cwire tap 0 30f

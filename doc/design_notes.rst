@@ -45,6 +45,38 @@ VREF x 4T/7, and the levels stay 2.88 to 1.92 V. The chosen pair's V0 lies at
 or above 0.42 V at every corner, so at the code a corner needs VREF sits just
 below V0 and its cold drift is upward.
 
+Reference characterisation
+--------------------------
+
+``make ref-bench`` runs ``benches/ref_char.sp`` on estro_ref alone at tt, ss
+and ff, with VDRAIN from a 1.2 V source through 10 kOhm, and
+``benches/div_fall.sp`` on the divider alone. The figures below are from that
+run on the schematic, at TRIM code 8 unless the row says otherwise.
+
+=================================== ========= ========= =========
+Figure                               tt        ss        ff
+=================================== ========= ========= =========
+VREF at 27 C, code 0 (V)              0.3872    0.4040    0.3888
+VREF at 27 C, code 8 (V)              0.4195    0.4334    0.4221
+VREF at 27 C, code 15 (V)             0.4492    0.4611    0.4525
+Step per code, mean (mV)               4.14      3.80      4.25
+VREF(-40 C) - VREF(27 C) (mV)         +0.38     -0.40     +2.64
+VREF span, -40 to 85 C (mV)            4.55      3.25      7.75
+dVREF/dVDRAIN (mV/V)                   0.81      0.77      0.81
+dVREF/dVDDA, VDRAIN fixed (mV/V)       0.029     0.023     0.039
+Reference current at 27 C (nA)         39.6      22.9      67.9
+=================================== ========= ========= =========
+
+VDRAIN moves by 0.012 V per volt of VDDA from 1.8 to 3.6 V (``make
+bias-bench``), so VREF moves by about 0.01 mV per volt of VDDA through the
+drain, well inside the 1 mV/V target of the line-sensitivity finding. With
+the bias block's own test load the same run gave 0.24 mV/V at tt.
+
+On the divider alone at ss, -40 C (LVL 1, 3.3 to 1.0 V in 100 us), TAP
+crosses 0.42 V at VDDA 2.690 V with Cff engaged, 50 mV early. With the Cff
+switches held open the tap had not crossed by VDDA 1.69 V, the end of that
+run, so the uncompensated fall is more than 950 mV late.
+
 2. Failures and fixes
 =====================
 

@@ -31,8 +31,9 @@ in ``signoff/pending`` under the key given.
      - high
      - Cff and Cb sized from the whole string with every well and junction
        capacitance in the schematic, Cff oversized so that the error is early.
-     - ``detect`` bench at ss_cold; ``make div-fall`` records the same fall
-       with the Cff switch held open.
+     - ``detect`` bench at ss_cold; ``make ref-bench`` runs
+       ``benches/div_fall.sp``, which records the same fall on the divider
+       alone with the Cff switch held open.
    * - B2
      - A 1 V/ms ramp carries 2.7% of string lag into the trip at ss, -40 C.
      - high
@@ -172,11 +173,12 @@ this cut. Open cases stand in ``signoff/pending`` under the key given.
      - *pending* (``review_cold_recovery``); no run yet.
    * - R5
      - The disengaged Cff plate floats. When COLD sets at a steady VDDA the
-       plate's charge is shared onto TAP, and on a fast fall after DEC_H
-       drops the plate is pulled below VSS until its switch conducts and
-       drags TAP negative.
+       plate's charge is shared onto TAP (-43 mV at 2.7 V, ss, -40 C, a false
+       trip), and on a fast fall after DEC_H drops the plate is pulled below
+       VSS until its switch conducts and drags TAP negative.
      - high
-     - Open. The open plates must be held at a buffered copy of VREF.
-     - *pending* (``review_cff_plate``); COLD setting at 2.7 V, ss, -40 C
-       stepped TAP by -40 mV in ``build/ref/case5_coldset.sp``, and the
-       ``detect`` bench stops with a time-step error at VDDA 1.3 V.
+     - Fixed. Every plate is switched either to TAP or to a hold bus driven by
+       a unity-gain copy of VREF, with a native clamp to VSS below 1.3 V.
+       Engagement now moves TAP by less than 1 mV.
+     - Project row cold_engage_step (``coldset`` bench, at most 5 mV at every
+       corner); the ``detect`` bench runs the fall to 1.0 V.
