@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/estro.toml
 JOBS    ?= 2
 
-.PHONY: all gmid test system signoff clean
+.PHONY: all gmid test system signoff clean nodesets
 
 all: gmid rtl
 
@@ -38,3 +38,10 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Generated nodesets (committed beside their generator)
+# ------------------------------------------------------------------------------
+nodesets:
+	$(PYTHON) -m estro.nodesets 2.85 1 > benches/estro_nodeset_285_lvl1.spice
+	$(PYTHON) -m estro.nodesets 2.7 1 alone > benches/div_nodeset_270_lvl1.spice

@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------------
+# test_generated.py  Committed nodeset files match their generator
+# ------------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("file, arguments", [
+    ("benches/estro_nodeset_285_lvl1.spice", ["2.85", "1"]),
+    ("benches/div_nodeset_270_lvl1.spice", ["2.7", "1", "alone"]),
+])
+def test_nodeset_file_is_current(file, arguments):
+    made = subprocess.run([sys.executable, "-m", "estro.nodesets", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout
+    assert (ROOT / file).read_text() == made
+
+
+def test_nodesets_follow_the_level():
+    from estro import nodesets
+    lines = nodesets.lines(2.64, 1)
+    assert ".nodeset v(xtop.tap)=0.42" in lines
+    assert ".nodeset v(xtop.xdiv.n11)=2.64" in lines
+    assert ".nodeset v(xtop.xdiv.n12)" not in " ".join(lines)
+    assert ".nodeset v(xtop.xdiv.n8)=1.92" in nodesets.lines(2.88, 0)
