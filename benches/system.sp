@@ -17,8 +17,11 @@ vpd   pd_src   0 pwl(0 0 3m 0 3.000005m {vdd} 3.5m {vdd} 3.500005m 0)
 vclk  clk_src  0 pulse(0 {vdd} 10u 5n 5n {period/2-5n} {period})
 vtest test_src 0 pwl(0 {vdd} 2.5m {vdd} 2.500005m 0)
 
+* KLU and the standard reltol halve the run; the figure is a clock count
+.option klu reltol=1e-3
+
 .save v(resetn) v(dec_l)
-.tran 1u 258m 0 2u
+.tran 1u 258m 0 10u
 
 * PD pulse: RESETN stays high
 .meas tran pd_resetn_min_v min v(resetn) from=2.9m to=4.9m

@@ -183,6 +183,13 @@ Benches and scripts
   the state reached from above.
 * In batch mode ngspice ran a deck's analysis again after its control section,
   and the co-simulated RTL can't run twice. Control sections end with quit.
+* The system bench ran 10 ms of its 258 ms in 175 s at reltol 1e-4 with a
+  2 us step limit, which projects to about 75 minutes against its 45. The
+  deck sets KLU, reltol 1e-3 and a 10 us step limit between clock edges,
+  which gave 87 s for the first 10 ms and 7.9 s for each further millisecond
+  of counting (``build/work/lead/sysprobe``, not kept). Trapezoidal
+  integration was faster again but let RESETN fall during the PD pulse, where
+  gear holds it high, so gear stays.
 * ngspice's ``.meas`` cannot use another measure's result in a ``when`` or
   ``at`` value at parse time. Those measures run in the control section.
 * The trip reader refused equal time stamps, which ngspice's printed precision

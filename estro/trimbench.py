@@ -156,7 +156,7 @@ def detect_bench():
     fall = spice_seconds(os.environ.get("SIGNOFF_TFALL", "100u"))
     start, stop, delay = 3.3, 1.0, 200e-6
     points = [(0, start), (delay, start), (delay + fall, stop)]
-    tstop = delay + fall * 1.2
+    tstop = delay + fall + max(0.2 * fall, 20e-6)
     times, vdda, resetn = bench.simulate(f"fall 3.3 to 1.0 V in {fall:g} s at {bench.temp:g} C",
                                          temp=bench.temp, lvl=TRIM_LEVEL, code=code,
                                          vdda_points=points + [(tstop, stop)], tstop=tstop,

@@ -27,12 +27,30 @@ reserved codes), less half the hysteresis referred to VDDA.
 
 ## 2. Results
 
-The figures below are schematic figures (no layout is drawn yet), from
-`signoff sim signoff/estro.toml BENCH --corner tt` on the commit that carries
-this table. The run of every row at every corner is `signoff run
-signoff/estro.toml`; rows still missed stand in `signoff/pending`.
+The table gives each row of the specification with its figure at tt, from
+the bench named beside it, and the state of the row at the other two corners
+(ss_cold: ss, -40 C, VCORE 1.62 V; ff_hot: ff, 85 C, VCORE 1.98 V). Every
+figure is from the schematic (no layout is drawn yet), read from `signoff run
+signoff/estro.toml` on commit 6a2bc8b, 2026-12-23, and stays open until a later
+run moves it. Rows still missed stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Bench | tt figure | ss_cold, ff_hot |
+|---|---|---|---|---|
+| trip_error | -4 to 4 % | trim | -1.23 to -0.13 % (5 levels, -40/27/85 C, code 9) | ss: 27 and 85 C met, -40 C no trip found; ff: -1.28 to 0.97 % |
+| trip_sigma | at most 0.02 V/V | mismatch | 0.0123 (30 samples, TRIM 8) | tt only |
+| detection | at least 2.49 V | detect | 2.547 V at -40 C (static trip 2.636 V) | ss: no trip found; ff: 2.406 V, missed |
+| hysteresis | 30 to 90 mV | hyst | 56.6 mV | ss: 174 mV, missed; ff: 71.1 mV |
+| quiescent | at most 1.5 uA | iq | 0.774 uA | tt only |
+| powerup_release | at least 0 mV | powerup | 507 mV | ss: 0 mV; ff: 34.6 mV |
+| powerup_low | at most 0.15 V | powerup | 2.2 nV | met at both |
+| bias_startup | at most 1.8 V | powerup | 1.112 V | ss: 1.370 V; ff: 0.999 V |
+| bias_restart (own row) | at most 488 us | powerup | 0.995 us | ss: 1.395 us; ff: 0.795 us |
+| cold_engage_step (own row) | at most 5 mV | coldset | 0.87 mV | ss: 0.46 mV; ff: 0.64 mV (`signoff sim`, commit f978833) |
+| function_typ, function | 8192 to 8194 clocks | system | SYSTEM_TT | SYSTEM_CORNERS |
+| quiescent_hot (stretch) | at most 3 uA | iq | | ff: 8.73 uA, missed |
+| detection_fast (stretch) | at least 2.49 V | detect | no fall of RESETN within 2 us of the ramp's end | ff: 1.614 V, missed |
+| model_match | at most 25 mV | model | not built | |
+| logic and flow rows | | logic, flow | not built | |
 
 ## 3. Use
 
@@ -57,9 +75,21 @@ each configuration in `signoff/`.
 
 ## 4. CPU time at the typical corner
 
-The table gives each bench's CPU time at tt, read from its run on this machine.
+The table gives each bench's time at tt.
 
-CPU_TABLE
+| Bench | What runs | Time at tt (s) |
+|---|---|---|
+| trim | search at 27 C (5 ramps) and 5 levels, one temperature | 219 to 299 |
+| detect | search, static trip and one fall | 161 |
+| mismatch | one sample (30 in the row) | 31 |
+| hyst | slow ramps down and up | 41 |
+| iq | 6 ms transient | 9 |
+| powerup | power-up, slow rise, PD pulse | 107 |
+| system | 258 ms with the RTL in d_cosim | SYSTEM_CPU |
+
+Each ngspice run is single-threaded, so these wall times, read from the run
+folders of the full sign-off run above with other benches sharing the eight
+cores, are close to the CPU time of each.
 
 ## 5. Documents
 
