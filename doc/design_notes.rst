@@ -190,6 +190,10 @@ Benches and scripts
   of counting (``build/work/lead/sysprobe``, not kept). Trapezoidal
   integration was faster again but let RESETN fall during the PD pulse, where
   gear holds it high, so gear stays.
+* At ss, -40 C the system bench gives no release count: after the brown-out
+  DEC_L rises 140 ms after VDDA recovers, because Cff is engaged only while
+  DEC_H is high and the 2 pF Cb charges through a picoamp string. This is the
+  second review's case R4, and it stays open with the row function.
 * ngspice's ``.meas`` cannot use another measure's result in a ``when`` or
   ``at`` value at parse time. Those measures run in the control section.
 * The trip reader refused equal time stamps, which ngspice's printed precision

@@ -15,7 +15,7 @@ The VCORE side decodes the pins and counts the release. The VDDA side holds
 the analog core.
 
     VCORE side                          | VDDA side
-    LVL  -> estro_lvldec -SEL[4:1]-> estro_lsup x4  -BYP_N[4:1]-> estro_div (48 quarter units, tap at 7/4T,
+    LVL  -> estro_lvldec -SEL[4:1]-> estro_lsup x4  -BYP_N[4:1]-> estro_div (48 quarter units, tap at quarter 7,
     TRIM -> estro_trimdec -T[15:1]-> estro_lsup x15 -SEG[15:1]--> estro_ref   bypass S1..S4, PD switch, Cb, Cff) -TAP-+
     PD  --------------------------> estro_lsup x1  -PD_H-------> div, comp, bias                                      |
                                         |  estro_ref -VREF (0.42 V)------------------------------------------------->+-> estro_comp -DEC_H-+
@@ -31,8 +31,9 @@ The table gives each row of the specification with its figure at tt, from
 the bench named beside it, and the state of the row at the other two corners
 (ss_cold: ss, -40 C, VCORE 1.62 V; ff_hot: ff, 85 C, VCORE 1.98 V). Every
 figure is from the schematic (no layout is drawn yet), read from `signoff run
-signoff/estro.toml` on commit 6a2bc8b, 2026-12-23, and stays open until a later
-run moves it. Rows still missed stand in `signoff/pending`.
+signoff/estro.toml` on commit 6a2bc8b, 2026-12-23, except where a cell names
+another run. Rows still missed stand in `signoff/pending`, each with its
+reason.
 
 | Row | Limit | Bench | tt figure | ss_cold, ff_hot |
 |---|---|---|---|---|
@@ -46,7 +47,7 @@ run moves it. Rows still missed stand in `signoff/pending`.
 | bias_startup | at most 1.8 V | powerup | 1.112 V | ss: 1.370 V; ff: 0.999 V |
 | bias_restart (own row) | at most 488 us | powerup | 0.995 us | ss: 1.395 us; ff: 0.795 us |
 | cold_engage_step (own row) | at most 5 mV | coldset | 0.87 mV | ss: 0.46 mV; ff: 0.64 mV (`signoff sim`, commit f978833) |
-| function_typ, function | 8192 to 8194 clocks | system | SYSTEM_TT | SYSTEM_CORNERS |
+| function_typ, function | 8192 to 8194 clocks | system | 8192.84 clocks from DEC_L's rise, RESETN held high through the PD pulse (`signoff sim`, commit ac1aa56) | ss: no release within the run (DEC_L rises 140 ms after VDDA recovers), missed; ff: 8192.25 clocks (same run) |
 | quiescent_hot (stretch) | at most 3 uA | iq | | ff: 8.73 uA, missed |
 | detection_fast (stretch) | at least 2.49 V | detect | no fall of RESETN within 2 us of the ramp's end | ff: 1.614 V, missed |
 | model_match | at most 25 mV | model | not built | |
@@ -85,7 +86,7 @@ The table gives each bench's time at tt.
 | hyst | slow ramps down and up | 41 |
 | iq | 6 ms transient | 9 |
 | powerup | power-up, slow rise, PD pulse | 107 |
-| system | 258 ms with the RTL in d_cosim | SYSTEM_CPU |
+| system | 258 ms with the RTL in d_cosim | 2019 (CPU, `signoff sim`, commit ac1aa56) |
 
 Each ngspice run is single-threaded, so these wall times, read from the run
 folders of the full sign-off run above with other benches sharing the eight
