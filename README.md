@@ -86,7 +86,7 @@ The table gives each bench's time at tt.
 | hyst | slow ramps down and up | 41 |
 | iq | 6 ms transient | 9 |
 | powerup | power-up, slow rise, PD pulse | 107 |
-| system | 258 ms with the RTL in d_cosim | 2019 (CPU, `signoff sim`, commit ac1aa56) |
+| system | 258 ms with the RTL in d_cosim | 2019 (CPU, `signoff sim`, commit ac1aa56); 2210 in the full CI run of commit dd7df8e |
 
 Each ngspice run is single-threaded, so these wall times, read from the run
 folders of the full sign-off run above with other benches sharing the eight
