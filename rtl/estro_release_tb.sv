@@ -91,6 +91,15 @@ module estro_release_tb;
     $display("      %s: released at edge %0d, %.3f periods", name, edges_since_rise, periods);
   endtask
 
+  // Short PD pulse, then DEC_L dips low as the bias restarts
+  task automatic pd_pulse_then_dip();
+    off_edge(0.5);
+    pd = 1'b1;
+    off_edge(0.5);
+    pd = 1'b0;
+    #20 dec_l = 1'b0;
+  endtask
+
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
@@ -185,11 +194,7 @@ module estro_release_tb;
     expect_release(8193, "release after PD brown-out");
 
     // PD with a brown-out right after the bias restart
-    off_edge(0.5);
-    pd = 1'b1;
-    off_edge(0.5);
-    pd = 1'b0;
-    #20 dec_l = 1'b0;
+    pd_pulse_then_dip();
     clocks(4);
     off_edge(0.5);
     dec_l = 1'b1;
@@ -202,11 +207,7 @@ module estro_release_tb;
     expect_release(8193, "release after late brown-out");
 
     // PD with DEC_L still low when the blanking expires
-    off_edge(0.5);
-    pd = 1'b1;
-    off_edge(0.5);
-    pd = 1'b0;
-    #20 dec_l = 1'b0;
+    pd_pulse_then_dip();
     clocks(15);
     #1 check(resetn === 1'b1, "blanking through 15 edges");
     clocks(1);
