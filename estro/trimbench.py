@@ -5,7 +5,7 @@
 
 Each simulation is a deck of its own in $SIGNOFF_DIR that includes
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the top level and the release RTL in
-d_cosim. Usage: python3 -m estro.trimbench trim|detect
+d_cosim. Usage: python3 -m estro.trimbench trim|detect|dip
 """
 import os
 import sys
@@ -17,12 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
 TRIM_LEVEL = 1
 TRIM_TEMP = 27.0
-SLOW_RATE = 1.0            # V/s
+SLOW_RATE = 1.0            # V/s, every level trip
+SEARCH_RATE = 10.0         # V/s, the 27 C search; the trim bench prints its lag against SLOW_RATE
 START_MARGIN = 0.03        # settled DC state this far above the expected trip
 SEARCH_SPAN = 0.03         # search ramps end this far below the target
 CHECK_SPAN = 0.08          # level ramps end this far below the level
 SETTLE = 1e-3              # s at the start level before the ramp
 TMAX = 100e-6
+DIP_RATE = 23e3            # V/s, 23 mV/us
 
 
 class Bench:
@@ -98,13 +100,13 @@ class Bench:
     # --------------------------------------------------------------------------
     # Slow ramps
     # --------------------------------------------------------------------------
-    def falling_trip(self, temp, lvl, code, start, stop):
-        """Falling trip on a 1 V/s ramp from the settled state at start."""
-        ramp = (start - stop) / SLOW_RATE
+    def falling_trip(self, temp, lvl, code, start, stop, rate=SLOW_RATE):
+        """Falling trip on a ramp of rate V/s from the settled state at start."""
+        ramp = (start - stop) / rate
         points = [(0, start), (SETTLE, start), (SETTLE + ramp, stop)]
         times, vdda, resetn = self.simulate(f"LVL {lvl} TRIM {code} at {temp:g} C from {start:.4f} V",
                                             temp=temp, lvl=lvl, code=code, vdda_points=points,
-                                            tstop=SETTLE + ramp, good=start)
+                                            tstop=SETTLE + ramp, good=start, tmax=TMAX * SLOW_RATE / rate)
         tester.check_complete(vdda, stop)
         begin = next(index for index, time in enumerate(times) if time >= SETTLE)
         return tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], self.vcore / 2)
@@ -125,13 +127,14 @@ class Bench:
         high, low = target * (1 + START_MARGIN), target * (1 - SEARCH_SPAN)
 
         def measure(code):
-            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, high, low)
+            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, high, low, rate=SEARCH_RATE)
             return {"before": high, "after": low}.get(state, trip)
 
         code, trips = tester.search(measure, target)
         for measured, trip in trips.items():
             print(f"search_trip_code{measured}_v = {trip:.5f}")
         print(f"trim_code = {code}")
+        self.search_trips = trips
         return code
 
 
@@ -145,6 +148,11 @@ def trim_bench():
         trip = bench.level_trip(bench.temp, lvl, code, level)
         print(f"trip_lvl{lvl}_v = {trip:.5f}")
         print(f"trip_err_pct = {tester.trip_error_pct(trip, level):.4f}")
+
+        # At 27 C the chosen code was also read on the fast search ramp
+        if lvl == TRIM_LEVEL and bench.temp == TRIM_TEMP:
+            lag = 100.0 * (bench.search_trips[code] - trip) / level
+            print(f"search_lag_pct = {lag:.4f}")
 
 
 def detect_bench():
@@ -167,10 +175,35 @@ def detect_bench():
     reset, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], bench.vcore / 2)
     if state == "before":
         raise tester.TesterError("RESETN was already low before the fall began")
+
+    # A RESETN that never fell is given the lowest VDDA of the run, which fails the row
     if state == "after":
-        raise tester.TesterError(f"RESETN did not fall within {tstop - delay - fall:g} s of VDDA reaching 1.0 V")
+        reset = min(vdda[begin:])
+        print(f"note: RESETN did not fall within {tstop - delay - fall:g} s of VDDA reaching {stop} V",
+              file=sys.stderr)
     print(f"reset_vdda_v = {reset:.5f}")
     print(f"detect_margin_mv = {1000 * (reset - (level - 0.15)):.2f}")
+
+
+def dip_bench():
+    """Falls from 3.6 V at 23 mV/us at every level after the 27 C trim."""
+    bench = Bench()
+    code = bench.trim()
+    start, rate, settle = 3.6, DIP_RATE, 20e-6
+    for lvl, level in LEVELS.items():
+        stop = level * (1 - CHECK_SPAN)
+        tstop = settle + (start - stop) / rate
+        points = [(0, start), (settle, start), (tstop, stop)]
+        times, vdda, resetn = bench.simulate(f"LVL {lvl} fall from 3.6 V at {rate * 1e-3:g} mV/us",
+                                             temp=bench.temp, lvl=lvl, code=code, vdda_points=points,
+                                             tstop=tstop, tmax=0.2e-6, good=start)
+        tester.check_complete(vdda, stop)
+        begin = next(index for index, time in enumerate(times) if time >= settle)
+        trip, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], bench.vcore / 2)
+        if state == "before":
+            raise tester.TesterError(f"LVL {lvl}: RESETN was already low at 3.6 V")
+        print(f"dip_trip_lvl{lvl}_v = {trip:.5f}")
+        print(f"trip_ratio = {trip / level:.5f}")
 
 
 def spice_seconds(text):
@@ -182,7 +215,7 @@ def spice_seconds(text):
 
 
 def main():
-    benches = {"trim": trim_bench, "detect": detect_bench}
+    benches = {"trim": trim_bench, "detect": detect_bench, "dip": dip_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m estro.trimbench {'|'.join(benches)}")
     try:
