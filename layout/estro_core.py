@@ -3,7 +3,6 @@
 # estro_core.py  Drawn leaf cells of the ESTRO core
 # ------------------------------------------------------------------------------
 import argparse
-import math
 import pathlib
 
 import gdstk
@@ -38,6 +37,7 @@ CONT_PITCH   = 0.34
 SD           = 0.36   # source or drain region between gates
 ENDCAP       = 0.15
 GATE_CONTACT = 0.30   # diffusion edge to poly contact
+GATE_REACH   = GATE_CONTACT + CONT + 0.08
 NPC_GROW     = 0.10
 LI_END       = 0.09
 M1_WIDTH     = 0.26
@@ -65,7 +65,7 @@ def snap(value):
 # Drawing primitives
 # ------------------------------------------------------------------------------
 class Sheet:
-    """One cell under construction: rectangles by layer and the nets' tie points."""
+    """One cell under construction, kept as rectangles by layer until it is written."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
@@ -79,8 +79,8 @@ class Sheet:
     def label(self, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
 
-    def bbox(self, layers=None):
-        boxes = [box for layer, items in self.shapes.items() if layers is None or layer in layers for box in items]
+    def bbox(self):
+        boxes = [box for items in self.shapes.values() for box in items]
         return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
     def finish(self):
@@ -127,8 +127,8 @@ class Strip:
         self.sides = sides or ["top"] * len(gates)
         self.native = native
         self.length = len(gates) * l + len(diffs) * SD
-        self.below = GATE_CONTACT + CONT + 0.08 if "bot" in self.sides else ENDCAP
-        self.above = GATE_CONTACT + CONT + 0.08 if "top" in self.sides else ENDCAP
+        self.below = GATE_REACH if "bot" in self.sides else ENDCAP
+        self.above = GATE_REACH if "top" in self.sides else ENDCAP
 
     def draw(self, sheet, x, y):
         """Draws at diffusion corner (x, y); returns [(net, stub x, stub bottom y)]."""
@@ -152,10 +152,10 @@ class Strip:
             centre = left + l / 2
             if side == "top":
                 contact = y + w + GATE_CONTACT
-                sheet.rect(POLY, left, y - ENDCAP, left + l, contact + CONT + 0.08)
+                sheet.rect(POLY, left, y - ENDCAP, left + l, y + w + GATE_REACH)
             else:
                 contact = y - GATE_CONTACT - CONT
-                sheet.rect(POLY, left, contact - 0.08, left + l, y + w + ENDCAP)
+                sheet.rect(POLY, left, y - GATE_REACH, left + l, y + w + ENDCAP)
             sheet.rect(LICON, centre - CONT / 2, contact, centre + CONT / 2, contact + CONT)
             sheet.rect(NPC, centre - CONT / 2 - NPC_GROW, contact - NPC_GROW, centre + CONT / 2 + NPC_GROW,
                        contact + CONT + NPC_GROW)
@@ -240,6 +240,7 @@ def tie(sheet, ring_x, ring_y, net, trunks):
 
 def group(sheet, rows, x, y, width, trunks, kind, supply, native=False):
     """Rows inside one guard ring (and, for PMOS, its n-well and an outer p-tap ring)."""
+    assert all(strip.kind == kind for row in rows for strip in row.strips)
     t = TAP_WIDTH
     outer = kind == "p"
     ring_x, ring_y = x + (t + OUTER_RING if outer else 0), y + (t + OUTER_RING if outer else 0)
@@ -263,8 +264,9 @@ def group(sheet, rows, x, y, width, trunks, kind, supply, native=False):
     sheet.rect(HVNTM, ix0 + HVNTM_GROW, iy0 + HVNTM_GROW, ix1 - HVNTM_GROW, iy1 - HVNTM_GROW)
     if native:
         boxes = [s.box for row in rows for s in row.strips if s.native]
-        sheet.rect(LVTN, min(b[0] for b in boxes) - LVTN_GROW, min(b[1] for b in boxes) - 0.55 - LVTN_GROW,
-                   max(b[2] for b in boxes) + LVTN_GROW, max(b[3] for b in boxes) + 0.55 + LVTN_GROW)
+        reach = GATE_REACH + LVTN_GROW
+        sheet.rect(LVTN, min(b[0] for b in boxes) - LVTN_GROW, min(b[1] for b in boxes) - reach,
+                   max(b[2] for b in boxes) + LVTN_GROW, max(b[3] for b in boxes) + reach)
     return ring_top
 
 
@@ -349,7 +351,7 @@ def draw_comparator():
                   Strip(p, 1.0, 0.5, ["dec", "VDDA", "dec_n"], ["y", "dec"]),
                   Strip(p, 2.0, 0.5, ["DEC_H", "VDDA", "zb", "z", "zb"], ["z", "PD_H", "dec", "BIAS_OK"]))
 
-    # floorplan: trunks on the left, three NMOS rings, then the n-well
+    # floorplan: trunks on the left, two NMOS rings, then the n-well
     groups = [([logic_n, mirror] + tails, n, False), ([natives], n, True), ([copies] + loads + [logic_p], p, False)]
     inner = max(row.width for rows, _, _ in groups for row in rows)
     width = inner + 2 * (2 * TAP_WIDTH + OUTER_RING + RING_MARGIN)
@@ -373,7 +375,7 @@ CELLS = {"estro_comp": draw_comparator}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draws the ESTRO core leaf cells as GDS.")
     parser.add_argument("--out", default="build/layout", help="folder for CELL.gds")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args()
