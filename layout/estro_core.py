@@ -282,7 +282,7 @@ def draw_trunks(sheet, trunks, ports):
         for y in ys:
             via_stack(sheet, x, y)
         if net in ports:
-            sheet.label(net, x, (low + high) / 2)
+            sheet.label(net, x, min(ys))
 
 
 def markers(sheet):
