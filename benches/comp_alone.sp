@@ -3,9 +3,9 @@
 * comp_alone.sp  estro_comp alone: input hysteresis on a slow ramp
 * ------------------------------------------------------------------------------
 * IBN comes from one 25 nA unit into a kit diode of the tail's finger size.
-* The ramp moves 10 uV/us, so a 5 us decision adds about 0.1 mV to the
-* hysteresis. Trips are read at the sources, not the pins: as DEC_H moves, the
-* flip kicks the 1 Mohm pins by a few millivolts through the wiring.
+* Each microsecond of decision time adds 20 uV to the figure at this 10 uV/us
+* ramp. Trips are read at the sources, not the pins, because the flip kicks
+* the 1 Mohm pins by a few millivolts through the wiring as DEC_H moves.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/estro_comp.spice
