@@ -6,7 +6,9 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/estro_bias.spice
+.include ../cells/estro_ref.spice
 .temp 27
+.option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -23,9 +25,10 @@ rpdh pd_src pd_h 1k
 * ------------------------------------------------------------------------------
 xbias vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
 
-* Reference load: native at Vgs = 0 into a diode nfet_01v8, about 50 nA
-xnat  vdrain vref vref 0 sky130_fd_pr__nfet_05v0_nvt w=36 l=0.9 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xdio  vref   vref 0    0 sky130_fd_pr__nfet_01v8     w=8  l=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+* Reference load at code 8, segments from VCORE logic
+vseg  seg_on 0 dc 1.8
+rseg  seg_on seg 5k
+xref  vdda 0 vref seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_ref
 
 * Wire and gate loads
 cibn  ibn     0 100f
@@ -38,6 +41,7 @@ cok   bias_ok 0 20f
 * ------------------------------------------------------------------------------
 .control
 save v(vdda) v(bias_ok) v(vdrain) v(vref) v(ibn) v(pd_h) v(cold) i(vdda)
++ v(xbias.en) v(xbias.cold_n) v(xbias.cold_s)
 + @m.xbias.xn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbias.xnf.msky130_fd_pr__nfet_05v0_nvt[id]
 tran 0.2u 1350u
 let icore = @m.xbias.xn1.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -80,6 +84,26 @@ meas tran vibn_36    find v(ibn) at=450u
 meas tran vibn_18    find v(ibn) at=1349u
 meas tran ok_min     min v(bias_ok) from=450u to=1349u
 
+* COLD hold: the latch opens after the decision has settled, and PD leaves
+* COLD where it was
+let enhalf = v(xbias.en) - 0.5 * v(vdda)
+let decision = v(xbias.cold_n) - 0.5 * v(vdda)
+let ok_time = bias_ok_t
+meas tran en_up_t    when enhalf=0 rise=1 td=$&ok_time
+meas tran dec_at_en  find decision at=en_up_t
+meas tran dec_set    find decision at=190u
+meas tran en_back_t  when enhalf=0 rise=1 td=300u
+meas tran dec_at_back find decision at=en_back_t
+meas tran dec_back   find decision at=440u
+meas tran cold_pre   find v(cold) at=199u
+meas tran cold_hi    max v(cold) from=199u to=395u
+meas tran cold_lo    min v(cold) from=199u to=395u
+
+let en_delay_us    = (en_up_t - bias_ok_t) * 1e6
+let en_back_us     = (en_back_t - 300u) * 1e6
+let en_agrees      = (dec_at_en * dec_set) gt 0
+let back_agrees    = (dec_at_back * dec_back) gt 0
+let cold_glitch_v  = cold_hi - cold_lo
 let core_na        = icore_set * 1e9
 let bias_na        = (ivdda_33 - iload_33) * 1e9
 let load_na        = iload_33 * 1e9
@@ -113,5 +137,11 @@ echo "core_line_pct_per_v = $&line_core_pct"
 echo "ibn_1v8_v = $&vibn_18"
 echo "ibn_3v6_v = $&vibn_36"
 echo "bias_ok_min_sweep_v = $&ok_min"
+echo "cold_v_before_pd = $&cold_pre"
+echo "cold_glitch_pd_v = $&cold_glitch_v"
+echo "cold_hold_open_after_ok_us = $&en_delay_us"
+echo "cold_hold_open_after_pd_us = $&en_back_us"
+echo "cold_decision_settled_at_open = $&en_agrees"
+echo "cold_decision_settled_at_reopen = $&back_agrees"
 .endc
 .end

@@ -8,6 +8,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/estro_bias.spice
 .temp 27
+.option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500
 
 * ------------------------------------------------------------------------------
 * Supplies and devices under test

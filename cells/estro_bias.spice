@@ -109,10 +109,45 @@ Xp7a  cold_m vp  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16  nf=1 ad=0.1
 Xp7b  cold_h vp  cold_m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xp8   cold_s cold_n cold_h VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Output buffer
+* Decision buffer
 Xcp1  cold_n cold_s VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xcn1  cold_n cold_s VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xcp2  COLD cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xcn2  COLD cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* COLD hold
+* ------------------------------------------------------------------------------
+* COLD is latched while PD_H is high or BIAS_OK is low, so the divider keeps its
+* capacitive divider as it was through power-down and the restart. The latch
+* opens only after a further delay, because after PD the decision node starts
+* from wherever the leak left it and needs several us at ss, -40 C to return.
+
+* run = BIAS_OK and not PD_H
+Xrp1  run_n BIAS_OK VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xrp2  run_n pd_n    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xrn1  run_n BIAS_OK rn_m VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrn2  rn_m  pd_n    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Delay: a copy of Xp6 charges a gate capacitor, 6 us at tt, 13 us at ss, -40 C
+Xdp   dly   vp      VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xdr   dly   run_n   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdc   VSS   dly     VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=8  nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* Long first inverter limits the crowbar on the slow delay edge
+Xep1  en_n  dly     VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xen1  en_n  dly     VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xep2  en    en_n    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xen2  en    en_n    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Latch: pass gate from the decision, keeper from the output
+Xtn1  lat   en      cold_n VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp1  lat   en_n    cold_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn2  lat   en_n    keep   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp2  lat   en      keep   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xkp   keep  COLD    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xkn   keep  COLD    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Output
+Xcp2  COLD  lat     VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xcn2  COLD  lat     VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends estro_bias

@@ -34,6 +34,9 @@ endef
 
 $(foreach run,$(BIAS_RUNS) $(COMP_RUNS),$(eval $(call biascomp_rule,$(run))))
 
+# the bias benches load VDRAIN with the reference cell
+$(foreach run,$(BIAS_RUNS),$(eval $(call biascomp_log,$(run)): cells/estro_ref.spice))
+
 # ------------------------------------------------------------------------------
 # Targets
 # ------------------------------------------------------------------------------

@@ -5,7 +5,10 @@ PDK_ROOT ?= /opt/pdk
 REF_DIR  := build/ref
 REF_INIT := $(REF_DIR)/.spiceinit
 
-.PHONY: ref-v0 ref-bench
+# corner:vcore:vdda
+REF_CORNERS := tt:1.8:3.3 ss:1.62:3.0 ff:1.98:3.6
+
+.PHONY: ref-v0 ref-bench ref-trim
 
 $(REF_INIT):
 	mkdir -p $(REF_DIR)
@@ -15,14 +18,23 @@ $(REF_INIT):
 ref-v0: $(REF_INIT)
 	PDK_ROOT=$(PDK_ROOT) python3 -m estro.vzero $(REF_DIR) --jobs 2
 
-# reference at tt, ss and ff, then the divider fall at ss and -40 C
+# segment widths of the reference, printed with their VREF by corner
+ref-trim:
+	PDK_ROOT=$(PDK_ROOT) python3 -m estro.reftrim build/reftrim
+
+# reference with its bias block at tt, ss and ff, then the mismatch spread at tt
 ref-bench: $(REF_INIT)
-	for corner in tt ss ff; do \
-	  sed -e 's|/opt/pdk|$(PDK_ROOT)|' -e "s|sky130.lib.spice tt|sky130.lib.spice $$corner|" \
-	    benches/ref_char.sp > $(REF_DIR)/ref_char_$$corner.sp; \
+	for entry in $(REF_CORNERS); do \
+	  set -- $$(echo $$entry | tr ':' ' '); \
+	  sed -e 's|/opt/pdk|$(PDK_ROOT)|' -e "s|sky130.lib.spice tt$$|sky130.lib.spice $$1|" \
+	      -e "s|^let vcore = 1.8$$|let vcore = $$2|" -e "s|^let vidle = 3.3$$|let vidle = $$3|" \
+	    benches/ref_char.sp > $(REF_DIR)/ref_char_$$1.sp; \
 	done
-	sed -e 's|/opt/pdk|$(PDK_ROOT)|' benches/div_fall.sp > $(REF_DIR)/div_fall.sp
-	cd $(REF_DIR) && for deck in ref_char_tt ref_char_ss ref_char_ff div_fall; do \
+	sed -e 's|/opt/pdk|$(PDK_ROOT)|' benches/ref_mismatch.sp > $(REF_DIR)/ref_mismatch.sp
+	cd $(REF_DIR) && rm -f ref_bench.txt && for deck in ref_char_tt ref_char_ss ref_char_ff ref_mismatch; do \
 	  ngspice -b $$deck.sp > $$deck.log 2>&1 || exit 1; \
-	  echo "== $$deck"; grep -E '^[a-z0-9_]+ = ' $$deck.log; \
-	done | tee ref_bench.txt
+	  if grep -Eq '^(Error|ERROR)|[Ee]rror:|no such v' $$deck.log; then \
+	    grep -E '^(Error|ERROR)|[Ee]rror:|no such v' $$deck.log | head -3; exit 1; fi; \
+	  { echo "== $$deck"; grep -E '^[a-z0-9_-]+ [a-z0-9_]* ?= |^[a-z0-9_]+ = ' $$deck.log | awk '!seen[$$0]++'; } >> ref_bench.txt; \
+	done
+	cat $(REF_DIR)/ref_bench.txt
