@@ -81,15 +81,18 @@ Xibr  IBN  PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12
 * VDRAIN
 * ------------------------------------------------------------------------------
 * vg = Vsg(PMOS diode) + Vgs(native diode), both at 60 nA/um. The follower
-* runs near 1.3 nA/um, so VDRAIN is the PMOS Vsg plus a PTAT native
-* difference. Result 1.18 V at tt 27 C, falling about 1.3 mV/K.
+* runs near 5 nA/um at tt, so VDRAIN is the PMOS Vsg plus a PTAT native
+* difference. Result 1.14 V at tt 27 C, falling about 1.25 mV/K, which takes
+* about 23 uV/K off the reference's PTAT slope.
 * The PMOS diode's body is its own source, so VDDA does not reach vg.
 Xp5   vg   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 Xpa   vb   vb   vg   vg   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xnc   vb   vb   VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xvgr  vg   PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* Follower 40/2 for a 40 to 60 nA load; L = 2 um keeps DIBL low
+* Follower 40/2 carries the reference, 220 nA at tt and 2.3 uA at ff, 85 C.
+* It stays below 60 nA/um, and L = 2 um keeps DIBL low: VDRAIN moves 12 mV per
+* volt of VDDA and VREF at most 0.32 mV per volt at every corner.
 Xnf   VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=40   l=2   nf=4 ad=11.6   as=11.6   pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------

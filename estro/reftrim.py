@@ -1,17 +1,13 @@
 # ------------------------------------------------------------------------------
 # reftrim.py  Trim segment widths of the reference
 # ------------------------------------------------------------------------------
-"""Sizes the fixed part and the fifteen unary segments of the reference native.
+"""Sizes the fixed part and the fifteen trim segments of the reference native.
 
-Usage: python3 -m estro.reftrim [OUTDIR] [--passes N]
-
-The widths start from a geometric law and are corrected by simulation at tt and
-27 C until every code sits on a straight line of STEP_V per code through code 8.
-The script prints the device lines of the segments and their switches, and the
-VREF of every code at tt, ss and ff.
+Usage: python3 -m estro.reftrim [OUTDIR] [--passes N] [--diode-fingers N] [--switch-ratio X]
 """
 import argparse
 import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import spice
@@ -21,18 +17,29 @@ from . import spice
 # ------------------------------------------------------------------------------
 CODES = 16
 CENTRE_CODE = 8
-WIDTH_CODE8 = 10.5         # native width at code 8 (um)
-STEP_V = 0.0048            # VREF step per code
+CENTRE_V = 0.480
+WIDTH_CODE8 = 10.5         # first guess of the native width at code 8 (um)
+STEP_V = 0.0048
 SLOPE_V = 0.0345           # first guess of dVREF/d ln(W)
 FINGER_TARGET = 0.5        # segment fingers 0.5 to 1 um before correction
 FINGER_MIN = 0.45
 FIXED_FINGER = 0.48
 NATIVE_L = 0.9
-SWITCH_RATIO = 4.0         # switch width over segment width
+DIODE_FINGER = 0.45
+DIODE_L = 0.15
 SWITCH_MIN = 0.42
+SWITCH_FINGER_MAX = 4.0
 SWITCH_L = 0.5
-DRAIN_V = 1.14
+DRAIN_V = 1.14             # VDRAIN of the bias block at tt, 27 C
 CORNERS = {"tt": (27, 1.8), "ss": (-40, 1.62), "ff": (85, 1.98)}
+
+
+@dataclass(frozen=True)
+class Design:
+    cumulative: tuple      # native width on at each code (um)
+    counts: tuple          # fingers of the fixed part, then of each segment
+    diode_fingers: int
+    switch_ratio: float    # switch width over segment width
 
 
 def junction(width, fingers):
@@ -40,59 +47,52 @@ def junction(width, fingers):
             f"pd={2 * (width + 0.29 * fingers):.3f} ps={2 * (width + 0.29 * fingers):.3f}")
 
 
-def ideal_widths(ratio):
-    """Cumulative native width for codes 0 to 15."""
-    return [WIDTH_CODE8 * ratio ** (code - CENTRE_CODE) for code in range(CODES)]
+def first_design(diode_fingers, switch_ratio):
+    """Geometric widths; finger counts are fixed here, so the corrections stay continuous."""
+    ratio = math.exp(STEP_V / SLOPE_V)
+    cumulative = [WIDTH_CODE8 * ratio ** (code - CENTRE_CODE) for code in range(CODES)]
+    counts = [max(1, math.floor(cumulative[0] / FIXED_FINGER))]
+    counts += [max(1, math.floor((high - low) / FINGER_TARGET)) for low, high in zip(cumulative, cumulative[1:])]
+    return Design(tuple(cumulative), tuple(counts), diode_fingers, switch_ratio)
 
 
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-def finger_counts(cumulative):
-    """Finger count of each segment, fixed before the widths are corrected."""
-    fixed = max(1, math.floor(cumulative[0] / FIXED_FINGER))
-    return [fixed] + [max(1, math.floor((high - low) / FINGER_TARGET))
-                      for low, high in zip(cumulative, cumulative[1:])]
-
-
-def segment_lines(cumulative, counts):
-    fixed = cumulative[0]
-    fixed_fingers = counts[0]
-    if fixed / fixed_fingers < FINGER_MIN - 1e-9:
-        raise ValueError(f"fixed part of {fixed:.3f} um is under the {FINGER_MIN} um finger")
-    lines = [f"xnat0  VDRAIN VREF VREF   VREF sky130_fd_pr__nfet_05v0_nvt w={fixed:.3f} l={NATIVE_L} "
-             f"nf={fixed_fingers} {junction(fixed, fixed_fingers)}"]
+def device_lines(design):
+    widths = [design.cumulative[0]] + [high - low for low, high in zip(design.cumulative, design.cumulative[1:])]
+    for code, (width, count) in enumerate(zip(widths, design.counts)):
+        if width / count < FINGER_MIN - 1e-9:
+            raise ValueError(f"native part {code} of {width:.3f} um in {count} fingers is under {FINGER_MIN} um")
+    natives = [f"xnat0  VDRAIN VREF VREF   VREF sky130_fd_pr__nfet_05v0_nvt w={widths[0]:.3f} l={NATIVE_L} "
+               f"nf={design.counts[0]} {junction(widths[0], design.counts[0])}"]
     switches = []
     for code in range(1, CODES):
-        width = cumulative[code] - cumulative[code - 1]
-        count = counts[code]
-        if width / count < FINGER_MIN - 1e-9:
-            raise ValueError(f"segment {code} of {width:.3f} um is under the {FINGER_MIN} um finger")
-        lines.append(f"xnat{code:<3d}VDRAIN VREF src{code:<3d}VREF sky130_fd_pr__nfet_05v0_nvt w={width:.3f} "
-                     f"l={NATIVE_L} nf={count} {junction(width, count)}")
-        switch = max(SWITCH_MIN, SWITCH_RATIO * width)
-        switch_fingers = max(1, math.ceil(switch / 4.0))
+        width, count = widths[code], design.counts[code]
+        natives.append(f"xnat{code:<3d}VDRAIN VREF src{code:<3d}VREF sky130_fd_pr__nfet_05v0_nvt w={width:.3f} "
+                       f"l={NATIVE_L} nf={count} {junction(width, count)}")
+        switch = max(SWITCH_MIN, design.switch_ratio * width)
+        fingers = max(1, math.ceil(switch / SWITCH_FINGER_MAX))
         switches.append(f"xsw{code:<4d}src{code:<3d}SEG{code:<3d}VREF VREF sky130_fd_pr__nfet_g5v0d10v5 "
-                        f"w={switch:.3f} l={SWITCH_L} nf={switch_fingers} {junction(switch, switch_fingers)}")
-    return lines, switches
+                        f"w={switch:.3f} l={SWITCH_L} nf={fingers} {junction(switch, fingers)}")
+    return natives, switches
 
 
-def cell(cumulative, counts, diode_fingers, name):
-    natives, switches = segment_lines(cumulative, counts)
+def cell(design, name):
+    natives, switches = device_lines(design)
     ports = " ".join(f"SEG{code}" for code in range(1, CODES))
-    width = 0.45 * diode_fingers
+    width = DIODE_FINGER * design.diode_fingers
     return "\n".join([
         f".subckt {name} VDDA VSS VREF {ports} VDRAIN",
         *natives, *switches,
-        f"xdio VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w={width:.3f} l=0.15 nf={diode_fingers} "
-        f"{junction(width, diode_fingers)}",
+        f"xdio VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w={width:.3f} l={DIODE_L} nf={design.diode_fingers} "
+        f"{junction(width, design.diode_fingers)}",
         f".ends {name}", ""])
 
 
-def deck(process, temp, vcore, cumulative, counts, diode_fingers):
-    lines = [f"* trim sizing, {process}", spice.model_lines(process).strip(), f".temp {temp}",
-             cell(cumulative, counts, diode_fingers, "trial_ref"),
-             f"vdrain vdrain 0 dc {DRAIN_V}", f"vcore vcore 0 dc {vcore}"]
+def deck(process, temp, vcore, design):
+    lines = [f"* trim sizing, {process}, {temp} C", spice.model_lines(process).strip(), f".temp {temp}",
+             cell(design, "trial_ref"), f"vdrain vdrain 0 dc {DRAIN_V}", f"vcore vcore 0 dc {vcore}"]
     for code in range(CODES):
         segments = " ".join("vcore" if index <= code else "0" for index in range(1, CODES))
         lines.append(f"x{code} 0 0 vref{code} {segments} vdrain trial_ref")
@@ -101,14 +101,15 @@ def deck(process, temp, vcore, cumulative, counts, diode_fingers):
     return "\n".join(lines)
 
 
-def vrefs(process, temp, vcore, cumulative, counts, diode_fingers, folder):
+def vrefs(process, temp, vcore, design, folder):
+    """VREF of every code, one copy of the cell per code in one deck."""
     name = f"trim_{process}_{temp}"
-    log = spice.run(deck(process, temp, vcore, cumulative, counts, diode_fingers), folder, name)
+    log = spice.run(deck(process, temp, vcore, design), folder, name)
     values = {}
     for line in log.splitlines():
         if line.startswith("v(vref"):
-            name, value = line.split("=")
-            values[int(name.strip()[6:-1])] = float(value)
+            vector, value = line.split("=")
+            values[int(vector.strip()[6:-1])] = float(value)
     if len(values) != CODES:
         raise spice.SimulationError(f"{name}: {len(values)} codes read")
     return [values[code] for code in range(CODES)]
@@ -117,52 +118,50 @@ def vrefs(process, temp, vcore, cumulative, counts, diode_fingers, folder):
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
-def size(folder, passes, diode_fingers):
-    cumulative = ideal_widths(math.exp(STEP_V / SLOPE_V))
-    counts = finger_counts(cumulative)
+def size(design, folder, passes):
+    """Scales each cumulative width by the VREF error over the measured slope, at tt and 27 C."""
+    target = [CENTRE_V + STEP_V * (code - CENTRE_CODE) for code in range(CODES)]
     for number in range(passes):
-        values = vrefs("tt", 27, 1.8, cumulative, counts, diode_fingers, folder)
-        slope = (values[CODES - 1] - values[0]) / math.log(cumulative[CODES - 1] / cumulative[0])
-        target = [0.480 + STEP_V * (code - CENTRE_CODE) for code in range(CODES)]
+        values = vrefs("tt", 27, CORNERS["tt"][1], design, folder)
+        slope = (values[-1] - values[0]) / math.log(design.cumulative[-1] / design.cumulative[0])
         error = [value - goal for value, goal in zip(values, target)]
         print(f"pass {number}: slope {1000 * slope:.2f} mV, worst error {1000 * max(map(abs, error)):.3f} mV")
-        cumulative = [width * math.exp(-miss / slope) for width, miss in zip(cumulative, error)]
-        for code in range(1, CODES):
-            if cumulative[code] <= cumulative[code - 1]:
-                raise ValueError("widths no longer increase")
-    return cumulative, counts
+        cumulative = [width * math.exp(-miss / slope) for width, miss in zip(design.cumulative, error)]
+        if any(high <= low for low, high in zip(cumulative, cumulative[1:])):
+            raise ValueError("widths no longer increase with the code")
+        design = replace(design, cumulative=tuple(cumulative))
+    return design
 
 
 def main():
-    global SWITCH_RATIO
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default="build/reftrim")
-    parser.add_argument("--passes", type=int, default=4)
+    parser.add_argument("--passes", type=int, default=5)
     parser.add_argument("--diode-fingers", type=int, default=44)
     parser.add_argument("--switch-ratio", type=float, default=4.0)
     arguments = parser.parse_args()
-    SWITCH_RATIO = arguments.switch_ratio
-    cumulative, counts = size(arguments.folder, arguments.passes, arguments.diode_fingers)
-    natives, switches = segment_lines(cumulative, counts)
+    folder = Path(arguments.folder)
+
+    design = size(first_design(arguments.diode_fingers, arguments.switch_ratio), folder, arguments.passes)
+    natives, switches = device_lines(design)
     print("\n".join(natives + switches))
-    print(f"native width at code {CENTRE_CODE}: {cumulative[CENTRE_CODE]:.3f} um")
-    for process in CORNERS:
-        values = vrefs(process, 27, CORNERS[process][1], cumulative, counts, arguments.diode_fingers,
-                       arguments.folder)
+    print(f"native width at code {CENTRE_CODE}: {design.cumulative[CENTRE_CODE]:.3f} um")
+
+    # steps by corner at the trim temperature
+    for process, (_, vcore) in CORNERS.items():
+        values = vrefs(process, 27, vcore, design, folder)
         steps = [1000 * (high - low) for low, high in zip(values, values[1:])]
-        print(f"{process} 27 C: code8 {values[CENTRE_CODE]:.4f} V, code0 {values[0]:.4f}, code15 {values[-1]:.4f}, "
-              f"step {min(steps):.2f} to {max(steps):.2f} mV")
+        print(f"{process} 27 C: code8 {values[CENTRE_CODE]:.4f} V, code0 {values[0]:.4f}, "
+              f"code15 {values[-1]:.4f}, step {min(steps):.2f} to {max(steps):.2f} mV")
 
     # switch drop at the corner temperatures, against switches ten times wider
+    wide = replace(design, switch_ratio=10 * design.switch_ratio)
     for process, (temp, vcore) in CORNERS.items():
-        values = vrefs(process, temp, vcore, cumulative, counts, arguments.diode_fingers, arguments.folder)
-        SWITCH_RATIO = 10 * arguments.switch_ratio
-        wide = vrefs(process, temp, vcore, cumulative, counts, arguments.diode_fingers,
-                     Path(arguments.folder) / "wide")
-        SWITCH_RATIO = arguments.switch_ratio
-        drop = [1000 * (high - low) for low, high in zip(values, wide)]
-        print(f"{process} {temp} C: code8 {values[CENTRE_CODE]:.4f} V, switch loss {min(drop):.3f} to "
-              f"{max(drop):.3f} mV")
+        values = vrefs(process, temp, vcore, design, folder)
+        ideal = vrefs(process, temp, vcore, wide, folder / "wide")
+        loss = [1000 * (high - low) for low, high in zip(values, ideal)]
+        print(f"{process} {temp} C: code8 {values[CENTRE_CODE]:.4f} V, switch loss {min(loss):.3f} to "
+              f"{max(loss):.3f} mV")
 
 
 if __name__ == "__main__":

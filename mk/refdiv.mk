@@ -5,8 +5,8 @@ PDK_ROOT ?= /opt/pdk
 REF_DIR  := build/ref
 REF_INIT := $(REF_DIR)/.spiceinit
 
-# corner:vcore:vdda
-REF_CORNERS := tt:1.8:3.3 ss:1.62:3.0 ff:1.98:3.6
+# corner:vcore:vdda:temperature of the fall
+REF_CORNERS := tt:1.8:3.3:27 ss:1.62:3.0:-40 ff:1.98:3.6:85
 
 .PHONY: ref-v0 ref-bench ref-trim
 
@@ -22,16 +22,20 @@ ref-v0: $(REF_INIT)
 ref-trim:
 	PDK_ROOT=$(PDK_ROOT) python3 -m estro.reftrim build/reftrim
 
-# reference with its bias block at tt, ss and ff, then the mismatch spread at tt
+# reference with its bias block at tt, ss and ff, the 23 mV/us fall at the
+# sign-off corners, then the mismatch spread at tt
 ref-bench: $(REF_INIT)
 	for entry in $(REF_CORNERS); do \
 	  set -- $$(echo $$entry | tr ':' ' '); \
 	  sed -e 's|/opt/pdk|$(PDK_ROOT)|' -e "s|sky130.lib.spice tt$$|sky130.lib.spice $$1|" \
 	      -e "s|^let vcore = 1.8$$|let vcore = $$2|" -e "s|^let vidle = 3.3$$|let vidle = $$3|" \
 	    benches/ref_char.sp > $(REF_DIR)/ref_char_$$1.sp; \
+	  sed -e 's|/opt/pdk|$(PDK_ROOT)|' -e "s|sky130.lib.spice tt$$|sky130.lib.spice $$1|" \
+	      -e "s|^.temp 27$$|.temp $$4|" -e "s|dc 1.8$$|dc $$2|" \
+	    benches/ref_fall.sp > $(REF_DIR)/ref_fall_$$1.sp; \
 	done
 	sed -e 's|/opt/pdk|$(PDK_ROOT)|' benches/ref_mismatch.sp > $(REF_DIR)/ref_mismatch.sp
-	cd $(REF_DIR) && rm -f ref_bench.txt && for deck in ref_char_tt ref_char_ss ref_char_ff ref_mismatch; do \
+	cd $(REF_DIR) && rm -f ref_bench.txt && for deck in ref_char_tt ref_char_ss ref_char_ff ref_fall_tt ref_fall_ss ref_fall_ff ref_mismatch; do \
 	  ngspice -b $$deck.sp > $$deck.log 2>&1 || exit 1; \
 	  if grep -Eq '^(Error|ERROR)|[Ee]rror:|no such v' $$deck.log; then \
 	    grep -E '^(Error|ERROR)|[Ee]rror:|no such v' $$deck.log | head -3; exit 1; fi; \
