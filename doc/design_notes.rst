@@ -38,44 +38,59 @@ p-well, 0.9/0.15, 0.5/1                           0.419 / 0.436 / 0.405     8.18
 p-well, 8/0.15, 4/0.45 (chosen)                   0.429 / 0.440 / 0.439    0.309
 ================================================ ===================== ==========
 
-No configuration puts V0 within 2% of 0.48 V at every process corner, so each
-of the twelve divider units is built of four series quarter units and the tap
-is taken at the seventh quarter (0.42 V / 0.06 V). VREF is 0.42 V, the trip is
-VREF x 4T/7, and the levels stay 2.88 to 1.92 V. The chosen pair's V0 lies at
-or above 0.42 V at every corner, so at the code a corner needs VREF sits just
-below V0 and its cold drift is upward.
+The first cut read this sweep as no configuration within 2% of 0.48 V at
+every corner and built each divider unit of four quarter units with the tap at
+the seventh quarter (0.42 V). That string carried only 55 mV a diode at the
+trip and was far too slow when cold (section 2). The second cut keeps the
+twelve whole units with the tap at n2, so VREF is 0.48 V. It uses the p-well
+row of 0.9/0.15 um with 0.45 um fingers, whose V0 lies 2 to 18 mV below
+0.48 V, and pays for sitting above V0 with a PTAT slope.
 
 Reference characterisation
 --------------------------
 
-``make ref-bench`` runs ``benches/ref_char.sp`` on estro_ref alone at tt, ss
-and ff, with VDRAIN from a 1.2 V source through 10 kOhm, and
-``benches/div_fall.sp`` on the divider alone. The figures below are from that
-run on the schematic, at TRIM code 8 unless the row says otherwise.
+``make ref-bench`` runs ``benches/ref_char.sp`` on estro_ref with VDRAIN from
+estro_bias at tt, ss and ff (the native's drain also runs on a fixed 1.2 V copy
+to separate VDRAIN's share), ``benches/ref_fall.sp`` on the 3.3 to 1.0 V fall in
+100 us at each sign-off corner's temperature, and ``benches/ref_mismatch.sp``
+(30 instances, seed 1, tt). The figures below are from that run on the
+schematic of commit 278caa2, at TRIM code 8 and 27 C unless the row says
+otherwise.
 
-=================================== ========= ========= =========
-Figure                               tt        ss        ff
-=================================== ========= ========= =========
-VREF at 27 C, code 0 (V)              0.3872    0.4040    0.3888
-VREF at 27 C, code 8 (V)              0.4195    0.4334    0.4221
-VREF at 27 C, code 15 (V)             0.4492    0.4611    0.4525
-Step per code, mean (mV)               4.14      3.80      4.25
-VREF(-40 C) - VREF(27 C) (mV)         +0.38     -0.40     +2.64
-VREF span, -40 to 85 C (mV)            4.55      3.25      7.75
-dVREF/dVDRAIN (mV/V)                   0.81      0.77      0.81
-dVREF/dVDDA, VDRAIN fixed (mV/V)       0.029     0.023     0.039
-Reference current at 27 C (nA)         39.6      22.9      67.9
-=================================== ========= ========= =========
+======================================== ================= ================= =================
+Figure                                    tt                ss                ff
+======================================== ================= ================= =================
+VREF at code 0 / 8 / 15 (V)               0.4422 / 0.4800   0.4481 / 0.4810   0.4527 / 0.4933
+                                          / 0.5131          / 0.5127          / 0.5264
+Code nearest 0.48 V                       8                 8                 5
+Step mean / min / max (mV)                4.73 / 4.72 /     4.31 / 3.72 /     4.92 / 4.64 /
+                                          4.76              4.77              5.61
+VREF at -40 / 27 / 85 C (V)               0.4748 / 0.4799   0.4750 / 0.4809   0.4907 / 0.4933
+                                          / 0.4829          / 0.4837          / 0.4953
+Drift at -40 / 85 C from 27 C (%)         -1.07 / +0.62     -1.22 / +0.59     -0.53 / +0.40
+Slope, VDRAIN from bias / fixed (uV/K)    64.9 / 87.9       69.5 / 88.4       36.8 / 61.9
+VDRAIN slope with temperature (mV/K)      -1.25             -1.15             -1.32
+V0, fixed drain / bias drain (V)          0.458 / 0.464     0.462 / 0.467     0.475 / 0.482
+dVREF/dVDRAIN (mV/V)                      19.2              16.6              21.2
+Line, VDDA 1.8 to 3.6 V, steepest (mV/V)  0.30              0.32              0.30
+Reference current at -40 / 27 / 85 C (nA) 10.1 / 219 / 1170 3.40 / 98.3 / 601 29.5 / 484 / 2259
+VREF change on the 100 us fall (mV)       -0.23 (27 C)      -0.56 (-40 C)     -0.24 (85 C)
+======================================== ================= ================= =================
 
-VDRAIN moves by 0.012 V per volt of VDDA from 1.8 to 3.6 V (``make
-bias-bench``), so VREF moves by about 0.01 mV per volt of VDDA through the
-drain, well inside the 1 mV/V target of the line-sensitivity finding. With
-the bias block's own test load the same run gave 0.24 mV/V at tt.
+The native is 11.72 um wide at code 8 in fingers of at least 0.45 um, a fixed
+3.54 um part and 15 segments from 0.55 to 3.17 um, about 1.149 a code. The
+segment widths come from ``make ref-trim`` (``estro/reftrim.py``) and are
+corrected by simulation to 4.80 mV a code at tt. Sitting above V0 costs about
+3.8 to 4.0 uV/K for each mV, and VDRAIN's own drift takes -19 to -25 uV/K of
+the slope away. VREF's sigma over the 30 instances is 2.57 mV (0.53%), against
+its 1.2% share of the trip sigma. The VDRAIN follower stays at 40/2 um, carries
+2.25 uA at ff, 85 C, and VDRAIN moves by 0.012 V per volt of VDDA at every
+corner.
 
-On the divider alone at ss, -40 C (LVL 1, 3.3 to 1.0 V in 100 us), TAP
-crosses 0.42 V at VDDA 2.690 V with Cff engaged, 50 mV early. With the Cff
-switches held open the tap had not crossed by VDDA 1.69 V, the end of that
-run, so the uncompensated fall is more than 950 mV late.
+COLD sets at -6.5, 8.5 and -22.5 C and clears at -3.5, 12.5 and -19.5 C (tt, ss,
+ff, ``make bias-bench``). It is held by a latch while PD_H is high or BIAS_OK is
+low, and the latch opens 6.4 to 12.8 us after BIAS_OK rises. Over a PD pulse
+and the bias restart COLD moves by at most 3.1 mV.
 
 2. Failures and fixes
 =====================
@@ -90,8 +105,22 @@ Reference and divider
 * ngspice reported no valid model name at W/nf = 0.42 um, a floating-point
   effect at the bin edge. Fingers are 0.45 um or wider.
 * A p-well to deep n-well diode (``pw2dn``) on the native's isolated well
-  collapsed VREF to 0 V in the operating point. It was removed, so the p-well
-  junction of the native is not modelled in the schematic.
+  collapsed VREF to a few mV in the operating point, and the first cut dropped
+  it. The terminal order and units were right. The kit's card divides its
+  series resistance of 9e-10 ohm by the area in square micrometres, which
+  leaves about 5e11 S between the p-well terminal and the junction, and at
+  0.48 V double precision cannot resolve that drop. The reference carries a
+  local card with the kit's pw2dn parameters and no series resistance, as in
+  the kit's own no-resistor variant, which the combined library lacks.
+* Trim segments sized by a correction loop diverged when a correction changed
+  a finger count or took a finger under 0.45 um, which carries 5 to 10% more
+  current per um. Finger counts are fixed first, and every finger stays at
+  0.45 um or more.
+* The trim steps spread by corner (3.7 to 4.8 mV at ss, 4.6 to 5.6 mV at ff)
+  whatever the finger width, because dVREF/d ln W changes with the level
+  differently at each corner. Near the codes each corner needs the step is
+  4.3 to 4.9 mV. The largest ff step (code 0) is half a step of 0.57%, just
+  over the 0.55% residual share.
 * The divider's operating point at ss, -40 C was wrong with the default gmin,
   because the 1e-12 S shunts exceed the string's 5.8 pA. Every simulation runs
   with ``gmin=1e-15`` and gear integration.
@@ -146,6 +175,13 @@ Bias and comparator
   hysteresis comes from a 19 nA sink switched onto the winning side.
 * A pfet_g5v0d10v5 of L 32 um has no model bin (the bins stop at 20 um). Two
   devices of L 16 um are placed in series.
+* The latch that holds COLD flipped on the BIAS_OK edge under trapezoidal
+  integration with 0.2 us steps. With gear, which every sign-off run uses, it
+  holds, and the block benches use the sign-off options.
+* Without a delay the latch let COLD glitch after PD, because the COLD
+  decision node restarts from where the leak left it and takes several us at
+  ss, -40 C. The latch opens only after a 0.42/8 copy of the bias current has
+  charged a W 4, L 8 gate (6.4 us at tt, 12.8 us at ss, -40 C).
 * A pfet_01v8_lvt leakage device for COLD moved its threshold by +43 K at ss
   and -40 K at ff. A native at Vgs = 0 moves it by about 15 K, and COLD sets at
   -6.5, 8.5 and -22.5 C at tt, ss and ff.
