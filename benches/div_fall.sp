@@ -1,76 +1,112 @@
+* ESTRO divider: TAP on the 100 us fall, cold with Cb and Cff, warm string alone
 * ------------------------------------------------------------------------------
-* div_fall.sp  estro_div tap on a fast fall, ss, -40 C
+* div_fall.sp  estro_div on the 3.3 to 1.0 V fall, 2.64 V level
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../../cells/estro_div.spice
+.include ../../cells/estro_hold.spice
 
-.temp -40
-.param dech = 1
-.param cold = 1
-
-* The string carries a few pA at ss and -40 C, so gmin is lowered to keep the
-* simulator's own shunt conductances below the string current.
-.option method=gear gmin=1e-14 itl1=1000 itl6=500
+.option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500 rshunt=3e14
+.param coldv = 1
 
 * ------------------------------------------------------------------------------
 * Supply and controls
 * ------------------------------------------------------------------------------
-* 3.3 to 1.0 V in 100 us after 10 us at 3.3 V; LVL = 1 (T = 11, BYP_N1 low).
-vsup    vsup    0 pwl(0 3.3 10u 3.3 110u 1.0 150u 1.0)
-rsup    vsup    vdda 1
+* 3.3 to 1.0 V in 100 us after 10 us at 3.3 V; LVL 1 (T = 11, BYP_N1 low)
+vsup    vsup 0 pwl(0 3.3 10u 3.3 110u 1.0 150u 1.0)
+rsup    vsup vdda 1
 
-ebyp1   b1 0 vdda 0 0
-ebyp2   b2 0 vdda 0 1
-ebyp3   b3 0 vdda 0 1
-ebyp4   b4 0 vdda 0 1
-ecold   c1 0 vdda 0 {cold}
-edec    d1 0 vdda 0 {dech}
-vpd     p1 0 dc 0
+ebyp1   b1   0 vdda 0 0
+ebyp2   b2   0 vdda 0 1
+ebyp3   b3   0 vdda 0 1
+ebyp4   b4   0 vdda 0 1
+ecold   c1   0 vdda 0 {coldv}
+vpd     p1   0 dc 0
+rbyp1   b1   byp_n1  5k
+rbyp2   b2   byp_n2  5k
+rbyp3   b3   byp_n3  5k
+rbyp4   b4   byp_n4  5k
+rcold   c1   cold    5k
+rpd     p1   pd_h    5k
 
-* stand-ins for the reference and the bias (VREF, and IBN at 25 nA)
-vref    vref_src 0 dc 0.42
-rref    vref_src vref 10k
-vbias   vbias   0 dc 3.3
-ibias   vbias   ibn dc 25n
+* Reference stand-in with the diode's output impedance, and IBN at 25 nA
+vref    vref_src 0 dc 0.48
+rref    vref_src vref 200k
+cref    vref 0 20f
+vbias   vbias 0 dc 3.3
+ibias   vbias ibn dc 25n
 xnb     ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rbyp1   b1 byp_n1 5k
-rbyp2   b2 byp_n2 5k
-rbyp3   b3 byp_n3 5k
-rbyp4   b4 byp_n4 5k
-rcold   c1 cold   5k
-rdec    d1 dec_h  5k
-rpd     p1 pd_h   5k
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Device under test and its load
 * ------------------------------------------------------------------------------
-xdiv vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold dec_h vref ibn estro_div
+xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
+* Comparator input stage as the load: its native pair, tail, cascodes and
+* diode loads.
+* The whole comparator's bistable second stage kept the operating point at
+* ss, -40 C from converging.
+xinp  d1   tap_in tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinn  d2   vref   tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail tail ibn    0    0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcs1  a1   ibn    d1   0 sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs2  a2   ibn    d2   0 sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld1  a1   a1     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=4 nf=7 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xld2  a2   a2     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=4 nf=7 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
-* wire and comparator input load on TAP
-cwire tap 0 30f
+* routing to the comparator input
+rwire tap tap_in 10
+cwire tap_in 0 6f
 
 .control
-save v(vdda) v(tap)
-set vref = 0.42
-let trip_dc = $vref * 11 * 4 / 7
-echo "trip_dc_v = $&trip_dc"
+save v(vdda) v(tap) v(vref)
 
-* Cff engaged
-tran 0.1u 80u 0 0.5u
-meas tran t_cross when v(tap) = $vref fall = 1
+* Cold: Cb and Cff engaged
+option temp=-40
+tran 0.1u 120u 0 0.5u
+let ratio = v(tap)[0] / v(vdda)[0]
+let trip_dc = v(vref)[0] / ratio
+meas tran t_cross when v(tap) = v(vref) fall = 1
 meas tran vdda_cross find v(vdda) at = t_cross
 let lag = 1000 * (trip_dc - vdda_cross)
-echo "vdda_cross_cff_v = $&vdda_cross"
-echo "lag_cff_mv = $&lag"
+echo "cold_m40_trip_dc_v = $&trip_dc"
+echo "cold_m40_cross_v = $&vdda_cross"
+echo "cold_m40_lag_mv = $&lag"
 
-* Cff switch held open (DEC_H low), Cb still on
-alterparam dech = 0
+* Warm: string alone
+alterparam coldv = 0
 reset
-tran 0.1u 80u 0 0.5u
-meas tran t_cross when v(tap) = $vref fall = 1
+option temp=27
+tran 0.1u 120u 0 0.5u
+let ratio = v(tap)[0] / v(vdda)[0]
+let trip_dc = v(vref)[0] / ratio
+meas tran t_cross when v(tap) = v(vref) fall = 1
 meas tran vdda_cross find v(vdda) at = t_cross
 let lag = 1000 * (trip_dc - vdda_cross)
-echo "vdda_cross_open_v = $&vdda_cross"
-echo "lag_open_mv = $&lag"
+echo "warm_27_cross_v = $&vdda_cross"
+echo "warm_27_lag_mv = $&lag"
+
+reset
+option temp=85
+tran 0.1u 120u 0 0.5u
+let ratio = v(tap)[0] / v(vdda)[0]
+let trip_dc = v(vref)[0] / ratio
+meas tran t_cross when v(tap) = v(vref) fall = 1
+meas tran vdda_cross find v(vdda) at = t_cross
+let lag = 1000 * (trip_dc - vdda_cross)
+echo "warm_85_cross_v = $&vdda_cross"
+echo "warm_85_lag_mv = $&lag"
+
+* COLD may still be clear at 10 C at ss
+reset
+option temp=10
+tran 0.1u 120u 0 0.5u
+let ratio = v(tap)[0] / v(vdda)[0]
+let trip_dc = v(vref)[0] / ratio
+meas tran t_cross when v(tap) = v(vref) fall = 1
+meas tran vdda_cross find v(vdda) at = t_cross
+let lag = 1000 * (trip_dc - vdda_cross)
+echo "warm_10_cross_v = $&vdda_cross"
+echo "warm_10_lag_mv = $&lag"
+quit
 .endc
 .end

@@ -41,7 +41,7 @@ xlspd    VCORE VDDA VSS PD  PD_H  PD_HN  estro_lsup
 * ------------------------------------------------------------------------------
 xbias VDDA VSS PD_H IBN COLD BIAS_OK VDRAIN estro_bias
 xref  VDDA VSS VREF SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 SEG8 SEG9 SEG10 SEG11 SEG12 SEG13 SEG14 SEG15 VDRAIN estro_ref
-xdiv  VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD DEC_H VREF IBN estro_div
+xdiv  VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD IBN estro_div
 xcomp VDDA VSS TAP VREF IBN PD_H BIAS_OK DEC_H estro_comp
 
 * ------------------------------------------------------------------------------

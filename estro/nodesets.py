@@ -2,38 +2,30 @@
 # nodesets.py  Operating-point guesses for the divider string
 # ------------------------------------------------------------------------------
 """At ss and -40 C the string carries picoamperes and the operating point does
-not converge from zero. Seeding each quarter node at its share of VDDA, the
-plate hold bus near VREF, and DEC_H at VDDA (the state reached from above),
-gives the settled state.
+not converge from zero. Seeding each unit node at its share of VDDA, the plate
+hold bus at TAP, and DEC_H at VDDA (the state reached from above), gives the
+settled state.
 
 Usage: python3 -m estro.nodesets VDDA LVL [alone] > FILE  (alone: the divider as xdiv)
 """
 import sys
 
-QUARTERS = 4
-TAP_QUARTER = 7
 UNITS = 12
-HOLD_GUESS = 0.42          # V, the Cff plate hold bus follows VREF
+TAP_NODE = 2
 
 
-def node(quarter):
-    if quarter == TAP_QUARTER:
-        return "TAP"
-    if quarter % QUARTERS == 0:
-        return f"n{quarter // QUARTERS}"
-    return f"q{quarter}"
+def node(index):
+    return "TAP" if index == TAP_NODE else f"n{index}"
 
 
 def lines(vdda, lvl, divider="xtop.xdiv", tap="xtop.tap", decision="xtop.dec_h"):
     units = UNITS - lvl if 1 <= lvl <= 4 else UNITS
-    top = units * QUARTERS
     found = []
-    for quarter in range(1, UNITS * QUARTERS):
-        volts = vdda * min(quarter, top) / top
-        name = node(quarter)
-        path = tap if name == "TAP" else f"{divider}.{name}"
+    for index in range(1, UNITS):
+        volts = vdda * min(index, units) / units
+        path = tap if index == TAP_NODE else f"{divider}.{node(index)}"
         found.append(f".nodeset v({path})={volts:.6g}")
-    found.append(f".nodeset v({divider}.hold)={HOLD_GUESS:.6g}")
+    found.append(f".nodeset v({divider}.hold)={vdda * TAP_NODE / units:.6g}")
     if decision:
         found.append(f".nodeset v({decision})={vdda:.6g}")
     return found

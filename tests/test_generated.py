@@ -23,7 +23,12 @@ def test_nodeset_file_is_current(file, arguments):
 def test_nodesets_follow_the_level():
     from estro import nodesets
     lines = nodesets.lines(2.64, 1)
-    assert ".nodeset v(xtop.tap)=0.42" in lines
+    assert ".nodeset v(xtop.tap)=0.48" in lines
+    assert ".nodeset v(xtop.xdiv.hold)=0.48" in lines
+    assert ".nodeset v(xtop.xdiv.n3)=0.72" in lines
     assert ".nodeset v(xtop.xdiv.n11)=2.64" in lines
+    assert ".nodeset v(xtop.xdiv.n2)" not in " ".join(lines)
     assert ".nodeset v(xtop.xdiv.n12)" not in " ".join(lines)
     assert ".nodeset v(xtop.xdiv.n8)=1.92" in nodesets.lines(2.88, 0)
+    assert ".nodeset v(xtop.xdiv.n8)=1.92" in nodesets.lines(1.92, 4)
+    assert ".nodeset v(xtop.tap)=0.48" in nodesets.lines(1.92, 4)

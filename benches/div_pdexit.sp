@@ -1,0 +1,116 @@
+* ESTRO divider: TAP after power-down released at 0.9 times the level
+* ------------------------------------------------------------------------------
+* div_pdexit.sp  estro_div PD exit at 2.376 V, 2.64 V level
+* ------------------------------------------------------------------------------
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../../cells/estro_div.spice
+.include ../../cells/estro_hold.spice
+
+.option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500 rshunt=3e14
+.param coldv = 1
+
+* ------------------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------------------
+* PD from 50 us to 2.6 ms; VDDA falls from 3.3 to 2.376 V in power-down.
+* LVL 1 (T = 11, BYP_N1 low).
+vsup    vsup 0 pwl(0 3.3 100u 3.3 600u 2.376)
+rsup    vsup vdda 1
+
+ebyp1   b1   0 vdda 0 0
+ebyp2   b2   0 vdda 0 1
+ebyp3   b3   0 vdda 0 1
+ebyp4   b4   0 vdda 0 1
+ecold   c1   0 vdda 0 {coldv}
+xibr    ibn  pd_h 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vpd     p1   0 pwl(0 0 50u 0 50.01u 2.376 2600u 2.376 2600.01u 0)
+rbyp1   b1   byp_n1  5k
+rbyp2   b2   byp_n2  5k
+rbyp3   b3   byp_n3  5k
+rbyp4   b4   byp_n4  5k
+rcold   c1   cold    5k
+rpd     p1   pd_h    5k
+
+* Reference stand-in with the diode's output impedance, and IBN at 25 nA,
+* off and pulled down in power-down as the bias block does
+vref    vref_src 0 dc 0.48
+rref    vref_src vref 200k
+cref    vref 0 20f
+vbias   vbias 0 dc 3.3
+ibias   vbias ibn pwl(0 25n 50u 25n 50.01u 0 2600u 0 2600.01u 25n)
+xnb     ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Device under test and its load
+* ------------------------------------------------------------------------------
+xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
+* Comparator input stage as the load: its native pair, tail, cascodes and
+* diode loads.
+* The whole comparator's bistable second stage kept the operating point at
+* ss, -40 C from converging.
+xinp  d1   tap_in tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinn  d2   vref   tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail tail ibn    0    0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcs1  a1   ibn    d1   0 sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs2  a2   ibn    d2   0 sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld1  a1   a1     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=4 nf=7 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xld2  a2   a2     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=4 nf=7 ad=1.218 as=1.218 pd=8.98 ps=8.98
+
+* routing to the comparator input
+rwire tap tap_in 10
+cwire tap_in 0 6f
+
+.control
+save v(vdda) v(tap) v(vref)
+* TAP must fall below VREF less the hysteresis (0.47 V) well inside 488 us
+
+* cold_m40
+alterparam coldv = 1
+reset
+option temp=-40
+tran 1u 3100u 0 5u
+meas tran tap_release find v(tap) at = 2600u
+meas tran tap_late find v(tap) at = 3088u
+let settle = 0
+if tap_release > 0.47
+  meas tran t_low when v(tap) = 0.47 fall = last
+  let settle = 1e6 * (t_low - 2600u)
+end
+echo "pdexit_cold_m40_tap_release_v = $&tap_release"
+echo "pdexit_cold_m40_tap_488us_v = $&tap_late"
+echo "pdexit_cold_m40_settle_us = $&settle"
+
+* warm_27
+alterparam coldv = 0
+reset
+option temp=27
+tran 1u 3100u 0 5u
+meas tran tap_release find v(tap) at = 2600u
+meas tran tap_late find v(tap) at = 3088u
+let settle = 0
+if tap_release > 0.47
+  meas tran t_low when v(tap) = 0.47 fall = last
+  let settle = 1e6 * (t_low - 2600u)
+end
+echo "pdexit_warm_27_tap_release_v = $&tap_release"
+echo "pdexit_warm_27_tap_488us_v = $&tap_late"
+echo "pdexit_warm_27_settle_us = $&settle"
+
+* warm_20
+alterparam coldv = 0
+reset
+option temp=20
+tran 1u 3100u 0 5u
+meas tran tap_release find v(tap) at = 2600u
+meas tran tap_late find v(tap) at = 3088u
+let settle = 0
+if tap_release > 0.47
+  meas tran t_low when v(tap) = 0.47 fall = last
+  let settle = 1e6 * (t_low - 2600u)
+end
+echo "pdexit_warm_20_tap_release_v = $&tap_release"
+echo "pdexit_warm_20_tap_488us_v = $&tap_late"
+echo "pdexit_warm_20_settle_us = $&settle"
+quit
+.endc
+.end

@@ -1,0 +1,94 @@
+* ESTRO divider: TAP on 1 V/s ramps at -40 C with Cb and Cff engaged
+* ------------------------------------------------------------------------------
+* div_slow.sp  estro_div, slow fall and rise through the 2.64 V level
+* ------------------------------------------------------------------------------
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../../cells/estro_div.spice
+.include ../../cells/estro_hold.spice
+
+.option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500 rshunt=3e14
+.param coldv = 1
+.param vstart = 2.72
+.param vstop = 2.56
+
+* ------------------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------------------
+* 1 V/s from 3% beyond the trip, after 1 ms settled; LVL 1 (T = 11, BYP_N1 low)
+vsup    vsup 0 pwl(0 {vstart} 1m {vstart} 161m {vstop})
+rsup    vsup vdda 1
+
+ebyp1   b1   0 vdda 0 0
+ebyp2   b2   0 vdda 0 1
+ebyp3   b3   0 vdda 0 1
+ebyp4   b4   0 vdda 0 1
+ecold   c1   0 vdda 0 {coldv}
+vpd     p1   0 dc 0
+rbyp1   b1   byp_n1  5k
+rbyp2   b2   byp_n2  5k
+rbyp3   b3   byp_n3  5k
+rbyp4   b4   byp_n4  5k
+rcold   c1   cold    5k
+rpd     p1   pd_h    5k
+
+* Reference stand-in with the diode's output impedance, and IBN at 25 nA
+vref    vref_src 0 dc 0.48
+rref    vref_src vref 200k
+cref    vref 0 20f
+vbias   vbias 0 dc 3.3
+ibias   vbias ibn dc 25n
+xnb     ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Device under test and its load
+* ------------------------------------------------------------------------------
+xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
+* Comparator input stage as the load: its native pair, tail, cascodes and
+* diode loads.
+* The whole comparator's bistable second stage kept the operating point at
+* ss, -40 C from converging.
+xinp  d1   tap_in tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinn  d2   vref   tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail tail ibn    0    0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcs1  a1   ibn    d1   0 sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs2  a2   ibn    d2   0 sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld1  a1   a1     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=4 nf=7 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xld2  a2   a2     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.2 l=4 nf=7 ad=1.218 as=1.218 pd=8.98 ps=8.98
+
+* routing to the comparator input
+rwire tap tap_in 10
+cwire tap_in 0 6f
+
+.control
+save v(vdda) v(tap) v(vref)
+
+* fall
+alterparam vstart = 2.72
+alterparam vstop = 2.56
+reset
+option temp=-40
+tran 10u 161m 0 200u
+let ratio = v(tap)[0] / v(vdda)[0]
+let trip_dc = v(vref)[0] / ratio
+meas tran t_cross when v(tap) = v(vref) fall = 1
+meas tran vdda_cross find v(vdda) at = t_cross
+let lag = 100 * (vdda_cross / trip_dc - 1)
+echo "slow_fall_cross_v = $&vdda_cross"
+echo "slow_fall_lag_pct = $&lag"
+
+* rise
+alterparam vstart = 2.56
+alterparam vstop = 2.72
+reset
+option temp=-40
+tran 10u 161m 0 200u
+let ratio = v(tap)[0] / v(vdda)[0]
+let trip_dc = v(vref)[0] / ratio
+meas tran t_cross when v(tap) = v(vref) rise = 1
+meas tran vdda_cross find v(vdda) at = t_cross
+let lag = 100 * (vdda_cross / trip_dc - 1)
+echo "slow_rise_cross_v = $&vdda_cross"
+echo "slow_rise_lag_pct = $&lag"
+quit
+.endc
+.end
