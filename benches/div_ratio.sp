@@ -7,6 +7,9 @@
 .include ../../cells/estro_div.spice
 .include ../../cells/estro_hold.spice
 
+* The process is set on the .lib line and the temperature on .temp. Without
+* rshunt the ss, -40 C operating point fell back to a transient one at some
+* VDDA; 3e14 ohm carries 10 fA against tens of pA.
 .option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500 rshunt=3e14
 .param level = 2.64
 .param b1 = 0
@@ -95,7 +98,7 @@ let istring = 1e9 * i(vmeas)
 echo "ratio_err_pct_t8 = $&err"
 echo "pd_drop_mv_t8 = $&drop_pd"
 echo "byp_drop_mv_t8 = $&drop_byp"
-echo "string_na_t8_trip = $&istring"
+echo "divider_na_t8_trip = $&istring"
 
 alterparam level = 2.88
 alterparam b4 = 1
@@ -106,7 +109,7 @@ let drop_pd = 1000 * v(xdiv.n0)
 let istring = 1e9 * i(vmeas)
 echo "ratio_err_pct_t12 = $&err"
 echo "pd_drop_mv_t12 = $&drop_pd"
-echo "string_na_t12_trip = $&istring"
+echo "divider_na_t12_trip = $&istring"
 quit
 .endc
 .end

@@ -6,6 +6,9 @@
 .include ../../cells/estro_div.spice
 .include ../../cells/estro_hold.spice
 
+* The process is set on the .lib line and the control section sets the
+* temperature. Without rshunt the ss, -40 C operating point fell back to a
+* transient one at some VDDA; 3e14 ohm carries 10 fA against tens of pA.
 .option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500 rshunt=3e14
 .param coldv = 1
 .param vstart = 2.72
@@ -43,10 +46,10 @@ xnb     ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 * Device under test and its load
 * ------------------------------------------------------------------------------
 xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
-* Comparator input stage as the load: its native pair, tail, cascodes and
-* diode loads.
-* The whole comparator's bistable second stage kept the operating point at
-* ss, -40 C from converging.
+
+* Comparator input stage as the load (native pair, tail, cascodes, diodes). The
+* whole comparator's bistable second stage kept the ss, -40 C operating point
+* from converging, so it is left out.
 xinp  d1   tap_in tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xinn  d2   vref   tail 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtail tail ibn    0    0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58

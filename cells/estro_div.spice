@@ -10,32 +10,32 @@
 * unit (tt, 27 C). The model gives narrow fingers more current a micron, so the
 * finger width is part of the size. Each unit has its own n-well at its source,
 * drawn about 3.7 x 7 um.
-Xu1  n0   n0   n1   n1   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu2  n1   n1   TAP  TAP  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu3  TAP  TAP  n3   n3   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu4  n3   n3   n4   n4   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu5  n4   n4   n5   n5   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu6  n5   n5   n6   n6   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu7  n6   n6   n7   n7   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu8  n7   n7   n8   n8   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu9  n8   n8   n9   n9   sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu10 n9   n9   n10  n10  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu11 n10  n10  n11  n11  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
-Xu12 n11  n11  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 nf=4 ad=3 as=4.5 pd=2.4 ps=8.6
+Xu1    n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu2    n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu3    TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu4    n3     n3     n4   n4   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu5    n4     n4     n5   n5   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu6    n5     n5     n6   n6   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu7    n6     n6     n7   n7   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu8    n7     n7     n8   n8   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu9    n8     n8     n9   n9   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu10   n9     n9     n10  n10  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu11   n10    n10    n11  n11  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu12   n11    n11    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
 
 * well to substrate
-Xw1  VSS  n1   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw2  VSS  TAP  sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw3  VSS  n3   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw4  VSS  n4   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw5  VSS  n5   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw6  VSS  n6   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw7  VSS  n7   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw8  VSS  n8   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw9  VSS  n9   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw10 VSS  n10  sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw11 VSS  n11  sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
-Xw12 VSS  VDDA sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw1    VSS    n1     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw2    VSS    TAP    sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw3    VSS    n3     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw4    VSS    n4     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw5    VSS    n5     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw6    VSS    n6     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw7    VSS    n7     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw8    VSS    n8     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw9    VSS    n9     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw10   VSS    n10    sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw11   VSS    n11    sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw12   VSS    VDDA   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
 
 * ------------------------------------------------------------------------------
 * Power-down and bypass
@@ -43,98 +43,98 @@ Xw12 VSS  VDDA sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
 * The string opens in power-down only while COLD is clear (pd_on = PD_H nand
 * cold_n). A cold string keeps its ratio through power-down, because it would
 * take tens of ms to settle again from VDDA.
-Xpdp1 pd_on PD_H   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xpdp2 pd_on cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xpdn1 pd_on PD_H   pdm  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xpdn2 pdm   cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xpdp1  pd_on  PD_H   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xpdp2  pd_on  cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xpdn1  pd_on  PD_H   pdm  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xpdn2  pdm    cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * PD switch and bypasses are sized on the ff, 85 C string current at the trip
-Xpd   n0    pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 nf=8 ad=5.8  as=6.525   pd=44.64 ps=44.64
-Xbyp1 n11  BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6  as=12.32   pd=89.28 ps=89.28
-Xbyp2 n10  BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6  as=12.32   pd=89.28 ps=89.28
-Xbyp3 n9   BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6  as=12.32   pd=89.28 ps=89.28
-Xbyp4 n8   BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6  as=12.32   pd=89.28 ps=89.28
+Xpd    n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 nf=8  ad=5.8      as=7.25     pd=42.32    ps=52.9
+Xbyp1  n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
+Xbyp2  n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
+Xbyp3  n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
+Xbyp4  n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
 
 * ------------------------------------------------------------------------------
 * Capacitor select
 * ------------------------------------------------------------------------------
 * COLD alone engages Cb and the selected Cff segment, whatever the decision.
 * 5 V logic at minimum size; it carries no static current.
-Xcip cold_n COLD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xcin cold_n COLD   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xcip   cold_n COLD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xcin   cold_n COLD   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * Drivers of the TAP switch gates are long, so each edge takes tens of ns and
 * the gate charge spreads over the plate as it arrives. Logic-size drivers
 * kicked TAP by 12 mV for a nanosecond on every engagement.
-Xcbp  en_b   cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xcbn  en_b   cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xcbp   en_b   cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xcbn   en_b   cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * Cff segments follow Cb through en_b_n, so the first switch to close finds
 * 100 fF on TAP and the second finds Cb. Both closing at once doubled the kick.
-Xbnp  en_b_n en_b   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xbnn  en_b_n en_b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xbnp   en_b_n en_b   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xbnn   en_b_n en_b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * all_n is low while no bypass is on (T = 12)
-Xalp1 all_n  BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xalp2 all_n  BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xalp3 all_n  BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xalp4 all_n  BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xaln1 all_n  BYP_N1 alm1 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xaln2 alm1   BYP_N2 alm2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xaln3 alm2   BYP_N3 alm3 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xaln4 alm3   BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xalp1  all_n  BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xalp2  all_n  BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xalp3  all_n  BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xalp4  all_n  BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xaln1  all_n  BYP_N1 alm1 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xaln2  alm1   BYP_N2 alm2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xaln3  alm2   BYP_N3 alm3 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xaln4  alm3   BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * segment enables, en = en_b_n nor select_n, long as the drivers above
-Xe12p1 e12m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe12p2 en12   all_n  e12m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe12n1 en12   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe12n2 en12   all_n  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe11p1 e11m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe11p2 en11   BYP_N1 e11m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe11n1 en11   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe11n2 en11   BYP_N1 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe10p1 e10m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe10p2 en10   BYP_N2 e10m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe10n1 en10   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe10n2 en10   BYP_N2 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe9p1 e9m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe9p2 en9   BYP_N3 e9m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe9n1 en9   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe9n2 en9   BYP_N3 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe8p1 e8m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe8p2 en8   BYP_N4 e8m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe8n1 en8   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xe8n2 en8   BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xe12p1 e12m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe12p2 en12   all_n  e12m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe12n1 en12   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe12n2 en12   all_n  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11p1 e11m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11p2 en11   BYP_N1 e11m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11n1 en11   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11n2 en11   BYP_N1 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10p1 e10m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10p2 en10   BYP_N2 e10m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10n1 en10   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10n2 en10   BYP_N2 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9p1  e9m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9p2  en9    BYP_N3 e9m  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9n1  en9    en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9n2  en9    BYP_N3 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8p1  e8m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8p2  en8    BYP_N4 e8m  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8n1  en8    en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8n2  en8    BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * hold enables
-Xi12p en12_n en12   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xi12n en12_n en12   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xi11p en11_n en11   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xi11n en11_n en11   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xi10p en10_n en10   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xi10n en10_n en10   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xi9p en9_n  en9    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xi9n en9_n  en9    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xi8p en8_n  en8    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xi8n en8_n  en8    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xi12p  en12_n en12   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi12n  en12_n en12   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi11p  en11_n en11   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi11n  en11_n en11   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi10p  en10_n en10   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi10n  en10_n en10   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi9p   en9_n  en9    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi9n   en9_n  en9    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi8p   en8_n  en8    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi8n   en8_n  en8    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * ------------------------------------------------------------------------------
 * Plate switches
 * ------------------------------------------------------------------------------
 * Every plate sits on TAP or on the hold bus, never floating. NMOS only, so no
 * junction on TAP faces the VDDA well. Minimum size: 8 kOhm against 0.5 pF.
-Xsb   pb     en_b   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xhb   pb     cold_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xs12  p12    en12   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh12  p12    en12_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xs11  p11    en11   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh11  p11    en11_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xs10  p10    en10   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh10  p10    en10_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xs9   p9     en9    TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh9   p9     en9_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xs8   p8     en8    TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xh8   p8     en8_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xsb    pb     en_b   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xhb    pb     cold_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs12   p12    en12   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh12   p12    en12_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs11   p11    en11   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh11   p11    en11_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs10   p10    en10   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh10   p10    en10_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs9    p9     en9    TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh9    p9     en9_n  hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs8    p8     en8    TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh8    p8     en8_n  hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * ------------------------------------------------------------------------------
 * Plate hold
@@ -144,7 +144,7 @@ Xhold VDDA VSS TAP hold hold IBN estro_hold
 * Native clamp: holds the bus near -0.2 V once the follower stops at low VDDA,
 * before any plate switch (gate at VSS) can conduct backwards into TAP. L = 20
 * keeps its leak at 0.6 nA at ff, 85 C.
-Xcl   hold   VSS    VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xcl    hold   VSS    VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20  nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * ------------------------------------------------------------------------------
 * Capacitive divider
@@ -154,194 +154,194 @@ Xcl   hold   VSS    VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20  nf=1 ad=
 * tap's own parasitics worth about 5 units.
 
 * Cb
-Xcb1   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb2   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb3   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb4   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb5   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb6   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb7   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb8   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb9   VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb10  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb11  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb12  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb13  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb14  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb15  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb16  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb17  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb18  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb19  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb20  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb21  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb22  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb23  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb24  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb25  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb26  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb27  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb28  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb29  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb30  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb31  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb32  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb33  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb34  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb35  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb36  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb37  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb38  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb39  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb40  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb41  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb42  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb43  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb44  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb45  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb46  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb47  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb48  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb49  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb50  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb51  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb52  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb53  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb54  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb55  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb56  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb57  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb58  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb59  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb60  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb61  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb62  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb63  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb64  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb65  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb66  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb67  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb68  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb69  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb70  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb71  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb72  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb73  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb74  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xcb75  VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb1     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb2     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb3     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb4     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb5     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb6     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb7     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb8     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb9     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb10    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb11    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb12    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb13    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb14    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb15    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb16    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb17    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb18    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb19    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb20    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb21    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb22    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb23    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb24    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb25    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb26    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb27    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb28    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb29    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb30    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb31    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb32    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb33    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb34    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb35    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb36    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb37    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb38    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb39    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb40    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb41    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb42    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb43    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb44    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb45    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb46    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb47    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb48    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb49    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb50    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb51    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb52    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb53    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb54    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb55    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb56    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb57    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb58    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb59    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb60    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb61    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb62    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb63    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb64    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb65    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb66    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb67    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb68    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb69    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb70    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb71    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb72    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb73    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb74    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb75    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 * Cff, T = 12
-Xf12_1   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_2   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_3   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_4   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_5   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_6   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_7   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_8   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_9   VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_10  VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_11  VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_12  VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_13  VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_14  VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_15  VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf12_16  VDDA p12 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_1   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_2   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_3   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_4   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_5   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_6   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_7   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_8   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_9   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_10  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_11  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_12  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_13  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_14  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_15  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_16  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 * Cff, T = 11
-Xf11_1   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_2   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_3   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_4   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_5   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_6   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_7   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_8   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_9   VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_10  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_11  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_12  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_13  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_14  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_15  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_16  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_17  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf11_18  VDDA p11 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_1   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_2   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_3   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_4   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_5   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_6   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_7   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_8   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_9   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_10  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_11  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_12  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_13  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_14  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_15  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_16  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_17  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_18  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 * Cff, T = 10
-Xf10_1   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_2   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_3   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_4   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_5   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_6   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_7   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_8   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_9   VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_10  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_11  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_12  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_13  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_14  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_15  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_16  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_17  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_18  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_19  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf10_20  VDDA p10 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_1   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_2   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_3   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_4   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_5   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_6   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_7   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_8   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_9   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_10  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_11  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_12  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_13  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_14  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_15  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_16  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_17  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_18  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_19  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_20  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 * Cff, T = 9
-Xf9_1   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_2   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_3   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_4   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_5   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_6   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_7   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_8   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_9   VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_10  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_11  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_12  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_13  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_14  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_15  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_16  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_17  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_18  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_19  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_20  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_21  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_22  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf9_23  VDDA p9  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_1    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_2    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_3    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_4    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_5    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_6    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_7    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_8    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_9    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_10   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_11   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_12   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_13   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_14   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_15   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_16   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_17   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_18   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_19   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_20   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_21   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_22   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_23   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 * Cff, T = 8
-Xf8_1   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_2   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_3   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_4   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_5   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_6   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_7   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_8   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_9   VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_10  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_11  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_12  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_13  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_14  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_15  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_16  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_17  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_18  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_19  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_20  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_21  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_22  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_23  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_24  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_25  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_26  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
-Xf8_27  VDDA p8  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_1    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_2    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_3    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_4    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_5    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_6    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_7    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_8    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_9    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_10   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_11   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_12   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_13   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_14   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_15   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_16   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_17   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_18   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_19   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_20   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_21   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_22   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_23   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_24   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_25   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_26   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_27   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 .ends estro_div
