@@ -6,10 +6,11 @@
 * ------------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------------
-* 10/0.6 in four 2.5 um fingers: 6 um2 of gate for matching, 252 nA at 0.3 V a
-* unit (tt, 27 C). The model gives narrow fingers more current a micron, so the
-* finger width is part of the size. Each unit has its own n-well at its source,
-* drawn about 3.7 x 7 um.
+* 10/0.6 in four 2.5 um fingers: 252 nA at 0.3 V a unit (tt, 27 C) and a 23 mV
+* lag on the warm 100 us fall at ss. The model gives narrow fingers more current
+* a micron, so the finger width is part of the size. 6 um2 of gate gives a ratio
+* sigma near 1.1%; twice the area would double the warm lag. Each unit has its
+* own n-well at its source, drawn about 3.7 x 7 um.
 Xu1    n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
 Xu2    n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
 Xu3    TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
@@ -49,6 +50,7 @@ Xpdn1  pd_on  PD_H   pdm  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 Xpdn2  pdm    cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * PD switch and bypasses are sized on the ff, 85 C string current at the trip
+* (2.4 uA), where they move the ratio by at most 0.03% at any level.
 Xpd    n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 nf=8  ad=5.8      as=7.25     pd=42.32    ps=52.9
 Xbyp1  n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
 Xbyp2  n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
@@ -149,9 +151,18 @@ Xcl    hold   VSS    VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20  nf=1  a
 * ------------------------------------------------------------------------------
 * Capacitive divider
 * ------------------------------------------------------------------------------
-* Equal 2.95 x 2.95 um MIM units. Cff(T) / (Cff(T) + Cb + C_TAP) = 2/T is set by the
-* counts: Cb 75 units, and Cff 16, 18, 20, 23, 27 units for T = 12 to 8, with the
-* tap's own parasitics worth about 5 units.
+* Equal 2.95 x 2.95 um MIM units of 19.2 fF. Cff/(Cff + Cb + C_TAP) = 2/T is
+* set by the counts, for an effective C_TAP of 5.4 units (string wells and
+* gates, switch junctions and the comparator input, from the cold falls). Eighty
+* units in Cb + C_TAP put every Cff within 1.3% of its exact count.
+*
+*   Segment    T    Units   C (fF)
+*   Cb         -    75      1442
+*   Cff12      12   16      308
+*   Cff11      11   18      346
+*   Cff10      10   20      384
+*   Cff9       9    23      442
+*   Cff8       8    27      519
 
 * Cb
 Xcb1     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
