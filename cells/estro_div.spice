@@ -166,6 +166,9 @@ Xcl    hold   VSS    VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20  nf=1  a
 *   Cff9       9    23      442
 *   Cff8       8    27      519
 
+* The unit lines from here to the end are typed out by estro/divcaps.py
+* (python3 -m estro.divcaps). Change the counts there, not here.
+
 * Cb
 Xcb1     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 Xcb2     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95

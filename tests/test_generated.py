@@ -32,3 +32,12 @@ def test_nodesets_follow_the_level():
     assert ".nodeset v(xtop.xdiv.n8)=1.92" in nodesets.lines(2.88, 0)
     assert ".nodeset v(xtop.xdiv.n8)=1.92" in nodesets.lines(1.92, 4)
     assert ".nodeset v(xtop.tap)=0.48" in nodesets.lines(1.92, 4)
+
+
+def test_divider_units_match_their_generator():
+    from estro import divcaps
+    cell = (ROOT / "cells/estro_div.spice").read_text().splitlines()
+    made = divcaps.lines()
+    start = cell.index(made[0])
+    assert cell[start:start + len(made)] == made
+    assert cell[start + len(made):] == ["", ".ends estro_div"]
