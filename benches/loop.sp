@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * loop.sp  estro_hold stability, Middlebrook double injection
 * ------------------------------------------------------------------------------
-* The follower alone at VDDA = {vdda}, IN at the tap voltage, loaded by every
+* The follower at VDDA = {vdda}, biased by estro_bias, IN at the tap voltage, loaded by every
 * plate that the divider holds while COLD is clear, each through its own hold
 * switch, and by the native clamp. The loop is broken between OUT and FB.
 .param vzac = 1
@@ -13,9 +13,13 @@
 * ------------------------------------------------------------------------------
 vsup  vsup  0 dc {vdda}
 rsup  vsup  vdda 1
-vbias vbias 0 dc 3.3
-ibn   vbias ibn dc 25n
-xnb   ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vcore vcore 0 dc {vdd}
+
+* IBN from the bias block, enabled through the PD shifter as in the macro
+vpd   pd_src 0 dc 0
+rpd   pd_src pd 1k
+xlspd vcore vdda 0 pd pd_h pd_hn estro_lsup
+xbias vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
 vin   vin_src 0 dc 0.48
 rin   vin_src in 100k
 
