@@ -35,10 +35,10 @@ Xndn  vn   PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* START = NOR(BIAS_OK, PD_H) and its inverse
-Xsp1  st1  BIAS_OK VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* START = NOR(ok_b, PD_H) and its inverse
+Xsp1  st1  ok_b    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xsp2  start PD_H  st1  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xsn1  start BIAS_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xsn1  start ok_b    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xsn2  start PD_H  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xsp3  start_n start VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xsn3  start_n start VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -48,7 +48,7 @@ Xsn3  start_n start VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0
 Xinj  vn   start_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
-* BIAS_OK
+* Core ready
 * ------------------------------------------------------------------------------
 * A half copy of Xp1 against a triple device on the source of Xn2. The
 * triple wins 3:1 while the degeneration is small and carries 3/8 of the copy
@@ -59,15 +59,15 @@ Xinj  vn   start_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1
 Xp3   ok   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xnd   ok   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3    l=4   nf=3 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* Native leak keeps ok low if the core ever stops with BIAS_OK high
+* Native leak keeps ok low if the core ever stops with ok high
 Xnlk  ok   VSS  VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xokr  ok   PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Output buffer
 Xop1  ok_n ok   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xon1  ok_n ok   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xop2  BIAS_OK ok_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xon2  BIAS_OK ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xop2  ok_b    ok_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xon2  ok_b    ok_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * IBN
@@ -119,15 +119,15 @@ Xcn1  cold_n cold_s VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=
 * ------------------------------------------------------------------------------
 * COLD hold
 * ------------------------------------------------------------------------------
-* COLD is latched while PD_H is high or BIAS_OK is low, so the divider keeps its
+* COLD is latched while PD_H is high or ok_b is low, so the divider keeps its
 * capacitive divider as it was through power-down and the restart. The latch
 * opens only after a further delay, because after PD the decision node starts
 * from wherever the leak left it and needs several us at ss, -40 C to return.
 
-* run = BIAS_OK and not PD_H
-Xrp1  run_n BIAS_OK VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* run = ok_b and not PD_H
+Xrp1  run_n ok_b    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xrp2  run_n pd_n    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xrn1  run_n BIAS_OK rn_m VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrn1  run_n ok_b    rn_m VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrn2  rn_m  pd_n    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Delay: a copy of Xp6 charges a gate capacitor, 6 us at tt, 13 us at ss, -40 C
@@ -149,8 +149,23 @@ Xtp2  lat   en      keep   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 a
 Xkp   keep  COLD    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xkn   keep  COLD    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* Power-up state: the cap holds lat low against the output PMOS's gate
+* coupling on a VDDA ramp, so COLD starts set and a cold string is never left
+* alone on a fast power-up. A warm part clears it when the latch first opens.
+Xlc   VSS   lat     sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
 * Output
 Xcp2  COLD  lat     VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xcn2  COLD  lat     VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* BIAS_OK
+* ------------------------------------------------------------------------------
+* The port follows the delayed enable, not ok_b, so the comparator's output is
+* released only once its stages have settled. At ss, -40 C the comparator
+* restarting after PD pulsed its decision low for 1 us about 11 us after ok_b,
+* which ended the release logic's PD blanking and cleared its count.
+Xbop  BIAS_OK en_n  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xbon  BIAS_OK en_n  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends estro_bias

@@ -29,16 +29,27 @@ module estro_release (CLK, DEC_L, TEST, PD, RESETN);
   // outputs defined once DEC_L has been low with PD high, or low across the
   // 16 clocks of one window.
   logic [BLANK_CLOCKS-1:0] window;
-  logic                    dec_rose;
+  logic                    dec_first, dec_last, dec_rose;
   wire                     blank;
 
   always_ff @(posedge CLK or posedge PD)
     if (PD) window <= '1;
     else    window <= {window[BLANK_CLOCKS-2:0], 1'b0};
 
-  always_ff @(posedge DEC_L or posedge PD)
-    if (PD) dec_rose <= 1'b0;
-    else    dec_rose <= 1'b1;
+  // The window closes early once DEC_L is seen high at two clock edges in a
+  // row, not at its first rise. The comparator restarting after PD can chatter
+  // for a microsecond (seen at ss, -40 C), and a low pulse after an
+  // unsynchronised rise cleared the count.
+  always_ff @(posedge CLK or posedge PD)
+    if (PD) begin
+      dec_first <= 1'b0;
+      dec_last  <= 1'b0;
+      dec_rose  <= 1'b0;
+    end else begin
+      dec_first <= DEC_L;
+      dec_last  <= dec_first;
+      dec_rose  <= dec_rose | (dec_first & dec_last);
+    end
 
   // window and dec_rose are settled before PD falls, so blank rises cleanly
   // with PD and falls on a single flop edge. PD rising closes an open window,

@@ -193,6 +193,20 @@ module estro_release_tb;
     dec_l = 1'b1;
     expect_release(8193, "release after PD brown-out");
 
+    // PD with the comparator chattering as it restarts
+    off_edge(0.5);
+    pd = 1'b1;
+    clocks(3);
+    off_edge(0.7);
+    pd = 1'b0;
+    #20 dec_l = 1'b0;
+    #15000 dec_l = 1'b1;
+    #200 dec_l = 1'b0;
+    #1 check(resetn === 1'b1, "restart chatter inside blanking");
+    #300 dec_l = 1'b1;
+    clocks(20);
+    check(resetn === 1'b1, "count kept through restart chatter");
+
     // PD with a brown-out right after the bias restart
     pd_pulse_then_dip();
     clocks(4);
