@@ -92,6 +92,58 @@ ff, ``make bias-bench``). It is held by a latch while PD_H is high or BIAS_OK is
 low, and the latch opens 6.4 to 12.8 us after BIAS_OK rises. Over a PD pulse
 and the bias restart COLD moves by at most 3.1 mV.
 
+Divider
+-------
+
+The string is twelve pfet_01v8_lvt units of W 10, L 0.6 um in four 2.5 um
+fingers (6 um2), each in its own n-well at its source, with TAP at n2. Cb and
+every Cff segment are made of 2.95 um square cap_mim_m3_1 units of 19.2 fF,
+engaged while COLD is set and held on the hold bus, driven by the estro_hold
+follower, while it is clear. The counts put Cb and the tap's own parasitics
+(5.4 units, found from the cold falls) near 80 units, so every Cff is within
+1.3% of its exact count.
+
+=========== ===== ======= ========
+Segment      T    Units   C (fF)
+=========== ===== ======= ========
+Cb           -    75      1442
+Cff12        12   16      308
+Cff11        11   18      346
+Cff10        10   20      384
+Cff9         9    23      442
+Cff8         8    27      519
+=========== ===== ======= ========
+
+The figures below are from the divider's own decks (``benches/div_fall.sp``,
+``div_early.sp``, ``div_pdexit.sp``, ``div_slow.sp``, ``div_mismatch.sp`` and
+``loop.sp``) on the schematic of commit 49c8098, with the comparator's input
+stage as TAP's load. A negative lag means that TAP crossed early.
+
+========================================== ========= ========= =========
+Figure                                      tt        ss        ff
+========================================== ========= ========= =========
+String current, 27 C, 3.3 V, LVL 1 (nA)     252       40.8      5030 (85 C)
+Cold fall lag, -40 C, COLD set (mV)         +0.42     -4.23     -0.40
+Warm fall lag, 27 C (mV)                    3.28      23.3      0.54
+Warm fall lag, 85 C (mV)                    0.44      2.36      -0.06
+Warm fall lag, 10 C, COLD clear (mV)        6.7       56.2      1.0
+Most early trip from 3.6 V, any level (%)   +0.18     +0.28     +0.06
+Phase margin of the follower (deg)          88.7      88.8      88.7
+Follower offset (mV)                        +0.70     -1.87     +3.36
+PD exit, warm, COLD clear, 27 C (us)        0.70      4.86      0.13
+1 V/s ramp at -40 C, fall error (%)         0.0004    0.0055    0.000
+========================================== ========= ========= =========
+
+The string opens in power-down only while COLD is clear. A cold string keeps
+its ratio through power-down, so at -40 C TAP is at 0.432 V when PD is
+released at 2.376 V and needs no settling. Over 30 mismatch samples at tt the
+tap ratio has a sigma of 1.08%, against the 0.6% share of the plan's budget,
+because the kit gives pfet_01v8_lvt a matching coefficient of 10.9 mV um
+(4.4 mV for a 6 um2 unit, not 2.1 mV). Reaching 0.6% needs about 23 um2 a unit,
+and at 12 um2 the warm lag at ss already grew to 48 mV at 27 C and 123 mV at
+10 C, so the units stay at 6 um2 and the trip sigma row is judged on the whole
+circuit.
+
 2. Failures and fixes
 =====================
 
@@ -152,6 +204,41 @@ Reference and divider
   VDDA stepped TAP by -317 mV. Cb stays fixed on TAP in this cut, and the
   warm-lag case stays open.
 
+* The first cut's quarter-unit string (55 mV a diode at the trip) needed
+  15 pF of gate and a 2 pF Cb, and its tap's time constant at ss, -40 C was
+  about 50 ms. No trip was found at ss, -40 C, the hysteresis read 174 mV and
+  a cold recovery took 140 ms. The second cut returns to twelve whole units
+  with the tap at n2 and VREF at 0.48 V.
+* With the whole comparator on TAP, the operating point at ss, -40 C often
+  failed and fell back to a transient one, leaving TAP 0.5 to 3% off. The
+  divider decks load TAP with a copy of the comparator's input stage through
+  10 ohm and set rshunt to 3e14, and no final run used the fallback.
+* A comparator stand-in without cascodes let its drain follow VDDA, so its
+  gate-drain capacitance acted as extra Cff and the cold fall read 13.6 mV
+  early. With the cascodes it reads 4.2 mV early.
+* Logic-size drivers on the TAP switch gates kicked TAP by 10 to 12.6 mV for
+  about 1 ns on engagement. Long-channel drivers alone left 5.8 to 7.6 mV,
+  because the long inverter pulled its own output 0.5 V below ground. Closing
+  each Cff segment after Cb brought the kick to 3.8 to 4.3 mV.
+* Cb at 76 units left every level about 1.7% late in capacitive ratio, since
+  the tap's own parasitics are worth 5.4 units, not 4. Cb is 75 units.
+* The unit current depends on the finger width (W 8, L 0.5 gave 189, 281 and
+  431 nA with 1, 2 and 4 fingers), so the finger width is part of the size.
+* Idling the Cb switch gate at the hold bus saved 0.5 mV of engagement kick,
+  but on a warm power-up at tt, with COLD starting set, the follower had no
+  headroom below VDDA 1.8 V and the bus sat at 0.84 V against a TAP of
+  0.26 V. When COLD cleared at VDDA 1.4 V the Cb switch still conducted, and
+  the hold switch, gated by cold_n alone, closed before the slow en_b edge had
+  opened it, so TAP rose to 0.50 V and RESETN rose at 1.51 V (powerup rows
+  missed). The gate now idles at VSS, and the Cb plate reaches the bus through
+  a second switch gated by en_b_n, so a disengagement never joins TAP to the
+  bus. Both powerup rows are met again at every corner.
+* TAP steps by 9.0 to 9.3 mV (tt, ss) when COLD clears at a steady 2.7 V,
+  because the last plate switch to open injects its channel charge into the
+  100 fF left on TAP. Full-size dummy switches on TAP in opposite phase
+  over-cancelled (14 to 21 mV on clearing, 7.8 to 12.2 mV on engagement) and
+  were removed. This stays open as the project row cold_clear_step.
+
 Bias and comparator
 -------------------
 
@@ -182,6 +269,24 @@ Bias and comparator
   decision node restarts from where the leak left it and takes several us at
   ss, -40 C. The latch opens only after a 0.42/8 copy of the bias current has
   charged a W 4, L 8 gate (6.4 us at tt, 12.8 us at ss, -40 C).
+* On a cold power-up at ss, -40 C the COLD latch came up clear. The bare cold
+  string could not hold TAP, which rose to 0.75 V at VDDA 1.66 V, and RESETN
+  rose at 1.84 V in test mode (powerup rows missed). A 6 x 6 um MIM capacitor
+  now holds the latch's inner node low against the output PMOS's gate
+  coupling, so COLD starts set and the capacitive divider is engaged from the
+  first volts. A warm part clears COLD when the latch first opens.
+* After a PD pulse at ss, -40 C the comparator restarted with its second
+  stage slewing through the decision inverter's threshold, so DEC_H rose,
+  fell for about 0.2 us and rose again about 11 us after BIAS_OK. The first
+  rise ended the release logic's PD blanking, and the low pulse cleared the
+  count, a false 250 ms reset. Releasing the comparator later did not remove
+  the pulse, which moved with the release. The release logic now ends the
+  blanking only when DEC_L is high at two clock edges in a row. The Icarus
+  testbench has the chattering case, and the project row pd_pulse_high holds
+  RESETN high through the system bench's PD pulse.
+* BIAS_OK now follows the COLD latch's delayed enable, 6 to 15 us after the
+  core is up, so the comparator's output is released only once COLD holds
+  its true state. bias_restart reads 13.9 to 14.9 us instead of about 1 us.
 * A pfet_01v8_lvt leakage device for COLD moved its threshold by +43 K at ss
   and -40 K at ff. A native at Vgs = 0 moves it by about 15 K, and COLD sets at
   -6.5, 8.5 and -22.5 C at tt, ss and ff.
