@@ -341,3 +341,45 @@ Benches and scripts
   gives near a comparator edge, and a VDDA that moved back by 35 uV on the
   source impedance. The ramps are printed with 15 digits, time may not run
   backwards, and VDDA may move back by at most 1 mV.
+
+3. Records outside CI
+=====================
+
+Corner crossings
+----------------
+
+``make crossings`` runs the shortest bench of each block through
+``records/crossings.toml`` at the skewed corners and the crossings. The whole
+circuit is simulated in each run, with estro_comp extracted and the other
+blocks as schematics. The figures below are from that run on commit abd2781.
+The quiescent row is specified at the typical corner only, so its figures here
+are a record, not a miss.
+
+======================= ======== ======== ========== ========== ========== ==========
+Corner                   hyst     iq       loop PM    engage     clear      PD exit
+                         (mV)     (uA)     (deg)      step (mV)  step (mV)  (clocks)
+======================= ======== ======== ========== ========== ========== ==========
+sf, 27 C                 50.6     1.55     88.9       5.73       10.1       15.5
+fs, 27 C                 47.6     3.56     88.6       2.94       5.38       15.7
+ss, -40 C, R/C low       37.6     0.58     88.3       3.88       9.89       15.5
+ff, 85 C, R/C high       58.4     7.82     89.3       3.68       4.77       15.4
+======================= ======== ======== ========== ========== ========== ==========
+
+The engagement step at sf (5.73 mV) misses the project row cold_engage_step,
+and it stands in ``signoff/pending``. At the bottom of the VDDA range
+(``benches/lowsupply.sp``, 1.92 V level at TRIM 8, VDDA held at 1.8 V, then up
+to 2.2 V and back at 20 V/s) RESETN stays low at 1.8 V and every block works.
+At ss, -40 C with VCORE 1.62 V the rising and falling trips are 1.911 and
+1.884 V, and at ff, 85 C with VCORE 1.98 V they are 2.003 and 1.959 V.
+
+Ramp rate
+---------
+
+``make slow-ramp`` reads the untrimmed falling trip at the 2.64 V level at ss,
+-40 C on ramps of 0.5 and 1 V/s (``benches/ramprate.sp``). Both read
+2.5916 V, well inside the 0.2% that the two must agree to. The trim and
+mismatch benches ramp at 10 V/s at 27 C. The trim bench prints the lag of that
+ramp against its own 1 V/s trip at the same code as ``search_lag_pct``, which
+read -0.0083 to -0.0134% at the three corners (``signoff sim``, commit
+55107ad), inside the 0.05% that allows the faster ramp.
+

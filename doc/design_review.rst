@@ -38,8 +38,9 @@ in ``signoff/pending`` under the key given.
      - A 1 V/ms ramp carries 2.7% of string lag into the trip at ss, -40 C.
      - high
      - Slow ramp of 1 V/s from the settled DC state 3% above the trip.
-     - ``trim`` and ``hyst`` benches at ss_cold; the 0.5 V/s agreement run
-       is *pending* (``slow_ramp_agreement``).
+     - ``trim`` and ``hyst`` benches at ss_cold; ``make slow-ramp``, which
+       read the same trip at 0.5 and 1 V/s (``doc/design_notes.rst``,
+       section 3).
    * - B3
      - A trip 4% low at -40 C leaves the detection row no room.
      - high
@@ -97,7 +98,9 @@ in ``signoff/pending`` under the key given.
      - The zero-TC voltage of the pair sat near 0.42 V, out of the trim's
        reach for a tap at n2.
      - high
-     - V0 measured first; the tap follows the rule of the quarter units.
+     - V0 measured first. The first cut used quarter units (C1); the second
+       cut keeps the tap at n2 with VREF 0.48 V, up to 18 mV above V0, and
+       pays a PTAT slope of about 65 uV/K.
      - The reference run in ``doc/design_notes.rst`` and the ``trim`` bench
        at every level.
    * - O3
@@ -123,7 +126,7 @@ in ``signoff/pending`` under the key given.
 
 A second reading of the plan and the specification gave five more cases. The
 table keeps each case that held, with the run that shows it and its state in
-this cut. Open cases stand in ``signoff/pending`` under the key given.
+the cut that fixed it.
 
 .. list-table::
    :header-rows: 1
@@ -139,38 +142,37 @@ this cut. Open cases stand in ``signoff/pending`` under the key given.
        100 us at ss, 27 C, where the string carries a few nA, is detected
        late. A divider-only run crossed at 2.470 V, 170 mV late.
      - high
-     - Open. Switching Cb with COLD removed the lag (3.5 mV early) but left
-       its plate floating, and COLD setting then stepped TAP by -317 mV. Cb
-       must be switched with its open plate held, as in R5, and the COLD
-       threshold placed where the bare string is fast enough.
-     - *pending* (``review_warm_fast_fall``); the divider run is
-       ``build/ref/case1_warm.sp``, not yet a kept bench.
+     - Fixed in the second cut. Cb and Cff are engaged by COLD alone, with
+       their open plates held by a copy of TAP, and the string carries 252 nA
+       at tt. The divider alone lags 23 mV at ss, 27 C.
+     - Project row detection_warm (``detect`` bench at 27 and 85 C, every
+       corner).
    * - R2
      - PD released with VDDA below the level at ss, -40 C: TAP starts near
        VDDA and only the bottom units discharge Cb, so DEC_L rises when
        BIAS_OK does and RESETN stays high for hundreds of clocks.
      - high
-     - Open. During blanking TAP must be settled through a switched
-       low-impedance divider, and DEC_H held low until it has.
-     - *pending* (``review_pd_release_low``); no run yet.
+     - Fixed in the second cut. A cold string keeps conducting through
+       power-down with COLD held, so TAP never leaves its ratio.
+     - Project row pd_release_low (``pdexit`` bench at -40 C, every
+       corner).
    * - R3
      - An oversized Cff trips early on fast dips from 3.6 V that stay above
        the level (LVL 4, 3.6 to 2.05 V at 23 mV/us, ss, -40 C).
      - medium
-     - Each Cff segment is sized by simulation at about 0.75 of the
-       capacitive-ratio value, not oversized. The upper limit on fast falls
-       from 3.6 V at every level has no row yet.
-     - *pending* (``review_early_trip_row``); the fall from 3.3 V at ss,
-       -40 C is 1.1% early in ``benches/div_fall.sp``.
+     - Cb and Cff are counted from equal units to the DC ratio, including
+       the tap's own parasitics, and are not oversized.
+     - Project row early_trip (``dip`` bench, every level at -40 C, every
+       corner).
    * - R4
      - Cff engages only while DEC_H is high, so a cold recovery charges Cb
        through the string alone and the release is late by hundreds of
        clocks, which counting from DEC_L's rise hides.
      - medium
-     - Open. Feed-forward for rising VDDA with a segment slightly below the
-       DC ratio, and release counted from VDDA crossing the slow-ramp rising
-       trip.
-     - *pending* (``review_cold_recovery``); no run yet.
+     - Fixed in the second cut. Cb and Cff stay engaged on a rise while COLD
+       is set, and the release is counted from VDDA crossing the level on the
+       recovery ramp.
+     - Rows function_typ and function (``system`` bench, every corner).
    * - R5
      - The disengaged Cff plate floats. When COLD sets at a steady VDDA the
        plate's charge is shared onto TAP (-43 mV at 2.7 V, ss, -40 C, a false
@@ -178,7 +180,107 @@ this cut. Open cases stand in ``signoff/pending`` under the key given.
        VSS until its switch conducts and drags TAP negative.
      - high
      - Fixed. Every plate is switched either to TAP or to a hold bus driven by
-       a unity-gain copy of VREF, with a native clamp to VSS below 1.3 V.
-       Engagement now moves TAP by less than 1 mV.
+       a unity-gain copy of TAP (a copy of VREF in the first cut pulled TAP
+       toward VREF), with a native clamp to VSS.
      - Project row cold_engage_step (``coldset`` bench, at most 5 mV at every
        corner); the ``detect`` bench runs the fall to 1.0 V.
+
+3. Review of the first cut and the revised plan
+===============================================
+
+The first cut was read as a design review (C1 to C8), and the revised plan
+was worked through with short simulations (V1 to V6). The table keeps each
+finding with the fix taken into the second cut and the row or run that covers
+it. Rows are judged at tt, ss_cold and ff_hot by ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Quarter units carry 55 mV each at the trip, so the string needed
+       15 pF of gate and a 2 pF Cb, and its tap's time constant at ss, -40 C
+       was about 50 ms (no trip, 174 mV hysteresis, 140 ms recovery).
+     - high
+     - Twelve whole units, tap at n2, VREF 0.48 V from a 0.9 um native in
+       its isolated p-well.
+     - Every row at ss_cold.
+   * - C2
+     - Cb fixed on TAP while warm crossed 170 mV late at ss, 27 C.
+     - high
+     - Cb and Cff engaged together by COLD, plates held by a copy of TAP.
+     - Project row detection_warm.
+   * - C3
+     - Release counted from DEC_L hid a 140 ms cold recovery.
+     - medium
+     - release_clocks counted from VDDA crossing the level on the recovery
+       ramp.
+     - Rows function_typ and function.
+   * - C4
+     - CI took 47 minutes on 8 cores, with trim at 95, detect at 49 and
+       mismatch at 39 minutes of CPU, too much for a 2-core machine.
+     - high
+     - A squared sine clock in the system bench, fewer devices, 10 V/s
+       ramps for the 27 C search and the mismatch samples.
+     - CPU table in ``README.md``, read from a whole run.
+   * - C5
+     - The release logic has no power-on state.
+     - medium
+     - Not fixed in this cut.
+     - *pending* (``vcore_power_on_state``, ``estro:spec:logic_reset``).
+   * - C6
+     - Detection at ff_hot was 84 mV past its limit, with Cff segments
+       scaled, not simulated.
+     - medium
+     - Cb and Cff of equal MIM units, counted for every level.
+     - Row detection and project row early_trip at every corner.
+   * - C7
+     - The p-well junction was left out of the reference's schematic after
+       it collapsed VREF.
+     - low
+     - The cause was the kit card's series resistance over an area in um2;
+       a local card without it is in the schematic, with the deep n-well at
+       VDRAIN.
+     - Reference run in ``doc/design_notes.rst``; every row. The reference
+       is not drawn yet (*pending*, ``drawn_core``).
+   * - C8
+     - The plate-hold follower is a feedback amplifier with no stability row.
+     - medium
+     - Single-stage follower whose held plates set its only pole.
+     - Row follower_stability (``loop`` bench, 88.3 to 89.3 degrees).
+   * - V1
+     - A deep n-well at VDDA draws 0.7 nA out of VREF on a 23 mV/us fall.
+     - high
+     - Deep n-well and ring at VDRAIN.
+     - ``benches/ref_fall.sp`` (VREF moves 0.23 to 0.56 mV); row detection.
+   * - V2
+     - Plates held at VREF pull TAP toward VREF on engagement.
+     - high
+     - Hold bus driven by a copy of TAP.
+     - Project rows cold_engage_step and cold_clear_step; powerup rows at
+       every corner.
+   * - V3
+     - A 100 nA bare string lags 80 to 118 mV at ss, 27 C.
+     - high
+     - String at 252 nA at tt; COLD at ss sets at 8.5 C.
+     - Project row detection_warm.
+   * - V4
+     - A TAP left at VDDA in power-down settles for tens of ms at ss, -40 C.
+     - high
+     - The string opens in power-down only while COLD is clear.
+     - Project row pd_release_low.
+   * - V5
+     - A 40 nA reference gives a VREF sigma of 1.83%.
+     - medium
+     - Native 11.7 um at code 8, 219 nA at tt (VREF sigma 0.53%).
+     - Row trip_sigma.
+   * - V6
+     - Only the system bench had a CPU budget.
+     - low
+     - A budget for every bench.
+     - CPU table in ``README.md``.
