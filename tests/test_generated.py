@@ -41,3 +41,12 @@ def test_divider_units_match_their_generator():
     start = cell.index(made[0])
     assert cell[start:start + len(made)] == made
     assert cell[start + len(made):] == ["", ".ends estro_div"]
+
+
+def test_comparator_seeds_follow_vdda():
+    from estro import nodesets
+    lines = nodesets.lines(2.85, 1)
+    assert ".nodeset v(xtop.xcomp.dec)=2.85" in lines
+    assert ".nodeset v(xtop.xcomp.n1)=1.7" in lines
+    assert ".nodeset v(xtop.xcomp.y)=0" in lines
+    assert not [line for line in nodesets.lines(2.7, 1, comparator="") if "xcomp" in line]
