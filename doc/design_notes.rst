@@ -331,10 +331,21 @@ Benches and scripts
   of counting (``build/work/lead/sysprobe``, not kept). Trapezoidal
   integration was faster again but let RESETN fall during the PD pulse, where
   gear holds it high, so gear stays.
-* At ss, -40 C the system bench gives no release count: after the brown-out
-  DEC_L rises 140 ms after VDDA recovers, because Cff is engaged only while
-  DEC_H is high and the 2 pF Cb charges through a picoamp string. This is the
-  second review's case R4, and it stays open with the row function.
+* A whole CI run of the first cut on a clean clone ended SIGNOFF FAIL, because
+  the system bench ran past its 45 minutes at every corner under the load of
+  the other benches. Its clock was a pulse source, whose 5 ns edges put a
+  breakpoint and about 24 time points on every edge. A 32.768 kHz sine through
+  the fixture's 1 kOhm, squared by the kit buffer in front of the logic, has
+  no breakpoints and took 264 s of CPU at tt in ``signoff sim`` on the first
+  cut's circuit, against 2019 s, with vntol 1e-5 and abstol 1e-11. With the
+  whole-unit string and without the fifteen trim up-shifters the bench takes
+  3 to 4 minutes a corner.
+* At ss, -40 C the first cut's system bench gave no release count: after the
+  brown-out DEC_L rose 140 ms after VDDA recovered, because Cff was engaged
+  only while DEC_H was high and the 2 pF Cb charged through a picoamp string.
+  In the second cut Cb and Cff stay engaged on a rise while COLD is set, and
+  the release is counted from VDDA crossing the level (8192.6 clocks at
+  ss_cold).
 * ngspice's ``.meas`` cannot use another measure's result in a ``when`` or
   ``at`` value at parse time. Those measures run in the control section.
 * The trip reader refused equal time stamps, which ngspice's printed precision
