@@ -233,11 +233,15 @@ Reference and divider
   missed). The gate now idles at VSS, and the Cb plate reaches the bus through
   a second switch gated by en_b_n, so a disengagement never joins TAP to the
   bus. Both powerup rows are met again at every corner.
-* TAP steps by 9.0 to 9.3 mV (tt, ss) when COLD clears at a steady 2.7 V,
-  because the last plate switch to open injects its channel charge into the
-  100 fF left on TAP. Full-size dummy switches on TAP in opposite phase
-  over-cancelled (14 to 21 mV on clearing, 7.8 to 12.2 mV on engagement) and
-  were removed. This stays open as the project row cold_clear_step.
+* TAP stepped by 9.0 to 9.3 mV (tt, ss) when COLD cleared at a steady 2.7 V,
+  against the project row cold_clear_step (5 mV), because the plate switches
+  leave their channel charge on the 100 fF that remains on TAP. The first
+  attempt, the second hold switch above, removed only the 240 mV case at low
+  VDDA. The second attempt, full-size dummy switches on TAP in opposite phase
+  to Cb and every Cff switch, over-cancelled (14 to 21 mV on clearing, 7.8 to
+  12.2 mV on engagement). The third, one dummy against the Cb switch alone,
+  gives 3.0 to 4.1 mV on clearing and 3.5 to 4.8 mV on engagement at the
+  three corners (``signoff sim``, coldset).
 
 Bias and comparator
 -------------------
