@@ -366,7 +366,9 @@ Corner crossings
 ``make crossings`` runs the shortest bench of each block through
 ``records/crossings.toml`` at the skewed corners and the crossings. The whole
 circuit is simulated in each run, with estro_comp extracted and the other
-blocks as schematics. The figures below are from that run on commit abd2781.
+blocks as schematics. The figures below are from that run on commit abd2781,
+except the two step columns, which are from ``signoff sim`` of the coldset
+bench at the same corners on commit 0076be9, after the dummy on TAP.
 The quiescent row is specified at the typical corner only, so its figures here
 are a record, not a miss.
 
@@ -374,13 +376,13 @@ are a record, not a miss.
 Corner                   hyst     iq       loop PM    engage     clear      PD exit
                          (mV)     (uA)     (deg)      step (mV)  step (mV)  (clocks)
 ======================= ======== ======== ========== ========== ========== ==========
-sf, 27 C                 50.6     1.55     88.9       5.73       10.1       15.5
-fs, 27 C                 47.6     3.56     88.6       2.94       5.38       15.7
-ss, -40 C, R/C low       37.6     0.58     88.3       3.88       9.89       15.5
-ff, 85 C, R/C high       58.4     7.82     89.3       3.68       4.77       15.4
+sf, 27 C                 50.6     1.55     88.9       5.50       4.83       15.5
+fs, 27 C                 47.6     3.56     88.6       4.32       3.23       15.7
+ss, -40 C, R/C low       37.6     0.58     88.3       4.69       4.06       15.5
+ff, 85 C, R/C high       58.4     7.82     89.3       3.56       3.00       15.4
 ======================= ======== ======== ========== ========== ========== ==========
 
-The engagement step at sf (5.73 mV) misses the project row cold_engage_step,
+The engagement step at sf (5.50 mV) misses the project row cold_engage_step,
 and it stands in ``signoff/pending``. At the bottom of the VDDA range
 (``benches/lowsupply.sp``, 1.92 V level at TRIM 8, VDDA held at 1.8 V, then up
 to 2.2 V and back at 20 V/s) RESETN stays low at 1.8 V and every block works.
