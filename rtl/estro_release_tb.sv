@@ -194,12 +194,7 @@ module estro_release_tb;
     expect_release(8193, "release after PD brown-out");
 
     // PD with the comparator chattering as it restarts
-    off_edge(0.5);
-    pd = 1'b1;
-    clocks(3);
-    off_edge(0.7);
-    pd = 1'b0;
-    #20 dec_l = 1'b0;
+    pd_pulse_then_dip();
     #15000 dec_l = 1'b1;
     #200 dec_l = 1'b0;
     #1 check(resetn === 1'b1, "restart chatter inside blanking");
