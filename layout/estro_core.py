@@ -3,7 +3,9 @@
 # estro_core.py  Drawn leaf cells of the ESTRO core
 # ------------------------------------------------------------------------------
 import argparse
+import math
 import pathlib
+import re
 
 import gdstk
 
@@ -57,6 +59,9 @@ HVNTM_GROW   = 0.185
 LVTN_GROW    = 0.18
 
 
+CUTS = {LICON, MCON, VIA, (69, 44), (70, 44)}
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -88,7 +93,7 @@ class Sheet:
             polygons = [gdstk.rectangle((b[0], b[1]), (b[2], b[3]), layer=layer, datatype=datatype)
                         for b in dict.fromkeys(boxes)]
             # cuts stay single squares, every other layer is merged
-            if (layer, datatype) not in (LICON, MCON, VIA):
+            if (layer, datatype) not in CUTS:
                 polygons = gdstk.boolean(polygons, [], "or", layer=layer, datatype=datatype)
             self.cell.add(*polygons)
         return self.cell
@@ -97,7 +102,7 @@ class Sheet:
 def contact_row(sheet, layer, x, y0, y1, size=CONT, pitch=CONT_PITCH):
     """Contacts of one size centred on x, spread evenly from y0 to y1; returns their y span."""
     count = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-    start = (y0 + y1) / 2 - ((count - 1) * pitch + size) / 2
+    start = snap((y0 + y1) / 2 - ((count - 1) * pitch + size) / 2)
     for index in range(count):
         bottom = start + index * pitch
         sheet.rect(layer, x - size / 2, bottom, x + size / 2, bottom + size)
@@ -222,23 +227,24 @@ def ring(sheet, x0, y0, x1, y1, kind):
         sheet.rect(implant, a - IMPLANT, b - IMPLANT, c + IMPLANT, d + IMPLANT)
         sheet.rect(LI, a + 0.09, b + 0.09, c - 0.09, d - 0.09)
     mid = t / 2
-    for xa, xb, yc in ((x0 + 0.4, x1 - 0.4, y0 + mid), (x0 + 0.4, x1 - 0.4, y1 - mid)):
+    for xa, xb, yc in ((x0 + 0.45, x1 - 0.45, y0 + mid), (x0 + 0.45, x1 - 0.45, y1 - mid)):
         count = int((xb - xa - CONT) / 0.51) + 1
         for index in range(count):
             cx = (xa + xb) / 2 + (index - (count - 1) / 2) * 0.51
             sheet.rect(LICON, cx - CONT / 2, yc - CONT / 2, cx + CONT / 2, yc + CONT / 2)
     for xc in (x0 + mid, x1 - mid):
-        contact_row(sheet, LICON, xc, y0 + 0.4, y1 - 0.4, pitch=0.51)
+        contact_row(sheet, LICON, xc, y0 + 0.45, y1 - 0.45, pitch=0.51)
 
 
 def tie(sheet, ring_x, ring_y, net, trunks):
     """Joins a ring corner to its supply trunk on metal2."""
     via_stack(sheet, ring_x, ring_y, mcon=True)
-    sheet.rect(MET2, trunks[net][0] - 0.2, ring_y - TRACK_WIDTH / 2, ring_x + 0.2, ring_y + TRACK_WIDTH / 2)
+    x0, x1 = sorted((trunks[net][0], ring_x))
+    sheet.rect(MET2, x0 - 0.2, ring_y - TRACK_WIDTH / 2, x1 + 0.2, ring_y + TRACK_WIDTH / 2)
     trunks[net].append(ring_y)
 
 
-def group(sheet, rows, x, y, width, trunks, kind, supply, native=False):
+def group(sheet, rows, x, y, width, trunks, kind, supply, native=False, thin=False):
     """Rows inside one guard ring (and, for PMOS, its n-well and an outer p-tap ring)."""
     assert all(strip.kind == kind for row in rows for strip in row.strips)
     t = TAP_WIDTH
@@ -261,7 +267,8 @@ def group(sheet, rows, x, y, width, trunks, kind, supply, native=False):
         tie(sheet, x + t / 2, y + t / 2, "VSS", trunks)
         return ring_top + OUTER_RING + t
     sheet.rect(NSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT)
-    sheet.rect(HVNTM, ix0 + HVNTM_GROW, iy0 + HVNTM_GROW, ix1 - HVNTM_GROW, iy1 - HVNTM_GROW)
+    if not thin:
+        sheet.rect(HVNTM, ix0 + HVNTM_GROW, iy0 + HVNTM_GROW, ix1 - HVNTM_GROW, iy1 - HVNTM_GROW)
     if native:
         boxes = [s.box for row in rows for s in row.strips if s.native]
         reach = GATE_REACH + LVTN_GROW
@@ -369,9 +376,499 @@ def draw_comparator():
 
 
 # ------------------------------------------------------------------------------
+# Deep n-well and MIM layers
+# ------------------------------------------------------------------------------
+DNWELL = (64, 18)
+VIA2   = (69, 44)
+MET3   = (70, 20)
+VIA3   = (70, 44)
+MET4   = (71, 20)
+CAPM   = (89, 44)
+
+NW_SIDE     = 0.235   # half of the 1.27 um spacing of low-voltage n-wells, less half a strip gap
+NW_ENCLOSE  = 0.20
+TAP_GAP     = 0.30
+DNW_EDGE    = 0.45    # n-well ring beyond the deep n-well edge
+DNW_RING    = 1.50    # n-well ring width, at least 1.03 inside the deep n-well
+WELL_GAP    = 0.60
+HVI_GROW    = 0.50
+
+
+# ------------------------------------------------------------------------------
+# Schematic reading
+# ------------------------------------------------------------------------------
+class Device:
+    def __init__(self, name, nets, model, values):
+        self.name, self.nets, self.model = name, nets, model
+        self.w, self.l = float(values.get("w", 0)), float(values.get("l", 0))
+        self.nf = int(float(values.get("nf", 1)))
+
+    @property
+    def kind(self):
+        return "p" if "pfet" in self.model else "n"
+
+
+def read_cell(name, folder="cells", prefix="", outer=None):
+    """Devices of one subcircuit, flattened; well junction models are returned apart."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(folder, f"{name}.spice").read_text())
+    body = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    ports = body[1].split()
+    nets = dict(zip(ports, outer or ports))
+    devices, junctions = [], []
+    for line in body[2].splitlines():
+        words = line.split("*")[0].split()
+        if not words or words[0][0] not in "XxDd":
+            continue
+        values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        model, nodes = nodes[-1], [nets.get(node, prefix + node) for node in nodes[:-1]]
+        if words[0][0] in "Dd" or "parasitic" in model:
+            junctions.append(words[0])
+        elif model.startswith("sky130_fd_pr__"):
+            devices.append(Device(prefix + words[0], nodes, model, values))
+        else:
+            _, inner, more = read_cell(model, folder, f"{prefix}{words[0].lower()}_", nodes)
+            devices += inner
+            junctions += more
+    return ports, devices, junctions
+
+
+class ShortStrip(Strip):
+    """Gates too short for a metal1 stub between their sources and drains, contacted beyond the strip's end."""
+
+    REACH = 0.50
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.length += self.REACH
+
+    def draw(self, sheet, x, y):
+        stubs = super().draw(sheet, x + self.REACH, y)
+        contact = y + self.w + GATE_CONTACT
+        moved = []
+        for net, sx, sy in stubs[len(self.diffs):]:
+            sheet.shapes[MCON].remove(tuple(snap(v) for v in (sx - CONT / 2, contact, sx + CONT / 2, contact + CONT)))
+            sheet.rect(LI, x + 0.06, contact - 0.08, sx, contact + CONT + 0.08)
+            sheet.rect(MCON, x + 0.15 - CONT / 2, contact, x + 0.15 + CONT / 2, contact + CONT)
+            moved.append((net, x + 0.15, sy))
+        return stubs[:len(self.diffs)] + moved
+
+
+def strip_of(device, side="top"):
+    drain, gate, source = device.nets[:3]
+    diffs = [drain if index % 2 == 0 else source for index in range(device.nf + 1)]
+    kind = ShortStrip if device.l < 0.3 else Strip
+    return kind(device.kind, snap(device.w / device.nf), device.l, diffs, [gate] * device.nf,
+                [side] * device.nf, native="nvt" in device.model)
+
+
+def pack(strips, width, order=()):
+    """Strips into rows no wider than width, in the order given."""
+    rows, current, used = [], [], 0.0
+    for strip in strips:
+        if current and used + STRIP_GAP + strip.length > width:
+            rows.append(Row(*current, order=order))
+            current, used = [], 0.0
+        used += (STRIP_GAP if current else 0) + strip.length
+        current.append(strip)
+    if current:
+        rows.append(Row(*current, order=order))
+    return rows
+
+
+def short_gates(sheet, rows):
+    """Short gates need a poly head for their contact and one merged NPC over the row of contacts."""
+    for row in rows:
+        for strip in row.strips:
+            if strip.l >= CONT + 0.1:
+                continue
+            x0, y0, x1, y1 = strip.box
+            contact = y1 + GATE_CONTACT
+            for index in range(len(strip.gates)):
+                centre = x0 + SD + index * (strip.l + SD) + strip.l / 2
+                sheet.rect(POLY, centre - CONT / 2 - 0.05, contact - 0.08, centre + CONT / 2 + 0.05,
+                           contact + CONT + 0.08)
+            sheet.rect(NPC, x0 + SD - 0.1, contact - NPC_GROW, x1 - SD + 0.1, contact + CONT + NPC_GROW)
+
+
+def trunk_nets(ports, groups):
+    """Ports, and every net that more than one row or structure uses."""
+    count = {}
+    for nets in groups:
+        for net in set(nets):
+            count[net] = count.get(net, 0) + 1
+    return list(dict.fromkeys(list(ports) + [net for net, times in count.items() if times > 1]))
+
+
+def row_nets(row):
+    return [net for strip in row.strips for net in strip.diffs + strip.gates + getattr(strip, "extra", [])]
+
+
+def native_marks(sheet, rows):
+    for strip in (s for row in rows for s in row.strips if s.native):
+        x0, y0, x1, y1 = strip.box
+        sheet.rect(LVTN, x0 - LVTN_GROW, y0 - strip.below - LVTN_GROW, x1 + LVTN_GROW, y1 + strip.above + LVTN_GROW)
+
+
+def hvi_over(sheet, box):
+    x0, y0, x1, y1 = box
+    sheet.rect(HVI, x0 - HVI_GROW, y0 - HVI_GROW, x1 + HVI_GROW, y1 + HVI_GROW)
+
+
+def port_stubs(sheet, trunks, ports, y):
+    """A port that no device uses still gets a labelled piece of trunk."""
+    for net in ports:
+        if len(trunks[net]) == 1:
+            trunks[net].append(y)
+
+
+# ------------------------------------------------------------------------------
+# Low-voltage PMOS in wells of their own
+# ------------------------------------------------------------------------------
+class WellStrip(Strip):
+    """A strip in an n-well of its own, tapped at its left end to the body net."""
+
+    def __init__(self, device, body, lvt=True):
+        base = strip_of(device)
+        super().__init__("p", base.w, base.l, base.diffs, base.gates, base.sides)
+        self.body, self.lvt, self.extra = body, lvt, [body]
+        self.core = self.length
+        self.offset = NW_SIDE + NW_ENCLOSE + TAP_WIDTH + TAP_GAP
+        self.length = self.offset + self.core + NW_ENCLOSE + NW_SIDE
+
+    def draw(self, sheet, x, y):
+        start = x + self.offset
+        self.length, whole = self.core, self.length
+        stubs = super().draw(sheet, start, y)
+        self.length = whole
+        self.box = (start, y, start + self.core, y + self.w)
+        tap0 = x + NW_SIDE + NW_ENCLOSE
+        tap1 = tap0 + TAP_WIDTH
+        centre = (tap0 + tap1) / 2
+        sheet.rect(TAP, tap0, y, tap1, y + self.w)
+        low, high = contact_row(sheet, LICON, centre, y + 0.06, y + self.w - 0.06)
+        sheet.rect(LI, centre - CONT / 2, low - LI_END, centre + CONT / 2, high + LI_END)
+        bottom, _ = contact_row(sheet, MCON, centre, low - LI_END, high + LI_END, pitch=MCON_PITCH)
+        stubs.append((self.body, centre, bottom - 0.06))
+        sheet.rect(NSDM, tap0 - IMPLANT, y - IMPLANT, tap1 + IMPLANT, y + self.w + IMPLANT)
+        sheet.rect(PSDM, start - IMPLANT, y - IMPLANT, start + self.core + IMPLANT, y + self.w + IMPLANT)
+        sheet.rect(NWELL, x + NW_SIDE, y - NW_ENCLOSE, start + self.core + NW_ENCLOSE, y + self.w + NW_ENCLOSE)
+        if self.lvt:
+            sheet.rect(LVTN, start - LVTN_GROW, y - ENDCAP - LVTN_GROW, start + self.core + LVTN_GROW,
+                       y + self.w + LVTN_GROW)
+        return stubs
+
+
+def guarded(sheet, rows, x, y, width, trunks, supply):
+    """Rows that bring their own wells and implants, inside a p-tap ring."""
+    t = TAP_WIDTH
+    inner = x + t + RING_MARGIN
+    top = draw_rows(sheet, rows, inner, y + t + RING_MARGIN, width - 2 * (inner - x), trunks)
+    ring_top = top + RING_MARGIN - 0.35 + t
+    ring(sheet, x, y, x + width, ring_top, "p")
+    tie(sheet, x + t / 2, y + t / 2, supply, trunks)
+    return ring_top
+
+
+def isolated(sheet, rows, x, y, width, trunks, well, deep):
+    """NMOS rows in an isolated p-well tapped to well, inside a deep n-well whose ring is at deep."""
+    t = TAP_WIDTH
+    p_at = DNW_RING + WELL_GAP
+    inner = p_at + t + RING_MARGIN
+    top = draw_rows(sheet, rows, x + inner, y + inner, width - 2 * inner, trunks)
+    p_top = top + RING_MARGIN - 0.35 + t
+    ring(sheet, x + p_at, y + p_at, x + width - p_at, p_top, "p")
+    tie(sheet, x + p_at + t / 2, y + p_at + t / 2, well, trunks)
+    outer_top = p_top + WELL_GAP + DNW_RING
+    n_at = (DNW_RING - t) / 2
+    ring(sheet, x + n_at, y + n_at, x + width - n_at, outer_top - n_at, "n")
+    tie(sheet, x + n_at + t / 2, y + n_at + t / 2, deep, trunks)
+    for box in ((x, y, x + width, y + DNW_RING), (x, outer_top - DNW_RING, x + width, outer_top),
+                (x, y, x + DNW_RING, outer_top), (x + width - DNW_RING, y, x + width, outer_top)):
+        sheet.rect(NWELL, *box)
+    sheet.rect(DNWELL, x + DNW_EDGE, y + DNW_EDGE, x + width - DNW_EDGE, outer_top - DNW_EDGE)
+
+    ix0, iy0, ix1, iy1 = x + p_at + t, y + p_at + t, x + width - p_at - t, p_top - t
+    sheet.rect(NSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT)
+    sheet.rect(HVNTM, ix0 + HVNTM_GROW, iy0 + HVNTM_GROW, ix1 - HVNTM_GROW, iy1 - HVNTM_GROW)
+    native_marks(sheet, rows)
+    return outer_top
+
+
+# ------------------------------------------------------------------------------
+# MIM unit array
+# ------------------------------------------------------------------------------
+MIM_SPACE  = 1.50     # capm to capm: 1.34 um to an unrelated plate, 1.2 um between plates
+MIM_PLATE  = 0.14     # metal3 beyond capm
+MIM_CLEAR  = 0.64     # capm to the centre of a metal2 track
+MIM_REACH  = 1.55     # capm to the first metal2 track: the tabs that reach it are unrelated metal3
+MIM_ABOVE  = 1.60     # a dummy's tab on the ground track to the next capm
+TAB_OFFSET = 0.90     # active plates tap left of the centre, dummies right
+SLOT_PITCH = 0.56
+SLOT_WIDTH = 0.28
+M4_WIDTH   = 0.40
+TAB_WIDTH  = 0.40
+SPINE      = 0.50
+
+
+def deal(cells, counts):
+    """Point-symmetric pairs of cells, nearest the centre first, dealt to nets in proportion."""
+    rows, cols = max(r for r, _ in cells) + 1, max(c for _, c in cells) + 1
+    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, cols - 1 - c)])) for r, c in cells},
+                   key=lambda pair: ((pair[0][0] - (rows - 1) / 2) ** 2 + ((pair[0][1] - (cols - 1) / 2) / 2) ** 2,
+                                     pair))
+    left = dict(counts)
+    total = sum(counts.values())
+    given = {net: 0 for net in counts}
+    placed = {}
+    for index, pair in enumerate(pairs):
+        able = [net for net in counts if left[net] >= 2] or [net for net in counts if left[net]]
+        net = max(able, key=lambda n: (counts[n] * (index + 1) / (total / 2) - given[n], counts[n]))
+        if left[net] >= 2 or pair[0] == pair[1]:
+            for cell in dict.fromkeys(pair):
+                placed[cell] = net
+            left[net] -= len(set(pair))
+            given[net] += 1
+        else:
+            # two nets with an odd count share the last pair
+            other = next(n for n in counts if n != net and left[n] == 1)
+            placed[pair[0]], placed[pair[1]] = net, other
+            left[net] -= 1
+            left[other] -= 1
+    return placed
+
+
+def mim_array(sheet, capacitors, x, y, trunks, dummy, width):
+    """Equal MIM units, common-centroid, with a ring of dummies, about width wide; returns the top."""
+    side = capacitors[0].w
+    counts = {}
+    for cap in capacitors:
+        assert abs(cap.w - side) < 1e-6 and abs(cap.l - side) < 1e-6, cap.name
+        counts[tuple(cap.nets[:2])] = counts.get(tuple(cap.nets[:2]), 0) + 1
+    total = sum(counts.values())
+    cols = max(2, int((width - 2 * SPINE - 3.5) / (side + MIM_SPACE)) - 2)
+    rows = math.ceil(total / cols)
+    spare = rows * cols - total
+    if spare:
+        counts[(dummy, dummy)] = spare
+    placed = deal([(r, c) for r in range(rows) for c in range(cols)], counts)
+
+    # the grid with its dummy ring; (top, bottom) nets of every cell
+    grid = {}
+    for r in range(rows + 2):
+        for c in range(cols + 2):
+            grid[r, c] = placed.get((r - 1, c - 1), (dummy, dummy))
+    bottoms = sorted({b for t, b in counts if b != dummy})
+    pitch_x = side + MIM_SPACE
+
+    # gaps: gap r lies above row r
+    gaps, bases, level = [], [], y + 1.6
+    for r in range(rows + 2):
+        bases.append(level)
+        above = [grid[r + 1, c][1] for c in range(cols + 2)] if r + 1 < rows + 2 else []
+        nets = [net for net in bottoms if net in above]
+        vss = level + side + MIM_CLEAR
+        slots = {net: level + side + MIM_REACH + index * SLOT_PITCH for index, net in enumerate(nets)}
+        last = max(slots.values(), default=vss)
+        vdda = max(last, vss + 0.7)
+        gaps.append((vss, slots, vdda))
+        level = max(vdda + 0.5, last + MIM_CLEAR, vss + MIM_ABOVE)
+
+    top_nets = sorted({t for t, b in counts if t != dummy})
+    assert len(top_nets) <= 1, top_nets
+    upper = top_nets[0] if top_nets else dummy
+    left = x + 2 * SPINE + 3.5
+    for (r, c), (top, bottom) in grid.items():
+        x0, y0 = left + c * pitch_x, bases[r]
+        centre = x0 + side / 2
+        sheet.rect(CAPM, x0, y0, x0 + side, y0 + side)
+        sheet.rect(MET3, x0 - MIM_PLATE, y0 - MIM_PLATE, x0 + side + MIM_PLATE, y0 + side + MIM_PLATE)
+        sheet.rect(MET4, x0 + 0.1, y0 + 0.1, x0 + side - 0.1, y0 + side - 0.1)
+        count = int((side - 0.8 - 0.2) / 0.6) + 1
+        for i in range(count):
+            for j in range(count):
+                vx = x0 + side / 2 + (i - (count - 1) / 2) * 0.6
+                vy = y0 + side / 2 + (j - (count - 1) / 2) * 0.6
+                sheet.rect(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+
+        # top plate: the dummy net up, the other down
+        if top == dummy:
+            track = gaps[r][0]
+            sheet.rect(MET4, centre - TAB_WIDTH / 2, y0 + side - 0.1, centre + TAB_WIDTH / 2, track + M4_WIDTH / 2)
+        else:
+            track = gaps[r - 1][2]
+            sheet.rect(MET4, centre - TAB_WIDTH / 2, track - M4_WIDTH / 2, centre + TAB_WIDTH / 2, y0 + 0.1)
+
+        # bottom plate: a dummy's up to the dummy track, the others down to their own
+        if bottom == dummy:
+            track, tab = gaps[r][0], centre + TAB_OFFSET
+            sheet.rect(MET3, tab - TAB_WIDTH / 2, y0 + side, tab + TAB_WIDTH / 2, track + 0.2)
+            sheet.rect(VIA3, tab - 0.1, track - 0.1, tab + 0.1, track + 0.1)
+        else:
+            track, tab = gaps[r - 1][1][bottom], centre - TAB_OFFSET
+            sheet.rect(MET3, tab - TAB_WIDTH / 2, track - 0.165, tab + TAB_WIDTH / 2, y0)
+            sheet.rect(VIA2, tab - 0.1, track - 0.1, tab + 0.1, track + 0.1)
+    right = left + (cols + 2) * pitch_x - MIM_SPACE
+
+    # tracks and spines
+    spine = {dummy: left - 1.8, upper: left - 1.8 - SPINE - 0.6}
+    for r, (vss, slots, vdda) in enumerate(gaps):
+        used_top = any(grid[r, c][0] == dummy or grid[r, c][1] == dummy for c in range(cols + 2))
+        used_low = r + 1 < rows + 2 and any(grid[r + 1, c][0] == upper != dummy for c in range(cols + 2))
+        for net, track, used in ((dummy, vss, used_top), (upper, vdda, used_low)):
+            if used:
+                sheet.rect(MET4, spine[net] - SPINE / 2, track - M4_WIDTH / 2, right, track + M4_WIDTH / 2)
+                sheet.rect(VIA3, spine[net] - 0.1, track - 0.1, spine[net] + 0.1, track + 0.1)
+                sheet.rect(MET3, spine[net] - SPINE / 2, track - 0.2, spine[net] + SPINE / 2, track + 0.2)
+        for net, track in slots.items():
+            sheet.rect(MET2, trunks[net][0] - 0.2, track - SLOT_WIDTH / 2, right, track + SLOT_WIDTH / 2)
+            trunks[net].append(track)
+    high = max(max(g[0], g[2]) for g in gaps)
+    for index, (net, sx) in enumerate(spine.items()):
+        if net not in trunks:
+            continue
+        low = y + 0.3 + index * 0.7
+        sheet.rect(MET3, sx - SPINE / 2, low - 0.2, sx + SPINE / 2, high + 0.2)
+        sheet.rect(VIA2, sx - 0.1, low - 0.1, sx + 0.1, low + 0.1)
+        sheet.rect(MET2, trunks[net][0] - 0.2, low - TRACK_WIDTH / 2, sx + 0.2, low + TRACK_WIDTH / 2)
+        trunks[net].append(low)
+    return high + 1.0, right
+
+
+# ------------------------------------------------------------------------------
+# estro_div
+# ------------------------------------------------------------------------------
+# Twelve string units in two rows, common-centroid: every set U1..UT with T = 8,
+# 10 or 12 is point-symmetric about the array centre, and so is U1 with U2.
+UNIT_PLACES = ((9, 5, 1, 4, 8, 12),
+               (11, 7, 3, 2, 6, 10))
+ROW_WIDTH = 24.0
+WELL_WIDTH = 24.0
+
+
+def draw_divider():
+    sheet = Sheet("estro_div")
+    ports, devices, _ = read_cell("estro_div")
+    by_name = {d.name.lower(): d for d in devices}
+
+    # string units and their dummies
+    units = sorted((d for d in devices if "01v8_lvt" in d.model), key=lambda d: int(re.sub(r"\D", "", d.name)))
+    assert len(units) == 12, len(units)
+    dummy = Device("dummy", ["VDDA"] * 4, units[0].model, {"w": units[0].w, "l": units[0].l, "nf": units[0].nf})
+    unit_rows = []
+    for places in UNIT_PLACES:
+        strips = [WellStrip(dummy, "VDDA")] + [WellStrip(units[k - 1], units[k - 1].nets[2]) for k in places]
+        unit_rows.append(Row(*strips, WellStrip(dummy, "VDDA")))
+
+    # 5 V devices by type, in schematic order
+    capacitors = [d for d in devices if "cap_mim" in d.model]
+    others = [d for d in devices if d not in units and d not in capacitors]
+    nmos = pack([strip_of(d) for d in others if d.kind == "n"], ROW_WIDTH)
+    pmos = pack([strip_of(d) for d in others if d.kind == "p"], ROW_WIDTH)
+
+    # floorplan: trunks on the left, the capacitor array, then the transistors
+    plates = sorted({net for cap in capacitors for net in cap.nets[:2]})
+    nets = trunk_nets(ports, [row_nets(row) for row in nmos + pmos + unit_rows] + [plates, ["VSS", "VDDA"]])
+    x0 = len(nets) * TRUNK_PITCH + 0.6
+    trunks = trunks_for(nets[::-1], x0 - 0.8)
+    margin = 2 * (2 * TAP_WIDTH + OUTER_RING + RING_MARGIN)
+    offset = TAP_WIDTH + OUTER_RING
+
+    widest = max(row.width for row in nmos + pmos + unit_rows) + margin
+    y, _ = mim_array(sheet, capacitors, x0, 0.0, trunks, "VSS", widest)
+    base = y
+    width = max(row.width for row in nmos) + margin
+    y = group(sheet, nmos, x0 + offset, y, width - 2 * offset, trunks, "n", "VSS") + RING_GAP
+    native_marks(sheet, nmos)
+    width = max(width, max(row.width for row in pmos) + margin)
+    y = group(sheet, pmos, x0, y, width, trunks, "p", "VDDA")
+    hvi_over(sheet, (x0, base, x0 + width, y))
+    y += RING_GAP + HVI_GROW
+    width = max(row.width for row in unit_rows) + margin
+    guarded(sheet, unit_rows, x0 + offset, y, width - 2 * offset, trunks, "VSS")
+    short_gates(sheet, unit_rows)
+    port_stubs(sheet, trunks, ports, -1.0)
+    draw_trunks(sheet, trunks, ports)
+    return sheet.finish()
+
+
+# ------------------------------------------------------------------------------
+# estro_ref
+# ------------------------------------------------------------------------------
+def native_order(fixed, segments):
+    """Fixed fingers at both ends and the centre, segments alternating out from the centre.
+
+    Under a linear gradient the segments' errors then alternate in sign, so no step
+    of the code takes back the one before it.
+    """
+    fingers = []
+    for device in fixed:
+        for index in range(device.nf):
+            fingers.append(Device(f"{device.name}_{index}", device.nets, device.model,
+                                  {"w": device.w / device.nf, "l": device.l, "nf": 1}))
+    middle = fingers[len(fingers) // 2:len(fingers) // 2 + len(fingers) % 2]
+    ends = [f for f in fingers if f not in middle]
+    left, right = [], []
+    for index, segment in enumerate(segments):
+        (right if index % 2 == 0 else left).append(segment)
+    return ends[:len(ends) // 2] + left[::-1] + middle + right + ends[len(ends) // 2:]
+
+
+def draw_reference():
+    """Rows stay narrow enough that every diffusion lies within 15 um of the p-well's tap ring."""
+    sheet = Sheet("estro_ref")
+    ports, devices, _ = read_cell("estro_ref")
+    well, deep = "VREF", "VDRAIN"
+    natives = [d for d in devices if "nvt" in d.model]
+    fixed = [d for d in natives if d.nets[2] == well]
+    segments = sorted((d for d in natives if d not in fixed), key=lambda d: int(re.sub(r"\D", "", d.name)))
+    switches = [d for d in devices if "g5v0d10v5" in d.model]
+    diodes = [d for d in devices if "01v8" in d.model]
+    inside = [d for d in switches if d.nets[3] == well]
+    outside = [d for d in switches if d.nets[3] != well]
+
+    native_rows = pack([strip_of(d) for d in native_order(fixed, segments)], WELL_WIDTH)
+    switch_rows = pack([strip_of(d) for d in inside], WELL_WIDTH)
+    outer_rows = pack([strip_of(d) for d in outside], ROW_WIDTH)
+    diode_rows = pack([strip_of(d) for d in diodes], ROW_WIDTH)
+
+    rows = native_rows + switch_rows + outer_rows + diode_rows
+    nets = trunk_nets(ports, [row_nets(row) for row in rows] + [[well, deep, "VSS"]])
+    x0 = len(nets) * TRUNK_PITCH + 0.6
+    trunks = trunks_for(nets[::-1], x0 - 0.8)
+    inner = max(row.width for row in rows)
+    width = inner + 2 * (DNW_RING + WELL_GAP + TAP_WIDTH + RING_MARGIN)
+    y = isolated(sheet, native_rows + switch_rows, x0, 0.0, width, trunks, well, deep)
+    if outer_rows:
+        y = group(sheet, outer_rows, x0, y + RING_GAP, width, trunks, "n", "VSS")
+    hvi_over(sheet, (x0, 0.0, x0 + width, y))
+    y += RING_GAP + HVI_GROW
+    group(sheet, diode_rows, x0, y, width, trunks, "n", "VSS", thin=True)
+    short_gates(sheet, diode_rows)
+    port_stubs(sheet, trunks, ports, -1.0)
+    draw_trunks(sheet, trunks, ports)
+    return sheet.finish()
+
+
+# ------------------------------------------------------------------------------
 # Library
 # ------------------------------------------------------------------------------
-CELLS = {"estro_comp": draw_comparator}
+CELLS = {"estro_comp": draw_comparator, "estro_div": draw_divider, "estro_ref": draw_reference}
+
+
+def lvs_schematic(name, folder="cells"):
+    """The schematic as LVS reads it: without its well junction diodes, which no extractor draws."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(folder, f"{name}.spice").read_text())
+    kept, used = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and (words[0][0] in "Dd" or words[0].lower() == ".model" or
+                      (words[0][0] in "Xx" and "parasitic" in line)):
+            continue
+        if words and words[0][0] in "Xx" and not any("sky130_fd_pr__" in w for w in words):
+            used.append([w for w in words if "=" not in w][-1])
+        kept.append(line)
+    return "\n".join(kept + [lvs_schematic(inner, folder) for inner in dict.fromkeys(used)]) + "\n"
 
 
 def main():
@@ -386,6 +883,7 @@ def main():
         cell = CELLS[name]()
         library.add(cell)
         library.write_gds(out / f"{name}.gds")
+        (out / f"{name}.lvs.spice").write_text(lvs_schematic(name))
         x0, y0 = cell.bounding_box()[0]
         x1, y1 = cell.bounding_box()[1]
         print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
