@@ -244,9 +244,20 @@ def tie(sheet, ring_x, ring_y, net, trunks):
     trunks[net].append(ring_y)
 
 
-def group(sheet, rows, x, y, width, trunks, kind, supply, native=False, thin=False):
-    """Rows inside one guard ring (and, for PMOS, its n-well and an outer p-tap ring)."""
-    assert all(strip.kind == kind for row in rows for strip in row.strips)
+def blanket(sheet, layer, x0, y0, x1, y1, stripe, clear):
+    """An implant over a ring's inside, left open around a tap stripe at x = stripe."""
+    if stripe is None:
+        sheet.rect(layer, x0, y0, x1, y1)
+    else:
+        sheet.rect(layer, x0, y0, stripe - clear, y1)
+        sheet.rect(layer, stripe + clear, y0, x1, y1)
+
+
+def group(sheet, rows, x, y, width, trunks, kind, supply, native=False, thin=False, stripe=None):
+    """Rows inside one guard ring (and, for PMOS, its n-well and an outer p-tap ring).
+
+    stripe, an offset from the rows' left end, adds a tap stripe across the ring there."""
+    assert all(strip.kind in (kind, None) for row in rows for strip in row.strips)
     t = TAP_WIDTH
     outer = kind == "p"
     ring_x, ring_y = x + (t + OUTER_RING if outer else 0), y + (t + OUTER_RING if outer else 0)
@@ -257,18 +268,27 @@ def group(sheet, rows, x, y, width, trunks, kind, supply, native=False, thin=Fal
     ring_right = x + width - (ring_x - x)
     ring(sheet, ring_x, ring_y, ring_right, ring_top, "n" if kind == "p" else "p")
     tie(sheet, ring_x + t / 2, ring_y + t / 2, supply, trunks)
+    if stripe is not None:
+        stripe = inner_x + (inner_w - rows[0].width) / 2 + stripe
+        sheet.rect(TAP, stripe - t / 2, ring_y, stripe + t / 2, ring_top)
+        sheet.rect(LI, stripe - t / 2 + 0.09, ring_y + 0.09, stripe + t / 2 - 0.09, ring_top - 0.09)
+        contact_row(sheet, LICON, stripe, ring_y + t + 0.3, ring_top - t - 0.3, pitch=0.51)
+        sheet.rect(PSDM if kind == "n" else NSDM, stripe - t / 2 - IMPLANT, ring_y + t,
+                   stripe + t / 2 + IMPLANT, ring_top - t)
+    clear = t / 2 + IMPLANT
 
     # implants and markers inside the ring
     ix0, iy0, ix1, iy1 = ring_x + t, ring_y + t, ring_right - t, ring_top - t
     if kind == "p":
-        sheet.rect(PSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT)
+        blanket(sheet, PSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT, stripe, clear)
         sheet.rect(NWELL, ring_x - NWELL_TAP, ring_y - NWELL_TAP, ring_right + NWELL_TAP, ring_top + NWELL_TAP)
         ring(sheet, x, y, x + width, ring_top + OUTER_RING + t, "p")
         tie(sheet, x + t / 2, y + t / 2, "VSS", trunks)
         return ring_top + OUTER_RING + t
-    sheet.rect(NSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT)
+    blanket(sheet, NSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT, stripe, clear)
     if not thin:
-        sheet.rect(HVNTM, ix0 + HVNTM_GROW, iy0 + HVNTM_GROW, ix1 - HVNTM_GROW, iy1 - HVNTM_GROW)
+        blanket(sheet, HVNTM, ix0 + HVNTM_GROW, iy0 + HVNTM_GROW, ix1 - HVNTM_GROW, iy1 - HVNTM_GROW, stripe,
+                t / 2 + HVNTM_GROW)
     if native:
         boxes = [s.box for row in rows for s in row.strips if s.native]
         reach = GATE_REACH + LVTN_GROW
@@ -476,6 +496,34 @@ def pack(strips, width, order=()):
     return rows
 
 
+class Spacer:
+    """Empty room in a row."""
+
+    kind, w, l, below, above, native, diffs, gates = None, 0.0, 1.0, 0.0, 0.0, False, [], []
+
+    def __init__(self, length):
+        self.length = max(0.0, length)
+
+    def draw(self, sheet, x, y):
+        return []
+
+
+STRIPE = TAP_WIDTH + 0.4
+
+
+def halves(strips, half):
+    """Rows of two halves, each at most half wide, around a gap for a tap stripe; returns
+    the rows and the stripe's offset from their left end."""
+    parts = pack(strips, half)
+    rows = []
+    for left, right in zip(parts[::2], parts[1::2] + [None]):
+        pad = [Spacer(half - left.width)]
+        more = [*right.strips, Spacer(half - right.width)] if right else [Spacer(half)]
+        row = Row(*left.strips, *pad, Spacer(STRIPE), *more)
+        rows.append(row)
+    return rows, half + 2 * STRIP_GAP + STRIPE / 2
+
+
 def short_gates(sheet, rows):
     """Short gates need a poly head for their contact and one merged NPC over the row of contacts."""
     for row in rows:
@@ -611,30 +659,60 @@ TAB_WIDTH  = 0.40
 SPINE      = 0.50
 
 
-def deal(cells, counts):
+def deal(cells, counts, shape=None):
     """Point-symmetric pairs of cells, nearest the centre first, dealt to nets in proportion."""
-    rows, cols = max(r for r, _ in cells) + 1, max(c for _, c in cells) + 1
+    rows, cols = shape or (max(r for r, _ in cells) + 1, max(c for _, c in cells) + 1)
     pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, cols - 1 - c)])) for r, c in cells},
                    key=lambda pair: ((pair[0][0] - (rows - 1) / 2) ** 2 + ((pair[0][1] - (cols - 1) / 2) / 2) ** 2,
                                      pair))
     left = dict(counts)
-    total = sum(counts.values())
-    given = {net: 0 for net in counts}
     placed = {}
+
+    # nets with an odd count share the innermost pairs, smallest first
+    odd = sorted((net for net in counts if counts[net] % 2), key=lambda net: (net == "dummy", counts[net], net))
+    assert len(odd) % 2 == 0, odd
+    for (first, second), pair in zip(zip(odd[::2], odd[1::2]), list(pairs)):
+        placed[pair[0]], placed[pair[1]] = first, second
+        left[first] -= 1
+        left[second] -= 1
+        pairs.remove(pair)
+
+    # the rest in proportion, so every net spreads alike from the centre out
+    total = sum(left.values())
+    share = dict(left)
+    given = {net: 0 for net in counts}
     for index, pair in enumerate(pairs):
-        able = [net for net in counts if left[net] >= 2] or [net for net in counts if left[net]]
-        net = max(able, key=lambda n: (counts[n] * (index + 1) / (total / 2) - given[n], counts[n]))
-        if left[net] >= 2 or pair[0] == pair[1]:
-            for cell in dict.fromkeys(pair):
-                placed[cell] = net
-            left[net] -= len(set(pair))
-            given[net] += 1
-        else:
-            # two nets with an odd count share the last pair
-            other = next(n for n in counts if n != net and left[n] == 1)
-            placed[pair[0]], placed[pair[1]] = net, other
-            left[net] -= 1
-            left[other] -= 1
+        able = [net for net in counts if left[net] >= 2]
+        net = max(able, key=lambda n: (share[n] * (index + 1) / (total / 2) - 2 * given[n], share[n]))
+        placed[pair[0]], placed[pair[1]] = net, net
+        left[net] -= 2
+        given[net] += 1
+    return placed
+
+
+def deal_rows(rows, cols, counts):
+    """Point-symmetric pairs laid row by row from the centre rows out. The largest net is
+    spread evenly over every row and the others follow one after another, so each row
+    holds few plate nets and needs few tracks, and every net is centred on the array."""
+    base = max(counts, key=lambda n: (counts[n], n))
+    stream, odd = [], []
+    for net in sorted(counts, key=lambda n: (n[1] == n[0], -counts[n], n)):
+        if net != base:
+            stream += [(net, net)] * (counts[net] // 2)
+        if counts[net] % 2:
+            odd.append(net)
+    assert len(odd) % 2 == 0, odd
+    stream = [(a, b) for a, b in zip(odd[::2], odd[1::2])] + stream
+    pairs = rows // 2
+    spread = counts[base] // 2
+    placed = {}
+    for index, r in enumerate(sorted(range(pairs), key=lambda r: -r)):
+        many = round((index + 1) * spread / pairs) - round(index * spread / pairs)
+        columns = {min(cols - 1, int((i + 0.5) * cols / many)) for i in range(many)} if many else set()
+        for c in range(cols):
+            a, b = (base, base) if c in columns else stream.pop(0)
+            placed[r, c], placed[rows - 1 - r, cols - 1 - c] = a, b
+    assert not stream
     return placed
 
 
@@ -648,10 +726,11 @@ def mim_array(sheet, capacitors, x, y, trunks, dummy, width):
     total = sum(counts.values())
     cols = max(2, int((width - 2 * SPINE - 3.5) / (side + MIM_SPACE)) - 2)
     rows = math.ceil(total / cols)
+    rows += rows % 2
     spare = rows * cols - total
     if spare:
         counts[(dummy, dummy)] = spare
-    placed = deal([(r, c) for r in range(rows) for c in range(cols)], counts)
+    placed = deal_rows(rows, cols, counts)
 
     # the grid with its dummy ring; (top, bottom) nets of every cell
     grid = {}
@@ -763,8 +842,8 @@ def draw_divider():
     # 5 V devices by type, in schematic order
     capacitors = [d for d in devices if "cap_mim" in d.model]
     others = [d for d in devices if d not in units and d not in capacitors]
-    nmos = pack([strip_of(d) for d in others if d.kind == "n"], ROW_WIDTH)
-    pmos = pack([strip_of(d) for d in others if d.kind == "p"], ROW_WIDTH)
+    nmos, nmos_stripe = halves([strip_of(d) for d in others if d.kind == "n"], ROW_WIDTH)
+    pmos, pmos_stripe = halves([strip_of(d) for d in others if d.kind == "p"], ROW_WIDTH)
 
     # floorplan: trunks on the left, the capacitor array, then the transistors
     plates = sorted({net for cap in capacitors for net in cap.nets[:2]})
@@ -778,11 +857,11 @@ def draw_divider():
     y, _ = mim_array(sheet, capacitors, x0, 0.0, trunks, "VSS", widest)
     base = y
     width = max(row.width for row in nmos) + margin
-    y = group(sheet, nmos, x0 + offset, y, width - 2 * offset, trunks, "n", "VSS") + RING_GAP
+    y = group(sheet, nmos, x0 + offset, y, width - 2 * offset, trunks, "n", "VSS", stripe=nmos_stripe) + RING_GAP
     native_marks(sheet, nmos)
-    width = max(width, max(row.width for row in pmos) + margin)
-    y = group(sheet, pmos, x0, y, width, trunks, "p", "VDDA")
-    hvi_over(sheet, (x0, base, x0 + width, y))
+    wide = max(row.width for row in pmos) + margin
+    y = group(sheet, pmos, x0, y, wide, trunks, "p", "VDDA", stripe=pmos_stripe)
+    hvi_over(sheet, (x0, base, x0 + max(width, wide), y))
     y += RING_GAP + HVI_GROW
     width = max(row.width for row in unit_rows) + margin
     guarded(sheet, unit_rows, x0 + offset, y, width - 2 * offset, trunks, "VSS")
@@ -795,23 +874,45 @@ def draw_divider():
 # ------------------------------------------------------------------------------
 # estro_ref
 # ------------------------------------------------------------------------------
-def native_order(fixed, segments):
-    """Fixed fingers at both ends and the centre, segments alternating out from the centre.
+NATIVE_COLUMNS = 8
 
-    Under a linear gradient the segments' errors then alternate in sign, so no step
-    of the code takes back the one before it.
-    """
-    fingers = []
-    for device in fixed:
-        for index in range(device.nf):
-            fingers.append(Device(f"{device.name}_{index}", device.nets, device.model,
-                                  {"w": device.w / device.nf, "l": device.l, "nf": 1}))
-    middle = fingers[len(fingers) // 2:len(fingers) // 2 + len(fingers) % 2]
-    ends = [f for f in fingers if f not in middle]
-    left, right = [], []
-    for index, segment in enumerate(segments):
-        (right if index % 2 == 0 else left).append(segment)
-    return ends[:len(ends) // 2] + left[::-1] + middle + right + ends[len(ends) // 2:]
+
+def native_grid(fixed, segments, well):
+    """Native fingers on a grid: the segments fill the middle, each dealt in point-symmetric
+    pairs, and the fixed part surrounds them. A linear gradient then scales every segment
+    alike, so the steps of the code keep their order. Rows end in dummy fingers."""
+    width = {}
+    fingers = {}
+    for device in fixed + segments:
+        net = device.nets[2]
+        width[net] = snap(device.w / device.nf)
+        fingers[net] = fingers.get(net, 0) + device.nf
+    inner = sum(fingers[d.nets[2]] for d in segments)
+    total = inner + sum(fingers[d.nets[2]] for d in fixed)
+    rows = math.ceil(total / NATIVE_COLUMNS)
+    shape = (rows, NATIVE_COLUMNS)
+    cells = sorted(((r, c) for r in range(rows) for c in range(NATIVE_COLUMNS)),
+                   key=lambda cell: ((cell[0] - (rows - 1) / 2) ** 2 + ((cell[1] - (NATIVE_COLUMNS - 1) / 2) / 2) ** 2, cell))
+    middle = cells[:inner + inner % 2]
+    placed = deal(middle, {d.nets[2]: fingers[d.nets[2]] for d in segments} | ({"dummy": 1} if inner % 2 else {}), shape)
+    outer = {d.nets[2]: fingers[d.nets[2]] for d in fixed}
+    spare = rows * NATIVE_COLUMNS - len(middle) - sum(outer.values())
+    placed |= deal(cells[len(middle):], outer | ({"dummy": spare} if spare else {}), shape)
+
+    drain = fixed[0].nets[0]
+    length = fixed[0].l
+    dummy = Strip("n", width[fixed[0].nets[2]], length, [well, well], [well], native=True)
+    grid = []
+    for r in range(rows):
+        strips = [dummy]
+        for c in range(NATIVE_COLUMNS):
+            net = placed[r, c]
+            if net == "dummy":
+                strips.append(dummy)
+            else:
+                strips.append(Strip("n", width[net], length, [drain, net], [well], native=True))
+        grid.append(Row(*strips, dummy))
+    return grid
 
 
 def draw_reference():
@@ -827,7 +928,7 @@ def draw_reference():
     inside = [d for d in switches if d.nets[3] == well]
     outside = [d for d in switches if d.nets[3] != well]
 
-    native_rows = pack([strip_of(d) for d in native_order(fixed, segments)], WELL_WIDTH)
+    native_rows = native_grid(fixed, segments, well)
     switch_rows = pack([strip_of(d) for d in inside], WELL_WIDTH)
     outer_rows = pack([strip_of(d) for d in outside], ROW_WIDTH)
     diode_rows = pack([strip_of(d) for d in diodes], ROW_WIDTH)
