@@ -474,6 +474,19 @@ class ShortStrip(Strip):
         return stubs[:len(self.diffs)] + moved
 
 
+def merged(devices):
+    """Equal devices in parallel, written one finger to an instance, as one multi-finger device."""
+    groups = {}
+    for device in devices:
+        key = (device.model, tuple(device.nets), round(device.w / device.nf, 4), device.l)
+        groups.setdefault(key, []).append(device)
+    result = []
+    for (model, nets, finger, length), same in groups.items():
+        fingers = sum(d.nf for d in same)
+        result.append(Device(same[0].name, list(nets), model, {"w": finger * fingers, "l": length, "nf": fingers}))
+    return result
+
+
 def strip_of(device, side="top"):
     drain, gate, source = device.nets[:3]
     diffs = [drain if index % 2 == 0 else source for index in range(device.nf + 1)]
@@ -515,12 +528,11 @@ def halves(strips, half):
     """Rows of two halves, each at most half wide, around a gap for a tap stripe; returns
     the rows and the stripe's offset from their left end."""
     parts = pack(strips, half)
+    assert all(part.width <= half for part in parts), "a strip is longer than half a row"
     rows = []
     for left, right in zip(parts[::2], parts[1::2] + [None]):
-        pad = [Spacer(half - left.width)]
-        more = [*right.strips, Spacer(half - right.width)] if right else [Spacer(half)]
-        row = Row(*left.strips, *pad, Spacer(STRIPE), *more)
-        rows.append(row)
+        more = [*right.strips, Spacer(half - right.width)] if right else [Spacer(half + STRIP_GAP)]
+        rows.append(Row(*left.strips, Spacer(half - left.width), Spacer(STRIPE), *more))
     return rows, half + 2 * STRIP_GAP + STRIPE / 2
 
 
@@ -931,7 +943,7 @@ def draw_reference():
     native_rows = native_grid(fixed, segments, well)
     switch_rows = pack([strip_of(d) for d in inside], WELL_WIDTH)
     outer_rows = pack([strip_of(d) for d in outside], ROW_WIDTH)
-    diode_rows = pack([strip_of(d) for d in diodes], ROW_WIDTH)
+    diode_rows = pack([strip_of(d) for d in merged(diodes)], ROW_WIDTH)
 
     rows = native_rows + switch_rows + outer_rows + diode_rows
     nets = trunk_nets(ports, [row_nets(row) for row in rows] + [[well, deep, "VSS"]])
