@@ -660,11 +660,11 @@ def isolated(sheet, rows, x, y, width, trunks, well, deep):
 # ------------------------------------------------------------------------------
 MIM_SPACE  = 1.50     # capm to capm: 1.34 um to an unrelated plate, 1.2 um between plates
 MIM_PLATE  = 0.14     # metal3 beyond capm
-MIM_CLEAR  = 0.64     # capm to the centre of a metal2 track
+MIM_CLEAR  = 0.45     # capm to the centre of a metal2 track
 MIM_REACH  = 1.55     # capm to the first metal2 track: the tabs that reach it are unrelated metal3
 MIM_ABOVE  = 1.60     # a dummy's tab on the ground track to the next capm
 TAB_OFFSET = 0.90     # active plates tap left of the centre, dummies right
-SLOT_PITCH = 0.56
+SLOT_PITCH = 0.48
 SLOT_WIDTH = 0.28
 M4_WIDTH   = 0.40
 TAB_WIDTH  = 0.40
