@@ -1,246 +1,358 @@
 * ------------------------------------------------------------------------------
-* estro_div.spice  Quarter-unit PMOS divider with cold feed-forward
+* estro_div.spice  Twelve-unit PMOS divider with cold capacitive divider
 * ------------------------------------------------------------------------------
-.subckt estro_div VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD DEC_H VREF IBN
+.subckt estro_div VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD IBN
 
 * ------------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------------
-* Forty-eight quarter units, four to a whole unit (n1 to n11 are the whole-unit nodes).
-* TAP is seven quarters up, because the zero-TC voltage of the reference sits at 0.42 V.
-* A quarter carries 69 mV at 3.3 V, so L = 0.35 and W = 100 give 60 to 75 nA at tt, 27 C.
-xu1  n0   n0   q1   q1   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu2  q1   q1   q2   q2   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu3  q2   q2   q3   q3   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu4  q3   q3   n1   n1   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu5  n1   n1   q5   q5   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu6  q5   q5   q6   q6   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu7  q6   q6   TAP  TAP  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu8  TAP  TAP  n2   n2   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu9  n2   n2   q9   q9   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu10 q9   q9   q10  q10  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu11 q10  q10  q11  q11  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu12 q11  q11  n3   n3   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu13 n3   n3   q13  q13  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu14 q13  q13  q14  q14  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu15 q14  q14  q15  q15  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu16 q15  q15  n4   n4   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu17 n4   n4   q17  q17  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu18 q17  q17  q18  q18  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu19 q18  q18  q19  q19  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu20 q19  q19  n5   n5   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu21 n5   n5   q21  q21  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu22 q21  q21  q22  q22  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu23 q22  q22  q23  q23  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu24 q23  q23  n6   n6   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu25 n6   n6   q25  q25  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu26 q25  q25  q26  q26  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu27 q26  q26  q27  q27  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu28 q27  q27  n7   n7   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu29 n7   n7   q29  q29  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu30 q29  q29  q30  q30  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu31 q30  q30  q31  q31  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu32 q31  q31  n8   n8   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu33 n8   n8   q33  q33  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu34 q33  q33  q34  q34  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu35 q34  q34  q35  q35  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu36 q35  q35  n9   n9   sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu37 n9   n9   q37  q37  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu38 q37  q37  q38  q38  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu39 q38  q38  q39  q39  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu40 q39  q39  n10  n10  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu41 n10  n10  q41  q41  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu42 q41  q41  q42  q42  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu43 q42  q42  q43  q43  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu44 q43  q43  n11  n11  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu45 n11  n11  q45  q45  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu46 q45  q45  q46  q46  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu47 q46  q46  q47  q47  sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
-xu48 q47  q47  VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=200.6 ps=200.6
+* 10/0.6 in four 2.5 um fingers: 252 nA at 0.3 V a unit (tt, 27 C) and a 23 mV
+* lag on the warm 100 us fall at ss. The model gives narrow fingers more current
+* a micron, so the finger width is part of the size. 6 um2 of gate gives a ratio
+* sigma near 1.1%; twice the area would double the warm lag. Each unit has its
+* own n-well at its source, drawn about 3.7 x 7 um.
+Xu1    n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu2    n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu3    TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu4    n3     n3     n4   n4   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu5    n4     n4     n5   n5   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu6    n5     n5     n6   n6   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu7    n6     n6     n7   n7   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu8    n7     n7     n8   n8   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu9    n8     n8     n9   n9   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu10   n9     n9     n10  n10  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu11   n10    n10    n11  n11  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+Xu12   n11    n11    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
 
-* n-well to substrate, one well a unit (kit n-well junction, cathode on the well)
-xw1  VSS  q1   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw2  VSS  q2   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw3  VSS  q3   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw4  VSS  n1   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw5  VSS  q5   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw6  VSS  q6   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw7  VSS  TAP  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw8  VSS  n2   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw9  VSS  q9   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw10 VSS  q10  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw11 VSS  q11  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw12 VSS  n3   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw13 VSS  q13  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw14 VSS  q14  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw15 VSS  q15  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw16 VSS  n4   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw17 VSS  q17  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw18 VSS  q18  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw19 VSS  q19  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw20 VSS  n5   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw21 VSS  q21  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw22 VSS  q22  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw23 VSS  q23  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw24 VSS  n6   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw25 VSS  q25  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw26 VSS  q26  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw27 VSS  q27  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw28 VSS  n7   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw29 VSS  q29  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw30 VSS  q30  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw31 VSS  q31  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw32 VSS  n8   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw33 VSS  q33  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw34 VSS  q34  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw35 VSS  q35  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw36 VSS  n9   sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw37 VSS  q37  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw38 VSS  q38  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw39 VSS  q39  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw40 VSS  n10  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw41 VSS  q41  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw42 VSS  q42  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw43 VSS  q43  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw44 VSS  n11  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw45 VSS  q45  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw46 VSS  q46  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw47 VSS  q47  sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
-xw48 VSS  VDDA sky130_fd_pr__model__parasitic__diode_pd2nw area=144 perim=48
+* well to substrate
+Xw1    VSS    n1     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw2    VSS    TAP    sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw3    VSS    n3     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw4    VSS    n4     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw5    VSS    n5     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw6    VSS    n6     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw7    VSS    n7     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw8    VSS    n8     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw9    VSS    n9     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw10   VSS    n10    sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw11   VSS    n11    sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
+Xw12   VSS    VDDA   sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
 
 * ------------------------------------------------------------------------------
 * Power-down and bypass
 * ------------------------------------------------------------------------------
-* PD switch and bypasses are sized for the ff, 85 C string current (7.4 uA), where a
-* 2 um device drops 27 mV and moves the ratio by 0.65%.
-xpdip  pd_n   PD_H   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdin  pd_n   PD_H   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd    n0     pd_n   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The string opens in power-down only while COLD is clear (pd_on = PD_H nand
+* cold_n). A cold string keeps its ratio through power-down, because it would
+* take tens of ms to settle again from VDDA.
+Xpdp1  pd_on  PD_H   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xpdp2  pd_on  cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xpdn1  pd_on  PD_H   pdm  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xpdn2  pdm    cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
-xbyp1  n11    BYP_N1 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbyp2  n10    BYP_N2 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbyp3  n9     BYP_N3 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbyp4  n8     BYP_N4 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* ------------------------------------------------------------------------------
-* Feed-forward select
-* ------------------------------------------------------------------------------
-* cold_n = not (COLD and DEC_H)
-xcdp1  cold_n COLD   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdp2  cold_n DEC_H  VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdn1  cold_n COLD   cdm    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdn2  cdm    DEC_H  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* all_n low while no bypass is on
-xalp1  all_n  BYP_N1 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xalp2  all_n  BYP_N2 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xalp3  all_n  BYP_N3 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xalp4  all_n  BYP_N4 VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaln1  all_n  BYP_N1 alm1   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaln2  alm1   BYP_N2 alm2   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaln3  alm2   BYP_N3 alm3   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xaln4  alm3   BYP_N4 VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* segment enables, en_T = not (cold_n or select_n)
-xe12p1 e12m   cold_n VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe12p2 en12   all_n  e12m   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe12n1 en12   cold_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe12n2 en12   all_n  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe11p1 e11m   cold_n VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe11p2 en11   BYP_N1 e11m   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe11n1 en11   cold_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe11n2 en11   BYP_N1 VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe10p1 e10m   cold_n VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe10p2 en10   BYP_N2 e10m   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe10n1 en10   cold_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe10n2 en10   BYP_N2 VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe9p1 e9m   cold_n VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe9p2 en9   BYP_N3 e9m   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe9n1 en9   cold_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe9n2 en9   BYP_N3 VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe8p1 e8m   cold_n VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe8p2 en8   BYP_N4 e8m   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe8n1 en8   cold_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe8n2 en8   BYP_N4 VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PD switch and bypasses are sized on the ff, 85 C string current at the trip
+* (2.4 uA), where they move the ratio by at most 0.03% at any level.
+Xpd    n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 nf=8  ad=5.8      as=7.25     pd=42.32    ps=52.9
+Xbyp1  n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
+Xbyp2  n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
+Xbyp3  n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
+Xbyp4  n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
 
 * ------------------------------------------------------------------------------
-* Capacitive divider
+* Capacitor select
 * ------------------------------------------------------------------------------
-* Cb stays on TAP. Switched with COLD, its open plate drifts to an undefined voltage at
-* -40 C and steps TAP by -317 mV when COLD sets.
-* Every Cff plate sits either on TAP or on the hold bus at VREF. A floating plate
-* followed VDDA below VSS on a fall and turned its TAP switch on backwards.
-* Cff11 is sized on the fall at tt and ss, -40 C, with the plates held (2.643 and
-* 2.690 V); the other segments take the same scale, not yet simulated one by one.
-xcb    TAP    VSS    sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+* COLD alone engages Cb and the selected Cff segment, whatever the decision.
+* 5 V logic at minimum size; it carries no static current.
+Xcip   cold_n COLD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xcin   cold_n COLD   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
-xsw12  cff12  en12   TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw11  cff11  en11   TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw10  cff10  en10   TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw9   cff9   en9    TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw8   cff8   en8    TAP    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcff12 VDDA   cff12  sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
-xcff11 VDDA   cff11  sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
-xcff10 VDDA   cff10  sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xcff9  VDDA   cff9   sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xcff8  VDDA   cff8   sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
+* Drivers of the TAP switch gates are long, so each edge takes tens of ns and
+* the gate charge spreads over the plate as it arrives. Logic-size drivers
+* kicked TAP by 12 mV for a nanosecond on every engagement.
+Xcbp   en_b   cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xcbn   en_b   cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
+* Cff segments follow Cb through en_b_n, so the first switch to close finds
+* 100 fF on TAP and the second finds Cb. Both closing at once doubled the kick.
+Xbnp   en_b_n en_b   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xbnn   en_b_n en_b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
+* all_n is low while no bypass is on (T = 12)
+Xalp1  all_n  BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xalp2  all_n  BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xalp3  all_n  BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xalp4  all_n  BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xaln1  all_n  BYP_N1 alm1 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xaln2  alm1   BYP_N2 alm2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xaln3  alm2   BYP_N3 alm3 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xaln4  alm3   BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
+* segment enables, en = en_b_n nor select_n, long as the drivers above
+Xe12p1 e12m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe12p2 en12   all_n  e12m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe12n1 en12   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe12n2 en12   all_n  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11p1 e11m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11p2 en11   BYP_N1 e11m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11n1 en11   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11n2 en11   BYP_N1 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10p1 e10m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10p2 en10   BYP_N2 e10m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10n1 en10   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10n2 en10   BYP_N2 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9p1  e9m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9p2  en9    BYP_N3 e9m  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9n1  en9    en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9n2  en9    BYP_N3 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8p1  e8m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8p2  en8    BYP_N4 e8m  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8n1  en8    en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8n2  en8    BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
+* hold enables
+Xi12p  en12_n en12   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi12n  en12_n en12   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi11p  en11_n en11   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi11n  en11_n en11   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi10p  en10_n en10   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi10n  en10_n en10   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi9p   en9_n  en9    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi9n   en9_n  en9    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xi8p   en8_n  en8    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
+Xi8n   en8_n  en8    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
+* ------------------------------------------------------------------------------
+* Plate switches
+* ------------------------------------------------------------------------------
+* Every plate sits on TAP or on the hold bus, never floating. NMOS only, so no
+* junction on TAP faces the VDDA well. Minimum size: 8 kOhm against 0.5 pF.
+Xsb    pb     en_b   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xhb    pb     cold_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs12   p12    en12   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh12   p12    en12_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs11   p11    en11   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh11   p11    en11_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs10   p10    en10   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh10   p10    en10_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs9    p9     en9    TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh9    p9     en9_n  hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xs8    p8     en8    TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xh8    p8     en8_n  hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * ------------------------------------------------------------------------------
 * Plate hold
 * ------------------------------------------------------------------------------
-* enable inverters, logic size as the enables above
-xi12p  en12_n en12   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi12n  en12_n en12   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi11p  en11_n en11   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi11n  en11_n en11   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi10p  en10_n en10   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi10n  en10_n en10   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi9p   en9_n  en9    VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi9n   en9_n  en9    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi8p   en8_n  en8    VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi8n   en8_n  en8    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold VDDA VSS TAP hold hold IBN estro_hold
 
-* hold switches, equal to the TAP switches so the two sides inject alike
-xh12   cff12  en12_n hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh11   cff11  en11_n hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh10   cff10  en10_n hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh9    cff9   en9_n  hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh8    cff8   en8_n  hold   VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Native clamp: holds the bus near -0.2 V once the follower stops at low VDDA,
+* before any plate switch (gate at VSS) can conduct backwards into TAP. L = 20
+* keeps its leak at 0.6 nA at ff, 85 C.
+Xcl    hold   VSS    VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20  nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * ------------------------------------------------------------------------------
-* Hold buffer
+* Capacitive divider
 * ------------------------------------------------------------------------------
-* Current-mirror OTA in unity gain. The held plates (1.1 to 1.5 pF) are its only
-* high-impedance node and set the dominant pole. A Miller stage is avoided because its
-* compensation node must track VDDA on a fall, which slews a nA tail dry.
-* Four held segments take about 35 nA at 23 mV/us, so the output mirrors are 8 to 1.
-* IBN is grounded in power-down, so the buffer then draws no current.
+* Equal 2.95 x 2.95 um MIM units of 19.2 fF. Cff/(Cff + Cb + C_TAP) = 2/T is
+* set by the counts, for an effective C_TAP of 5.4 units (string wells and
+* gates, switch junctions and the comparator input, from the cold falls). Eighty
+* units in Cb + C_TAP put every Cff within 1.3% of its exact count.
+*
+*   Segment    T    Units   C (fF)
+*   Cb         -    75      1442
+*   Cff12      12   16      308
+*   Cff11      11   18      346
+*   Cff10      10   20      384
+*   Cff9       9    23      442
+*   Cff8       8    27      519
 
-* tail, one IBN unit (25 nA)
-xbt    tail   IBN    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Cb
+Xcb1     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb2     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb3     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb4     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb5     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb6     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb7     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb8     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb9     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb10    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb11    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb12    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb13    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb14    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb15    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb16    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb17    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb18    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb19    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb20    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb21    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb22    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb23    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb24    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb25    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb26    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb27    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb28    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb29    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb30    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb31    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb32    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb33    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb34    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb35    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb36    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb37    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb38    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb39    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb40    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb41    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb42    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb43    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb44    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb45    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb46    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb47    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb48    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb49    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb50    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb51    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb52    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb53    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb54    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb55    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb56    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb57    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb58    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb59    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb60    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb61    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb62    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb63    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb64    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb65    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb66    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb67    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb68    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb69    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb70    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb71    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb72    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb73    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb74    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xcb75    VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
-* input pair, 3.1 nA/um: gm/ID 26 at IC 0.15, L 4 um (27 C), 34 at -40 C, Vgs 0.04 to 0.12 V
-xba1   sink   hold   tail   VSS    sky130_fd_pr__nfet_05v0_nvt  w=2    l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xba2   source VREF   tail   VSS    sky130_fd_pr__nfet_05v0_nvt  w=2    l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Cff, T = 12
+Xf12_1   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_2   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_3   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_4   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_5   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_6   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_7   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_8   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_9   VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_10  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_11  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_12  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_13  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_14  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_15  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf12_16  VDDA p12  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
-* mirror units, 12.5 nA/um: gm/ID 17.8, L 4 um (27 C), long for output resistance
-xbd1   sink   sink   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xbd2   source source VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xbm1   sink_n sink   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xbn1   sink_n sink_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* Cff, T = 11
+Xf11_1   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_2   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_3   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_4   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_5   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_6   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_7   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_8   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_9   VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_10  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_11  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_12  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_13  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_14  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_15  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_16  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_17  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf11_18  VDDA p11  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
-* output, eight 1 um fingers so that the ratio matches the w=1 units
-xbo    hold   source VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbs    hold   sink_n VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=8    l=4 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Cff, T = 10
+Xf10_1   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_2   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_3   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_4   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_5   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_6   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_7   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_8   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_9   VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_10  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_11  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_12  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_13  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_14  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_15  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_16  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_17  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_18  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_19  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf10_20  VDDA p10  sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
-* power-down parking, logic size
-xbu1   sink   pd_n   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbu2   source pd_n   VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbu3   sink_n PD_H   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cff, T = 9
+Xf9_1    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_2    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_3    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_4    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_5    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_6    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_7    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_8    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_9    VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_10   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_11   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_12   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_13   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_14   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_15   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_16   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_17   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_18   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_19   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_20   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_21   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_22   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf9_23   VDDA p9   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
-* Native clamp for VDDA below about 1.3 V, where the buffer stops sourcing. With its gate
-* on VSS it carries 38 nA/um at a plate 0.2 V below VSS (-40 C), while a TAP switch
-* needs 0.7 V. Its leakage at the held 0.42 V is 1.2 nA/um at 27 C.
-xbcl   hold   VSS    VSS    VSS    sky130_fd_pr__nfet_05v0_nvt  w=1    l=4 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* Cff, T = 8
+Xf8_1    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_2    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_3    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_4    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_5    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_6    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_7    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_8    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_9    VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_10   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_11   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_12   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_13   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_14   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_15   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_16   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_17   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_18   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_19   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_20   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_21   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_22   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_23   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_24   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_25   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_26   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+Xf8_27   VDDA p8   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 .ends estro_div
