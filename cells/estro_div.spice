@@ -67,9 +67,11 @@ Xcin   cold_n COLD   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 
 * Drivers of the TAP switch gates are long, so each edge takes tens of ns and
 * the gate charge spreads over the plate as it arrives. Logic-size drivers
-* kicked TAP by 12 mV for a nanosecond on every engagement.
+* kicked TAP by 12 mV for a nanosecond on every engagement. en_b idles at the
+* hold bus, not at VSS, so the Cb switch gate swings 0.5 V less before its
+* channel forms.
 Xcbp   en_b   cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xcbn   en_b   cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xcbn   en_b   cold_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * Cff segments follow Cb through en_b_n, so the first switch to close finds
 * 100 fF on TAP and the second finds Cb. Both closing at once doubled the kick.
