@@ -67,11 +67,12 @@ Xcin   cold_n COLD   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 
 * Drivers of the TAP switch gates are long, so each edge takes tens of ns and
 * the gate charge spreads over the plate as it arrives. Logic-size drivers
-* kicked TAP by 12 mV for a nanosecond on every engagement. en_b idles at the
-* hold bus, not at VSS, so the Cb switch gate swings 0.5 V less before its
-* channel forms.
+* kicked TAP by 12 mV for a nanosecond on every engagement. en_b idles at
+* VSS. Idling it at the hold bus saved 0.5 mV of kick, but below VDDA 1.8 V the
+* follower has no headroom, the bus sits far above TAP, and the Cb switch then
+* conducted with COLD clear.
 Xcbp   en_b   cold_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xcbn   en_b   cold_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xcbn   en_b   cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * Cff segments follow Cb through en_b_n, so the first switch to close finds
 * 100 fF on TAP and the second finds Cb. Both closing at once doubled the kick.
@@ -127,8 +128,13 @@ Xi8n   en8_n  en8    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 * ------------------------------------------------------------------------------
 * Every plate sits on TAP or on the hold bus, never floating. NMOS only, so no
 * junction on TAP faces the VDDA well. Minimum size: 8 kOhm against 0.5 pF.
+* The Cb plate reaches the bus only when COLD is clear and en_b_n shows its
+* TAP switch open, so a disengagement never joins TAP to the bus. With cold_n
+* alone the two overlapped for the slow en_b edge, and a disengagement at
+* VDDA 1.4 V pulled TAP 0.24 V up to the bus.
 Xsb    pb     en_b   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xhb    pb     cold_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xhb    pb     cold_n hbm  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xhb2   hbm    en_b_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xs12   p12    en12   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xh12   p12    en12_n hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xs11   p11    en11   TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
@@ -165,6 +171,9 @@ Xcl    hold   VSS    VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20  nf=1  a
 *   Cff10      10   20      384
 *   Cff9       9    23      442
 *   Cff8       8    27      519
+
+* The unit lines from here to the end are typed out by estro/divcaps.py
+* (python3 -m estro.divcaps). Change the counts there, not here.
 
 * Cb
 Xcb1     VSS  pb   sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
