@@ -146,6 +146,11 @@ Xh9    p9     en9_n  hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 Xs8    p8     en8    TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xh8    p8     en8_n  hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
+* A dummy on TAP, gated in opposite phase to the Cb switch, takes back the
+* channel charge that the Cb switch leaves on TAP as COLD clears (9 mV at tt
+* without it). Dummies on the Cff switches too over-cancelled, to 21 mV.
+Xdb    TAP    en_b_n TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
 * ------------------------------------------------------------------------------
 * Plate hold
 * ------------------------------------------------------------------------------
