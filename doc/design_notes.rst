@@ -400,3 +400,67 @@ ramp against its own 1 V/s trip at the same code as ``search_lag_pct``, which
 read -0.0083 to -0.0134% at the three corners (``signoff sim``, commit
 55107ad), inside the 0.05% that allows the faster ramp.
 
+Drawn core
+----------
+
+``layout/estro_core.py`` draws estro_comp, estro_ref and estro_div with gdstk.
+Each passes KLayout and Magic DRC, LVS and the row of its own configuration
+(``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
+``estro_div.toml`` on commit ccf3025). LVS of the reference and the divider
+compares against ``build/layout/<cell>.lvs.spice``, which the script writes
+from the schematic without the well junction diodes, because Magic extracts no
+well junction and LVS cannot waive them. The extracted netlists lack them too.
+
+========== =============== ============ ==========================================
+Cell        Size (um)       Area (um2)   Row on the cell alone (tt / ss_cold / ff_hot)
+========== =============== ============ ==========================================
+estro_comp  40.42 x 76.22   3081         comp_hysteresis 9.45 / 7.30 / 11.08 mV
+estro_ref   44.94 x 76.95   3458         ref_code8 481.1 / 513.6 / 464.1 mV
+estro_div   76.63 x 235.69  18061        div_tap_ratio 18.182 / 18.182 / 18.187 %
+========== =============== ============ ==========================================
+
+The drawn core takes 24600 um2, over the 0.02 mm2 goal of the plan, and the
+divider's MIM array is about 60% of the divider's height.
+
+The whole circuit was run once with the reference and the divider extracted
+(``signoff run`` of ``signoff/estro.toml`` with their layout keys, on commit
+88f03f3 merged with main, not committed). Only estro_comp's layout key stands
+in ``signoff/estro.toml``, because that run missed these rows:
+
+* trip_error gave no trip for the 2.88 V level at ff_hot, 85 C, and
+  detection_warm none at ff_hot, 85 C.
+* trip_sigma had 6 of its 30 samples without a trip in the ramp window.
+* powerup_release read -537 mV and powerup_low 1.62 V at ss_cold.
+* cold_engage_step read 11 to 48 mV and cold_clear_step 10 to 14 mV, because
+  TAP runs beside the plate-switch enables (3.7 fF to en_b, 2.3 fF to en8,
+  1.7 fF to en_b_n) and holds only about 100 fF while the plates are off.
+* The planted PD fault was no longer caught, since pd_release_low's bench
+  then failed or passed alike.
+
+Layout failures met and fixed while drawing:
+
+* The schematic's reference diode, written as w=19.8 nf=44, simulates
+  differently at ss and ff from the 44 fingers of 0.45 um that Magic extracts
+  (0.45/0.15 at 27 C: 95 against 31 nA at ss, 337 against 882 nA at ff, equal
+  at tt). VREF at code 8 moves from 480.6 / 496.2 mV to 513.6 / 464.1 mV at ss
+  / ff, 27 C. A single-device test deck of the combined models shows the same
+  36 mV shift on a diode at 200 nA. The natives split into fingers move by
+  about 3 mV. This is open (``finger_binning`` in ``signoff/pending``).
+* VREF shorted to VSS on the first extraction, where the gate's metal1 stub
+  on the 0.15 um diode fingers overlapped the source and drain stubs. Short
+  gates are contacted beyond the end of the strip.
+* IBN shorted to VSS in the divider, where a port stub overlapped the MIM
+  spine's tie. Port stubs are placed below the cell.
+* The follower's natives extracted as 5 V NMOS without their LVTN marker.
+  Each native strip has its own LVTN.
+* DRC groups fixed: contacts off the 10 nm grid (m1.5), latch-up spacing
+  (rows at most 24 um wide, a tap stripe down the divider rings), poly heads on
+  the 0.15 um gates (licon.8a), MIM pitch of 4.45 um (capm.2b, capm.11),
+  diffusion over the tap (difftap, nwell.1) and ring-corner contacts (licon.2).
+* The drawn wells are larger than the schematic's estimates: reference p-well
+  1784 um2 against 480, deep n-well 1985 against 792, divider unit n-wells
+  15.4 against 26 um2.
+* On the comparator, the INN track beside n2 (2.0 fF) kicked the pins as the
+  decision flipped. INP and INN now run between quiet tracks with a VSS shield,
+  and the comparator bench reads trips at its sources.
+

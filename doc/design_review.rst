@@ -247,7 +247,8 @@ it. Rows are judged at tt, ss_cold and ff_hot by ``signoff run``.
        a local card without it is in the schematic, with the deep n-well at
        VDRAIN.
      - Reference run in ``doc/design_notes.rst``; every row. The reference
-       is not drawn yet (*pending*, ``drawn_core``).
+       is drawn, but its extracted netlist is not yet in the whole-circuit
+       rows (*pending*, ``drawn_core``, ``finger_binning``).
    * - C8
      - The plate-hold follower is a feedback amplifier with no stability row.
      - medium

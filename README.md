@@ -117,19 +117,24 @@ the sine 264 s of CPU in `signoff sim` on the same circuit).
 
 ## 5. Layout
 
-`layout/estro_core.py` draws the drawn leaf cells with gdstk into
-`build/layout/`, and each drawn cell has a configuration of kind analog of its
-own (`signoff/estro_comp.toml`) with one row on that block alone. Its layout
-is also the one that every bench of `signoff/estro.toml` simulates, extracted
-with capacitance only.
+`layout/estro_core.py` draws the leaf cells estro_comp, estro_ref and
+estro_div with gdstk into `build/layout/`, and each drawn cell has a
+configuration of kind analog of its own (`signoff/estro_comp.toml`,
+`estro_ref.toml`, `estro_div.toml`) with one row on that block alone.
 
 | Cell | Size (um) | Area (um2) | Drawn | Row on the cell alone |
 |---|---|---|---|---|
 | estro_comp | 40.42 x 76.22 | 3081 | yes | comp_hysteresis |
-| estro_ref | | | not yet | |
-| estro_div | | | not yet | |
+| estro_ref | 44.94 x 76.95 | 3458 | yes | ref_code8 |
+| estro_div | 76.63 x 235.69 | 18061 | yes | div_tap_ratio |
 
-![estro_comp](doc/estro_comp.png)
+The three cells pass DRC in KLayout and Magic, LVS and their own rows. Only
+estro_comp's extracted netlist stands in `signoff/estro.toml` so far. A whole
+run with the reference and the divider extracted missed several rows, listed
+with their causes under `drawn_core` and `finger_binning` in
+`signoff/pending`, so the detection row is not yet shown on the extracted core.
+
+![estro_comp](doc/estro_comp.png) ![estro_ref](doc/estro_ref.png) ![estro_div](doc/estro_div.png)
 
 ## 6. Documents
 
