@@ -5,8 +5,9 @@
 not converge from zero. Seeding each unit node at its share of VDDA, the plate
 hold bus at TAP, and DEC_H at VDDA (the state reached from above), gives the
 settled state. In the whole circuit the comparator is seeded in that same
-decision too, since some mismatch samples and ss, -40 C otherwise fell back to
-a transient operating point.
+decision too, and the divider's plates at TAP, its PD switch on and VREF at
+0.48 V, since some mismatch samples and ss, -40 C otherwise fell back to a
+transient operating point.
 
 Usage: python3 -m estro.nodesets VDDA LVL [alone] > FILE  (alone: the divider as xdiv)
 """
@@ -19,6 +20,7 @@ TAP_NODE = 2
 COMPARATOR_FIXED = {"tail": 0.3, "d1": 0.57, "d2": 0.62, "h1": 0.57, "h2": 0.0, "m8": 0.9,
                     "y": 0.0, "dec_n": 0.0, "z": 0.0, "za": 0.0}
 COMPARATOR_BELOW_VDDA = {"n1": 1.15, "n2": 0.02, "dec": 0.0, "zb": 0.0}
+VREF_GUESS = 0.48
 
 
 def node(index):
@@ -39,6 +41,11 @@ def lines(vdda, lvl, divider="xtop.xdiv", tap="xtop.tap", decision="xtop.dec_h",
         found += [f".nodeset v({comparator}.{name})={volts:.6g}" for name, volts in COMPARATOR_FIXED.items()]
         found += [f".nodeset v({comparator}.{name})={vdda - below:.6g}"
                   for name, below in COMPARATOR_BELOW_VDDA.items()]
+
+        # Cb's plate and the selected Cff plate sit at TAP whether engaged or held
+        found += [f".nodeset v({divider}.{plate})={vdda * TAP_NODE / units:.6g}" for plate in ("pb", f"p{units}")]
+        found += [f".nodeset v({divider}.n0)=0", f".nodeset v({divider}.pd_on)={vdda:.6g}",
+                  f".nodeset v({divider}.en_b)=0", f".nodeset v({comparator.rsplit('.', 1)[0]}.vref)={VREF_GUESS:.6g}"]
     return found
 
 
