@@ -406,7 +406,9 @@ Drawn core
 ``layout/estro_core.py`` draws estro_comp, estro_ref and estro_div with gdstk.
 Each passes KLayout and Magic DRC, LVS and the row of its own configuration
 (``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
-``estro_div.toml`` on commit ccf3025). LVS of the reference and the divider
+``estro_div.toml`` on commit ccf3025; the two redrawn cells passed again, with
+the same row figures, in runs of ``estro_div.toml`` and ``estro_ref.toml`` on
+the tree that adds the TAP shields, before its commit). LVS of the reference and the divider
 compares against ``build/layout/<cell>.lvs.spice``, which the script writes
 from the schematic without the well junction diodes, because Magic extracts no
 well junction and LVS cannot waive them. The extracted netlists lack them too.
@@ -416,10 +418,10 @@ Cell        Size (um)       Area (um2)   Row on the cell alone (tt / ss_cold / f
 ========== =============== ============ ==========================================
 estro_comp  40.42 x 76.22   3081         comp_hysteresis 9.45 / 7.30 / 11.08 mV
 estro_ref   44.94 x 76.95   3458         ref_code8 481.1 / 513.6 / 464.1 mV
-estro_div   76.63 x 235.69  18061        div_tap_ratio 18.182 / 18.182 / 18.187 %
+estro_div   76.63 x 237.62  18208        div_tap_ratio 18.182 / 18.182 / 18.187 %
 ========== =============== ============ ==========================================
 
-The drawn core takes 24600 um2, over the 0.02 mm2 goal of the plan, and the
+The drawn core takes 24750 um2, over the 0.02 mm2 goal of the plan, and the
 divider's MIM array is about 60% of the divider's height.
 
 The whole circuit was run once with the reference and the divider extracted
@@ -437,6 +439,38 @@ in ``signoff/estro.toml``, because that run missed these rows:
 * The planted PD fault was no longer caught, since pd_release_low's bench
   then failed or passed alike.
 
+Second attempt at the drawn core (branch split-fingers, commit b8d5c60, not
+landed; its whole run was stopped after the trim, mismatch and hysteresis
+benches):
+
+* The divider's channel tracks now put TAP first, between two VSS tracks over
+  its whole length (``SHIELDS`` in ``layout/estro_core.py``). Its extracted
+  coupling to the plate-switch enables fell to 0.39 fF (en_b), 0.75 fF
+  (en_b_n) and 0.42 to 0.54 fF (en8 to en12); TAP's wiring to VSS rose from 18
+  to 43 fF. The cell grew to 76.63 x 237.62 um. The landed layout is this one;
+  the reference and the comparator are unchanged.
+* The trunk order of the reference and the divider followed Python's string
+  hashing (a set), so two runs of the script drew the trunks in another order.
+  It now follows the order in which the rows use the nets.
+* The missing 2.88 V trip at ff_hot, 85 C was the trim bench's: the first ramp
+  started at 1.03 times the level, inside the hysteresis band (falling trip
+  +1.6%, hysteresis 2%), and the second ramp stopped at 1.02 times the level,
+  above the trip. The second ramp now runs down to the first one's end; the
+  trip then read 2.9267 V (+1.62%).
+* Every multi-finger device was written one finger to an instance. Split over
+  combined drain current at ss / ff, 27 C, from single-device decks: reference
+  diode 0.33 / 2.63, natives 0.82 to 0.94 / 1.06 to 1.21, divider units 0.95 /
+  1.03, 5 V loads and tails 0.94 to 1.06, equal at tt. With the reference and
+  the divider extracted, the trim bench found codes 9, 2 and 13 at tt,
+  ss_cold and ff_hot and trip errors of -1.29 to 1.65%, and hysteresis read
+  49.1 / 37.0 / 59.4 mV. The mismatch bench failed: each finger takes its own
+  mismatch sample, the untrimmed trips fell from about 2.70 V to 2.40 to
+  2.55 V, and 10 of the 30 samples tripped below the end of the ramp. The sum
+  of 44 weak-inversion diode fingers, each with its own threshold, carries more
+  current than one device at the mean threshold, which lowers VREF; whether
+  that accounts for the whole shift is not yet worked out. The landed
+  schematics keep their multi-finger devices until this is closed.
+
 Layout failures met and fixed while drawing:
 
 * The schematic's reference diode, written as w=19.8 nf=44, simulates
@@ -445,7 +479,8 @@ Layout failures met and fixed while drawing:
   at tt). VREF at code 8 moves from 480.6 / 496.2 mV to 513.6 / 464.1 mV at ss
   / ff, 27 C. A single-device test deck of the combined models shows the same
   36 mV shift on a diode at 200 nA. The natives split into fingers move by
-  about 3 mV. This is open (``finger_binning`` in ``signoff/pending``).
+  about 3 mV. This is open (``finger_binning`` in ``signoff/pending``; the
+  second attempt is above).
 * VREF shorted to VSS on the first extraction, where the gate's metal1 stub
   on the 0.15 um diode fingers overlapped the source and drain stubs. Short
   gates are contacted beyond the end of the strip.

@@ -112,11 +112,13 @@ class Bench:
         return tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], self.vcore / 2)
 
     def level_trip(self, temp, lvl, code, level):
-        """Falling trip near a level; a trip above the first window is looked for higher up."""
+        """Falling trip near a level. RESETN low at the first ramp's start means either a trip
+        above the start or a start inside the hysteresis band, below the rising trip; the
+        second ramp starts higher and still runs down to the first one's end."""
         trip, state = self.falling_trip(temp, lvl, code, level * (1 + START_MARGIN), level * (1 - CHECK_SPAN))
         if state == "before":
             trip, state = self.falling_trip(temp, lvl, code, level * (1 + START_MARGIN + CHECK_SPAN),
-                                            level * (1 + START_MARGIN - 0.01))
+                                            level * (1 - CHECK_SPAN))
         if state != "crossed":
             raise tester.TesterError(f"level {level} V at {temp:g} C: no falling trip between the ramps' ends ({state})")
         return trip

@@ -192,6 +192,12 @@ class Row:
         self.above = max(s.w + s.above for s in strips)
 
 
+# A net here runs its channel track first, between two tracks of its quiet
+# supply over its whole length. TAP holds about 100 fF while the plates are
+# off, and beside the plate-switch enables it took 3.7 fF from one of them.
+SHIELDS = {"TAP": "VSS"}
+
+
 def draw_rows(sheet, rows, x, y, width, trunks):
     """Places rows upward from y, centred in width; returns the top of the last channel."""
     for row in rows:
@@ -202,13 +208,25 @@ def draw_rows(sheet, rows, x, y, width, trunks):
             stubs += strip.draw(sheet, left, base)
             left += strip.length + STRIP_GAP
         nets = list(dict.fromkeys(row.order + [net for net, _, _ in stubs]))
+        shielded = [net for net in nets if net in SHIELDS and SHIELDS[net] in trunks]
+        tracks = []
+        for net in shielded:
+            reach = [sx for n, sx, _ in stubs if n == net]
+            tracks += [(SHIELDS[net], reach), (net, []), (SHIELDS[net], reach)]
+        tracks += [(net, []) for net in nets if net not in shielded]
         track = base + row.above + 0.25 + TRACK_WIDTH / 2
-        for net in nets:
-            xs = [sx for n, sx, _ in stubs if n == net]
-            for n, sx, sy in stubs:
-                if n == net:
-                    sheet.rect(MET1, sx - M1_WIDTH / 2, sy, sx + M1_WIDTH / 2, track + VIA_SIZE / 2 + 0.085)
-                    via_stack(sheet, sx, track)
+        joined = set()
+        for net, reach in tracks:
+            xs = list(reach)
+            if net not in joined:
+                joined.add(net)
+                for n, sx, sy in stubs:
+                    if n == net:
+                        sheet.rect(MET1, sx - M1_WIDTH / 2, sy, sx + M1_WIDTH / 2, track + VIA_SIZE / 2 + 0.085)
+                        via_stack(sheet, sx, track)
+                        xs.append(sx)
+            if not xs and net not in trunks:
+                continue
             if net in trunks:
                 trunks[net].append(track)
                 xs.append(trunks[net][0])
@@ -487,6 +505,11 @@ def merged(devices):
     return result
 
 
+def number(device):
+    """The schematic's device number: 12 for xnat12_3, the third finger of segment 12."""
+    return int(re.search(r"\d+", device.name)[0])
+
+
 def strip_of(device, side="top"):
     drain, gate, source = device.nets[:3]
     diffs = [drain if index % 2 == 0 else source for index in range(device.nf + 1)]
@@ -555,7 +578,7 @@ def trunk_nets(ports, groups):
     """Ports, and every net that more than one row or structure uses."""
     count = {}
     for nets in groups:
-        for net in set(nets):
+        for net in dict.fromkeys(nets):
             count[net] = count.get(net, 0) + 1
     return list(dict.fromkeys(list(ports) + [net for net, times in count.items() if times > 1]))
 
@@ -843,7 +866,7 @@ def draw_divider():
     by_name = {d.name.lower(): d for d in devices}
 
     # string units and their dummies
-    units = sorted((d for d in devices if "01v8_lvt" in d.model), key=lambda d: int(re.sub(r"\D", "", d.name)))
+    units = sorted(merged(d for d in devices if "01v8_lvt" in d.model), key=number)
     assert len(units) == 12, len(units)
     dummy = Device("dummy", ["VDDA"] * 4, units[0].model, {"w": units[0].w, "l": units[0].l, "nf": units[0].nf})
     unit_rows = []
@@ -853,7 +876,7 @@ def draw_divider():
 
     # 5 V devices by type, in schematic order
     capacitors = [d for d in devices if "cap_mim" in d.model]
-    others = [d for d in devices if d not in units and d not in capacitors]
+    others = merged(d for d in devices if "01v8_lvt" not in d.model and d not in capacitors)
     nmos, nmos_stripe = halves([strip_of(d) for d in others if d.kind == "n"], ROW_WIDTH)
     pmos, pmos_stripe = halves([strip_of(d) for d in others if d.kind == "p"], ROW_WIDTH)
 
@@ -932,13 +955,13 @@ def draw_reference():
     sheet = Sheet("estro_ref")
     ports, devices, _ = read_cell("estro_ref")
     well, deep = "VREF", "VDRAIN"
-    natives = [d for d in devices if "nvt" in d.model]
+    natives = merged(d for d in devices if "nvt" in d.model)
     fixed = [d for d in natives if d.nets[2] == well]
-    segments = sorted((d for d in natives if d not in fixed), key=lambda d: int(re.sub(r"\D", "", d.name)))
+    segments = sorted((d for d in natives if d not in fixed), key=number)
     switches = [d for d in devices if "g5v0d10v5" in d.model]
     diodes = [d for d in devices if "01v8" in d.model]
-    inside = [d for d in switches if d.nets[3] == well]
-    outside = [d for d in switches if d.nets[3] != well]
+    inside = merged(d for d in switches if d.nets[3] == well)
+    outside = merged(d for d in switches if d.nets[3] != well)
 
     native_rows = native_grid(fixed, segments, well)
     switch_rows = pack([strip_of(d) for d in inside], WELL_WIDTH)

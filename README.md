@@ -126,7 +126,7 @@ configuration of kind analog of its own (`signoff/estro_comp.toml`,
 |---|---|---|---|---|
 | estro_comp | 40.42 x 76.22 | 3081 | yes | comp_hysteresis |
 | estro_ref | 44.94 x 76.95 | 3458 | yes | ref_code8 |
-| estro_div | 76.63 x 235.69 | 18061 | yes | div_tap_ratio |
+| estro_div | 76.63 x 237.62 | 18208 | yes | div_tap_ratio |
 
 The three cells pass DRC in KLayout and Magic, LVS and their own rows. Only
 estro_comp's extracted netlist stands in `signoff/estro.toml` so far. A whole
