@@ -467,9 +467,16 @@ benches):
   mismatch sample, the untrimmed trips fell from about 2.70 V to 2.40 to
   2.55 V, and 10 of the 30 samples tripped below the end of the ramp. The sum
   of 44 weak-inversion diode fingers, each with its own threshold, carries more
-  current than one device at the mean threshold, which lowers VREF; whether
-  that accounts for the whole shift is not yet worked out. The landed
-  schematics keep their multi-finger devices until this is closed.
+  current than one device at the mean threshold, which lowers VREF. Scratch
+  decks of estro_ref alone (operating point at code 8, tt, 27 C, 16 mismatch
+  seeds each, not committed) put it on the diode: VREF's mean and sigma read
+  480.2 and 2.91 mV with the multi-finger schematic, 449.7 and 13.2 mV
+  finger by finger, 453.5 and 8.3 mV with only the diode split and 481.2 and
+  3.3 mV with only the natives and switches split. A diode of 18 fingers of
+  1/0.25 um read 480.8 mV nominal, 480.1 and 2.30 mV under mismatch, 474.4 /
+  488.3 mV at ss / ff, but 465.0 / 493.6 mV at -40 / 85 C, a steeper slope
+  than the present diode's 473.1 / 484.3 mV. The landed schematics keep their
+  multi-finger devices until the diode is chosen again.
 
 Layout failures met and fixed while drawing:
 
