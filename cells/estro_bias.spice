@@ -3,8 +3,10 @@
 * ------------------------------------------------------------------------------
 * Current densities and gate voltages quoted below are from DC sweeps of single
 * kit devices (combined models, tt, 27 C unless noted). The unit current I0 is
-* 25 nA at tt, 27 C. Junction areas are written as one finger of the full
-* width, an upper bound for nf > 1.
+* 25 nA at tt, 27 C. Junction areas are a device's estimate shared evenly
+* over its fingers.
+* Every device is written one finger to an instance, as it will be drawn: the
+* kit's corner shifts follow an instance's width, not its finger's.
 
 .subckt estro_bias VDDA VSS PD_H IBN COLD BIAS_OK VDRAIN
 
@@ -19,7 +21,14 @@ Xpdn  pd_n PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12
 * ------------------------------------------------------------------------------
 * NMOS unit 2/4 at 12.5 nA/um: Vgs 0.73 V, gm/ID 18 (n = 2.1), ratio 8
 Xn1   vn   vn   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-Xn2   vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16   l=4   nf=8 ad=4.64   as=4.64   pd=32.58 ps=32.58
+Xn2_1 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
+Xn2_2 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
+Xn2_3 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
+Xn2_4 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
+Xn2_5 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
+Xn2_6 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
+Xn2_7 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
+Xn2_8 vp   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.0725 ps=4.0725
 
 * PMOS unit 2/4 at 12.5 nA/um: Vsg 0.93 V at tt 27 C, 1.10 V at ss -40 C
 Xp1   vp   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -57,7 +66,9 @@ Xinj  vn   start_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1
 * through Xn2 fire ok before the loop held, and the core then took 30 us to
 * grow back at ss -40 C.
 Xp3   ok   vp   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xnd   ok   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3    l=4   nf=3 ad=0.87   as=0.87   pd=6.58  ps=6.58
+Xnd_1 ok   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.1933 ps=2.1933
+Xnd_2 ok   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.1933 ps=2.1933
+Xnd_3 ok   vn   vs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.1933 ps=2.1933
 
 * Native leak keeps ok low if the core ever stops with ok high
 Xnlk  ok   VSS  VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8   nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -93,7 +104,10 @@ Xvgr  vg   PD_H VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12
 * Follower 40/2 carries the reference, 220 nA at tt and 2.3 uA at ff, 85 C.
 * It stays below 60 nA/um, and L = 2 um keeps DIBL low: VDRAIN moves 12 mV per
 * volt of VDDA and VREF at most 0.32 mV per volt at every corner.
-Xnf   VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=40   l=2   nf=4 ad=11.6   as=11.6   pd=80.58 ps=80.58
+Xnf_1 VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.145 ps=20.145
+Xnf_2 VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.145 ps=20.145
+Xnf_3 VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.145 ps=20.145
+Xnf_4 VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.145 ps=20.145
 
 * ------------------------------------------------------------------------------
 * COLD
@@ -104,7 +118,8 @@ Xnf   VDDA vg   VDRAIN VSS sky130_fd_pr__nfet_05v0_nvt w=40   l=2   nf=4 ad=11.6
 * The PTAT copy (9 nA at 27 C) pulls up and the leak pulls down, so the
 * branch never carries more than the copy, even at ff and 85 C.
 Xp6   cold_s vp  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xnl   cold_s VSS VSS  VSS  sky130_fd_pr__nfet_05v0_nvt  w=16   l=2   nf=2 ad=4.64   as=4.64   pd=32.58 ps=32.58
+Xnl_1 cold_s VSS VSS  VSS  sky130_fd_pr__nfet_05v0_nvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
+Xnl_2 cold_s VSS VSS  VSS  sky130_fd_pr__nfet_05v0_nvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.29 ps=16.29
 
 * Hysteresis: a quarter more pull-up while COLD is set, 3 to 4 K. Two
 * L = 16 um devices in series, since the kit bins stop at L = 20 um.

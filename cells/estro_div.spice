@@ -11,18 +11,56 @@
 * a micron, so the finger width is part of the size. 6 um2 of gate gives a ratio
 * sigma near 1.1%; twice the area would double the warm lag. Each unit has its
 * own n-well at its source, drawn about 3.7 x 7 um.
-Xu1    n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu2    n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu3    TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu4    n3     n3     n4   n4   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu5    n4     n4     n5   n5   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu6    n5     n5     n6   n6   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu7    n6     n6     n7   n7   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu8    n7     n7     n8   n8   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu9    n8     n8     n9   n9   sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu10   n9     n9     n10  n10  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu11   n10    n10    n11  n11  sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
-Xu12   n11    n11    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt  w=10   l=0.6 nf=4  ad=1.45     as=2.175    pd=11.16    ps=16.74
+* Every device is written one finger to an instance, as it will be drawn: the
+* kit's corner shifts follow an instance's width, not its finger's.
+Xu1_1  n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu1_2  n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu1_3  n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu1_4  n0     n0     n1   n1   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu2_1  n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu2_2  n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu2_3  n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu2_4  n1     n1     TAP  TAP  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu3_1  TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu3_2  TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu3_3  TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu3_4  TAP    TAP    n3   n3   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu4_1  n3     n3     n4   n4   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu4_2  n3     n3     n4   n4   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu4_3  n3     n3     n4   n4   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu4_4  n3     n3     n4   n4   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu5_1  n4     n4     n5   n5   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu5_2  n4     n4     n5   n5   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu5_3  n4     n4     n5   n5   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu5_4  n4     n4     n5   n5   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu6_1  n5     n5     n6   n6   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu6_2  n5     n5     n6   n6   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu6_3  n5     n5     n6   n6   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu6_4  n5     n5     n6   n6   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu7_1  n6     n6     n7   n7   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu7_2  n6     n6     n7   n7   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu7_3  n6     n6     n7   n7   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu7_4  n6     n6     n7   n7   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu8_1  n7     n7     n8   n8   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu8_2  n7     n7     n8   n8   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu8_3  n7     n7     n8   n8   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu8_4  n7     n7     n8   n8   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu9_1  n8     n8     n9   n9   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu9_2  n8     n8     n9   n9   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu9_3  n8     n8     n9   n9   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu9_4  n8     n8     n9   n9   sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu10_1 n9     n9     n10  n10  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu10_2 n9     n9     n10  n10  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu10_3 n9     n9     n10  n10  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu10_4 n9     n9     n10  n10  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu11_1 n10    n10    n11  n11  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu11_2 n10    n10    n11  n11  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu11_3 n10    n10    n11  n11  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu11_4 n10    n10    n11  n11  sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu12_1 n11    n11    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu12_2 n11    n11    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu12_3 n11    n11    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
+Xu12_4 n11    n11    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.6 nf=1 ad=0.3625 as=0.5437 pd=2.79 ps=4.185
 
 * well to substrate
 Xw1    VSS    n1     sky130_fd_pr__model__parasitic__diode_pd2nw area=26 perim=21
@@ -51,11 +89,78 @@ Xpdn2  pdm    cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 
 * PD switch and bypasses are sized on the ff, 85 C string current at the trip
 * (2.4 uA), where they move the ratio by at most 0.03% at any level.
-Xpd    n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40   l=0.5 nf=8  ad=5.8      as=7.25     pd=42.32    ps=52.9
-Xbyp1  n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
-Xbyp2  n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
-Xbyp3  n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
-Xbyp4  n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5 nf=16 ad=11.6     as=13.05    pd=84.64    ps=95.22
+Xpd_1  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xpd_2  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xpd_3  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xpd_4  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xpd_5  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xpd_6  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xpd_7  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xpd_8  n0     pd_on  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.9062 pd=5.29 ps=6.6125
+Xbyp1_1 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_2 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_3 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_4 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_5 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_6 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_7 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_8 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_9 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_10 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_11 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_12 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_13 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_14 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_15 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp1_16 n11    BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_1 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_2 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_3 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_4 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_5 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_6 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_7 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_8 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_9 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_10 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_11 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_12 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_13 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_14 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_15 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp2_16 n10    BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_1 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_2 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_3 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_4 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_5 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_6 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_7 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_8 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_9 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_10 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_11 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_12 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_13 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_14 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_15 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp3_16 n9     BYP_N3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_1 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_2 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_3 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_4 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_5 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_6 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_7 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_8 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_9 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_10 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_11 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_12 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_13 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_14 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_15 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
+Xbyp4_16 n8     BYP_N4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=0.725 as=0.8156 pd=5.29 ps=5.9512
 
 * ------------------------------------------------------------------------------
 * Capacitor select

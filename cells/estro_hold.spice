@@ -6,6 +6,8 @@
 * A single-stage mirror OTA, so the held plates (1.5 to 3.5 pF) set the only
 * low-frequency pole and the loop needs no compensation. IBN grounded in
 * power-down leaves every branch off.
+* Every device is written one finger to an instance, as it will be drawn: the
+* kit's corner shifts follow an instance's width, not its finger's.
 
 * tail, one IBN unit (25 nA)
 Xtail tail IBN  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,7 +26,9 @@ Xcn   m    m    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0
 
 * Output copies at 2 to 1, so the bus can source or sink 50 nA against the
 * held Cff plates on a 23 mV/us edge.
-Xop   OUT  d1   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-Xon   OUT  m    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xop_1 OUT  d1   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
+Xop_2 OUT  d1   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
+Xon_1 OUT  m    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
+Xon_2 OUT  m    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 .ends estro_hold
