@@ -19,14 +19,14 @@ CODES = 16
 CENTRE_CODE = 8
 CENTRE_V = 0.480
 WIDTH_CODE8 = 10.5         # first guess of the native width at code 8 (um)
-STEP_V = 0.0048
+STEP_V = 0.0044
 SLOPE_V = 0.0345           # first guess of dVREF/d ln(W)
 FINGER_TARGET = 0.5        # segment fingers 0.5 to 1 um before correction
 FINGER_MIN = 0.45
 FIXED_FINGER = 0.48
 NATIVE_L = 0.9
-DIODE_FINGER = 0.45
-DIODE_L = 0.15
+DIODE_FINGER = 1.0
+DIODE_L = 0.18
 SWITCH_MIN = 0.42
 SWITCH_FINGER_MAX = 4.0
 SWITCH_L = 0.5
@@ -59,35 +59,39 @@ def first_design(diode_fingers, switch_ratio):
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
+def fingers(name, drain, gate, source, body, model, width, count, length):
+    """One instance a finger, as drawn: the kit's corner shifts follow an instance's width."""
+    each = width / count
+    return [f"{name}_{index} {drain} {gate} {source} {body} {model} w={each:.4f} l={length} nf=1 "
+            f"{junction(each, 1)}" for index in range(1, count + 1)]
+
+
 def device_lines(design):
     widths = [design.cumulative[0]] + [high - low for low, high in zip(design.cumulative, design.cumulative[1:])]
     for code, (width, count) in enumerate(zip(widths, design.counts)):
         if width / count < FINGER_MIN - 1e-9:
             raise ValueError(f"native part {code} of {width:.3f} um in {count} fingers is under {FINGER_MIN} um")
-    natives = [f"xnat0  VDRAIN VREF VREF   VREF sky130_fd_pr__nfet_05v0_nvt w={widths[0]:.3f} l={NATIVE_L} "
-               f"nf={design.counts[0]} {junction(widths[0], design.counts[0])}"]
+    natives = fingers("xnat0", "VDRAIN", "VREF", "VREF", "VREF", "sky130_fd_pr__nfet_05v0_nvt",
+                      widths[0], design.counts[0], NATIVE_L)
     switches = []
     for code in range(1, CODES):
         width, count = widths[code], design.counts[code]
-        natives.append(f"xnat{code:<3d}VDRAIN VREF src{code:<3d}VREF sky130_fd_pr__nfet_05v0_nvt w={width:.3f} "
-                       f"l={NATIVE_L} nf={count} {junction(width, count)}")
+        natives += fingers(f"xnat{code}", "VDRAIN", "VREF", f"src{code}", "VREF", "sky130_fd_pr__nfet_05v0_nvt",
+                           width, count, NATIVE_L)
         switch = max(SWITCH_MIN, design.switch_ratio * width)
-        fingers = max(1, math.ceil(switch / SWITCH_FINGER_MAX))
-        switches.append(f"xsw{code:<4d}src{code:<3d}SEG{code:<3d}VREF VREF sky130_fd_pr__nfet_g5v0d10v5 "
-                        f"w={switch:.3f} l={SWITCH_L} nf={fingers} {junction(switch, fingers)}")
+        count = max(1, math.ceil(switch / SWITCH_FINGER_MAX))
+        switches += fingers(f"xsw{code}", f"src{code}", f"SEG{code}", "VREF", "VREF",
+                            "sky130_fd_pr__nfet_g5v0d10v5", switch, count, SWITCH_L)
     return natives, switches
 
 
 def cell(design, name):
     natives, switches = device_lines(design)
     ports = " ".join(f"SEG{code}" for code in range(1, CODES))
-    width = DIODE_FINGER * design.diode_fingers
-    return "\n".join([
-        f".subckt {name} VDDA VSS VREF {ports} VDRAIN",
-        *natives, *switches,
-        f"xdio VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w={width:.3f} l={DIODE_L} nf={design.diode_fingers} "
-        f"{junction(width, design.diode_fingers)}",
-        f".ends {name}", ""])
+    diode = fingers("xdio", "VREF", "VREF", "VSS", "VSS", "sky130_fd_pr__nfet_01v8",
+                    DIODE_FINGER * design.diode_fingers, design.diode_fingers, DIODE_L)
+    return "\n".join([f".subckt {name} VDDA VSS VREF {ports} VDRAIN", *natives, *switches, *diode,
+                      f".ends {name}", ""])
 
 
 def deck(process, temp, vcore, design):
@@ -137,7 +141,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default="build/reftrim")
     parser.add_argument("--passes", type=int, default=5)
-    parser.add_argument("--diode-fingers", type=int, default=44)
+    parser.add_argument("--diode-fingers", type=int, default=19)
     parser.add_argument("--switch-ratio", type=float, default=4.0)
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
