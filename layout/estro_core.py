@@ -926,8 +926,12 @@ def native_grid(fixed, segments, well):
     total = inner + sum(fingers[d.nets[2]] for d in fixed)
     rows = math.ceil(total / NATIVE_COLUMNS)
     shape = (rows, NATIVE_COLUMNS)
-    cells = sorted(((r, c) for r in range(rows) for c in range(NATIVE_COLUMNS)),
-                   key=lambda cell: ((cell[0] - (rows - 1) / 2) ** 2 + ((cell[1] - (NATIVE_COLUMNS - 1) / 2) / 2) ** 2, cell))
+    # whole point-symmetric pairs from the centre out, so the middle is symmetric too
+    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, NATIVE_COLUMNS - 1 - c)]))
+                    for r in range(rows) for c in range(NATIVE_COLUMNS)},
+                   key=lambda pair: ((pair[0][0] - (rows - 1) / 2) ** 2
+                                     + ((pair[0][1] - (NATIVE_COLUMNS - 1) / 2) / 2) ** 2, pair))
+    cells = [cell for pair in pairs for cell in pair]
     middle = cells[:inner + inner % 2]
     placed = deal(middle, {d.nets[2]: fingers[d.nets[2]] for d in segments} | ({"dummy": 1} if inner % 2 else {}), shape)
     outer = {d.nets[2]: fingers[d.nets[2]] for d in fixed}
