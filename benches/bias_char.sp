@@ -7,6 +7,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/estro_bias.spice
 .include ../cells/estro_ref.spice
+.include ../cells/estro_wells.spice
 .temp 27
 .option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500
 
@@ -29,6 +30,7 @@ xbias vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
 vseg  seg_on 0 dc 1.8
 rseg  seg_on seg 5k
 xref  vdda 0 vref seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_ref
+xwell 0 vref vdrain estro_wells
 
 * Wire and gate loads
 cibn  ibn     0 100f

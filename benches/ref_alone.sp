@@ -7,6 +7,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/estro_ref.spice
+.include ../cells/estro_wells.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -34,6 +35,7 @@ rs15    off     seg15   5k
 
 xref    vdda 0 vref seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
 +       seg14 seg15 vdrain estro_ref
+xwell   0 vref vdrain estro_wells
 cwire   vref    0       50f
 
 * ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/estro_ref.spice
+.include ../../cells/estro_wells.spice
 .include ../../cells/estro_bias.spice
 
 .temp 27
@@ -56,11 +57,13 @@ xbias   vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
 vimeas  vdrain  vdrain_ref  dc 0
 xref    vdda 0 vref seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
 +       seg14 seg15 vdrain_ref estro_ref
+xwell   0 vref vdrain_ref estro_wells
 
 vfix    fix_src 0       dc 1.2
 rfix    fix_src vdrain_fix 10k
 xfix    vdda 0 vref_fix seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12
 +       seg13 seg14 seg15 vdrain_fix estro_ref
+xwfix   0 vref_fix vdrain_fix estro_wells
 
 * loads: comparator input and wire, comparator and divider bias
 cwire   vref    0       50f

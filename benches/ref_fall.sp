@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/estro_ref.spice
+.include ../../cells/estro_wells.spice
 .include ../../cells/estro_bias.spice
 .temp 27
 .option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500
@@ -23,6 +24,7 @@ rseg    seg_src seg     5k
 * ------------------------------------------------------------------------------
 xbias   vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
 xref    vdda 0 vref seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_ref
+xwell   0 vref vdrain estro_wells
 cwire   vref    0       50f
 cibn    ibn     0       100f
 

@@ -7,6 +7,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../../cells/estro_ref.spice
+.include ../../cells/estro_wells.spice
 .temp 27
 .option method=gear reltol=1e-4 gmin=1e-14 itl1=1000 itl6=500
 
@@ -51,6 +52,38 @@ xref27  0 0 vref27  seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_r
 xref28  0 0 vref28  seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_ref
 xref29  0 0 vref29  seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_ref
 xref30  0 0 vref30  seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_ref
+
+* their well junctions
+xwell1  0 vref1   vdrain estro_wells
+xwell2  0 vref2   vdrain estro_wells
+xwell3  0 vref3   vdrain estro_wells
+xwell4  0 vref4   vdrain estro_wells
+xwell5  0 vref5   vdrain estro_wells
+xwell6  0 vref6   vdrain estro_wells
+xwell7  0 vref7   vdrain estro_wells
+xwell8  0 vref8   vdrain estro_wells
+xwell9  0 vref9   vdrain estro_wells
+xwell10 0 vref10  vdrain estro_wells
+xwell11 0 vref11  vdrain estro_wells
+xwell12 0 vref12  vdrain estro_wells
+xwell13 0 vref13  vdrain estro_wells
+xwell14 0 vref14  vdrain estro_wells
+xwell15 0 vref15  vdrain estro_wells
+xwell16 0 vref16  vdrain estro_wells
+xwell17 0 vref17  vdrain estro_wells
+xwell18 0 vref18  vdrain estro_wells
+xwell19 0 vref19  vdrain estro_wells
+xwell20 0 vref20  vdrain estro_wells
+xwell21 0 vref21  vdrain estro_wells
+xwell22 0 vref22  vdrain estro_wells
+xwell23 0 vref23  vdrain estro_wells
+xwell24 0 vref24  vdrain estro_wells
+xwell25 0 vref25  vdrain estro_wells
+xwell26 0 vref26  vdrain estro_wells
+xwell27 0 vref27  vdrain estro_wells
+xwell28 0 vref28  vdrain estro_wells
+xwell29 0 vref29  vdrain estro_wells
+xwell30 0 vref30  vdrain estro_wells
 
 .control
 setseed 1
