@@ -75,6 +75,7 @@ class Sheet:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.shapes = {}
+        self.wells = []
 
     def rect(self, layer, x0, y0, x1, y1):
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -213,7 +214,8 @@ def draw_rows(sheet, rows, x, y, width, trunks):
         for net in shielded:
             reach = [sx for n, sx, _ in stubs if n == net]
             tracks += [(SHIELDS[net], reach), (net, []), (SHIELDS[net], reach)]
-        tracks += [(net, []) for net in nets if net not in shielded]
+        taken = set(shielded) | {SHIELDS[net] for net in shielded}
+        tracks += [(net, []) for net in nets if net not in taken]
         track = base + row.above + 0.25 + TRACK_WIDTH / 2
         joined = set()
         for net, reach in tracks:
@@ -225,11 +227,11 @@ def draw_rows(sheet, rows, x, y, width, trunks):
                         sheet.rect(MET1, sx - M1_WIDTH / 2, sy, sx + M1_WIDTH / 2, track + VIA_SIZE / 2 + 0.085)
                         via_stack(sheet, sx, track)
                         xs.append(sx)
-            if not xs and net not in trunks:
-                continue
             if net in trunks:
                 trunks[net].append(track)
                 xs.append(trunks[net][0])
+            if not xs:
+                raise ValueError(f"{sheet.cell.name}: the {net} track has nothing to join")
             sheet.rect(MET2, min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
             track += TRACK_PITCH
         y = track - TRACK_PITCH + TRACK_WIDTH / 2 + 0.35
@@ -410,7 +412,7 @@ def draw_comparator():
         y = top + RING_GAP
     draw_trunks(sheet, trunks, COMP_PORTS)
     markers(sheet)
-    return sheet.finish()
+    return sheet
 
 
 # ------------------------------------------------------------------------------
@@ -635,7 +637,8 @@ class WellStrip(Strip):
         stubs.append((self.body, centre, bottom - 0.06))
         sheet.rect(NSDM, tap0 - IMPLANT, y - IMPLANT, tap1 + IMPLANT, y + self.w + IMPLANT)
         sheet.rect(PSDM, start - IMPLANT, y - IMPLANT, start + self.core + IMPLANT, y + self.w + IMPLANT)
-        sheet.rect(NWELL, x + NW_SIDE, y - NW_ENCLOSE, start + self.core + NW_ENCLOSE, y + self.w + NW_ENCLOSE)
+        well = sheet.rect(NWELL, x + NW_SIDE, y - NW_ENCLOSE, start + self.core + NW_ENCLOSE, y + self.w + NW_ENCLOSE)
+        sheet.wells.append(("n-well", self.body, well))
         if self.lvt:
             sheet.rect(LVTN, start - LVTN_GROW, y - ENDCAP - LVTN_GROW, start + self.core + LVTN_GROW,
                        y + self.w + LVTN_GROW)
@@ -669,7 +672,9 @@ def isolated(sheet, rows, x, y, width, trunks, well, deep):
     for box in ((x, y, x + width, y + DNW_RING), (x, outer_top - DNW_RING, x + width, outer_top),
                 (x, y, x + DNW_RING, outer_top), (x + width - DNW_RING, y, x + width, outer_top)):
         sheet.rect(NWELL, *box)
-    sheet.rect(DNWELL, x + DNW_EDGE, y + DNW_EDGE, x + width - DNW_EDGE, outer_top - DNW_EDGE)
+    deep_well = sheet.rect(DNWELL, x + DNW_EDGE, y + DNW_EDGE, x + width - DNW_EDGE, outer_top - DNW_EDGE)
+    p_well = (x + DNW_RING, y + DNW_RING, x + width - DNW_RING, outer_top - DNW_RING)
+    sheet.wells += [("p-well", well, p_well), ("deep n-well", deep, deep_well)]
 
     ix0, iy0, ix1, iy1 = x + p_at + t, y + p_at + t, x + width - p_at - t, p_top - t
     sheet.rect(NSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT)
@@ -903,7 +908,7 @@ def draw_divider():
     short_gates(sheet, unit_rows)
     port_stubs(sheet, trunks, ports, -1.0)
     draw_trunks(sheet, trunks, ports)
-    return sheet.finish()
+    return sheet
 
 
 # ------------------------------------------------------------------------------
@@ -983,7 +988,7 @@ def draw_reference():
     short_gates(sheet, diode_rows)
     port_stubs(sheet, trunks, ports, -1.0)
     draw_trunks(sheet, trunks, ports)
-    return sheet.finish()
+    return sheet
 
 
 # ------------------------------------------------------------------------------
@@ -993,13 +998,12 @@ CELLS = {"estro_comp": draw_comparator, "estro_div": draw_divider, "estro_ref": 
 
 
 def lvs_schematic(name, folder="cells"):
-    """The schematic as LVS reads it: without its well junction diodes, which no extractor draws."""
+    """The schematic as LVS reads it: without the divider's unit well diodes, which no extractor draws."""
     text = re.sub(r"\n\+", " ", pathlib.Path(folder, f"{name}.spice").read_text())
     kept, used = [], []
     for line in text.splitlines():
         words = line.split()
-        if words and (words[0][0] in "Dd" or words[0].lower() == ".model" or
-                      (words[0][0] in "Xx" and "parasitic" in line)):
+        if words and words[0][0] in "Xx" and "parasitic" in line:
             continue
         if words and words[0][0] in "Xx" and not any("sky130_fd_pr__" in w for w in words):
             used.append([w for w in words if "=" not in w][-1])
@@ -1010,19 +1014,31 @@ def lvs_schematic(name, folder="cells"):
 def main():
     parser = argparse.ArgumentParser(description="Draws the ESTRO core leaf cells as GDS.")
     parser.add_argument("--out", default="build/layout", help="folder for CELL.gds")
+    parser.add_argument("--wells", action="store_true", help="print each drawn well's area and perimeter")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        cell = CELLS[name]()
+        sheet = CELLS[name]()
+        cell = sheet.finish()
         library.add(cell)
         library.write_gds(out / f"{name}.gds")
-        (out / f"{name}.lvs.spice").write_text(lvs_schematic(name))
+        # only a cell that still holds well junctions needs a schematic of its own for LVS
+        lvs = out / f"{name}.lvs.spice"
+        if read_cell(name)[2]:
+            lvs.write_text(lvs_schematic(name))
+        else:
+            lvs.unlink(missing_ok=True)
         x0, y0 = cell.bounding_box()[0]
         x1, y1 = cell.bounding_box()[1]
         print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+        if args.wells:
+            for kind, net, (wx0, wy0, wx1, wy1) in sheet.wells:
+                width, height = wx1 - wx0, wy1 - wy0
+                print(f"  {kind:12} {net:8} {width:6.2f} x {height:6.2f} um  area {width * height:7.1f} um2"
+                      f"  perimeter {2 * (width + height):6.1f} um")
 
 
 if __name__ == "__main__":
