@@ -43,6 +43,7 @@ GATE_REACH   = GATE_CONTACT + CONT + 0.08
 NPC_GROW     = 0.10
 LI_END       = 0.09
 M1_WIDTH     = 0.26
+M1_SPACE     = 0.14
 MCON_PITCH   = 0.36
 VIA_SIZE     = 0.15
 TRACK_WIDTH  = 0.32
@@ -512,12 +513,28 @@ def number(device):
     return int(re.search(r"\d+", device.name)[0])
 
 
+# A gate shorter than this leaves too little room for its metal1 stub between
+# the source and drain stubs, so it is contacted beyond the strip's end.
+SHORT_GATE = 2 * (M1_WIDTH + M1_SPACE) - SD
+
+
 def strip_of(device, side="top"):
     drain, gate, source = device.nets[:3]
     diffs = [drain if index % 2 == 0 else source for index in range(device.nf + 1)]
-    kind = ShortStrip if device.l < 0.3 else Strip
+    kind = ShortStrip if device.l < SHORT_GATE else Strip
     return kind(device.kind, snap(device.w / device.nf), device.l, diffs, [gate] * device.nf,
                 [side] * device.nf, native="nvt" in device.model)
+
+
+def split(device, width):
+    """A device as even parts of whole fingers, each drawn no longer than width."""
+    reach = ShortStrip.REACH if device.l < SHORT_GATE else 0.0
+    most = max(1, int((width - SD - reach) / (device.l + SD) + 1e-9))
+    parts = math.ceil(device.nf / most)
+    finger = device.w / device.nf
+    sizes = [device.nf // parts + (index < device.nf % parts) for index in range(parts)]
+    return [Device(device.name, list(device.nets), device.model, {"w": finger * nf, "l": device.l, "nf": nf})
+            for nf in sizes]
 
 
 def pack(strips, width, order=()):
@@ -971,7 +988,7 @@ def draw_reference():
     native_rows = native_grid(fixed, segments, well)
     switch_rows = pack([strip_of(d) for d in inside], WELL_WIDTH)
     outer_rows = pack([strip_of(d) for d in outside], ROW_WIDTH)
-    diode_rows = pack([strip_of(d) for d in merged(diodes)], ROW_WIDTH)
+    diode_rows = pack([strip_of(part) for d in merged(diodes) for part in split(d, ROW_WIDTH)], ROW_WIDTH)
 
     rows = native_rows + switch_rows + outer_rows + diode_rows
     nets = trunk_nets(ports, [row_nets(row) for row in rows] + [[well, deep, "VSS"]])
