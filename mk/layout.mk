@@ -6,7 +6,7 @@ LAYOUT_CELLS  := estro_comp estro_ref estro_div
 LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 LAYOUT_SOURCE := cells/estro_ref.spice cells/estro_div.spice cells/estro_hold.spice
 
-.PHONY: layout layout-extract layout-picture
+.PHONY: layout layout-wells layout-extract layout-picture
 
 all: layout
 
@@ -15,6 +15,10 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/estro_core.py $(LAYOUT_SOURCE)
 	$(PYTHON) layout/estro_core.py --out $(LAYOUT_DIR) $(LAYOUT_CELLS)
+
+# drawn well areas and perimeters, for the junctions in cells/estro_wells.spice
+layout-wells:
+	$(PYTHON) layout/estro_core.py --out $(LAYOUT_DIR) --wells $(LAYOUT_CELLS)
 
 # flat netlists with wiring capacitance, written to build/extracted
 layout-extract: layout
