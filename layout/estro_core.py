@@ -43,6 +43,7 @@ GATE_REACH   = GATE_CONTACT + CONT + 0.08
 NPC_GROW     = 0.10
 LI_END       = 0.09
 M1_WIDTH     = 0.26
+M1_SPACE     = 0.14
 MCON_PITCH   = 0.36
 VIA_SIZE     = 0.15
 TRACK_WIDTH  = 0.32
@@ -75,6 +76,7 @@ class Sheet:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.shapes = {}
+        self.wells = []
 
     def rect(self, layer, x0, y0, x1, y1):
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -213,7 +215,8 @@ def draw_rows(sheet, rows, x, y, width, trunks):
         for net in shielded:
             reach = [sx for n, sx, _ in stubs if n == net]
             tracks += [(SHIELDS[net], reach), (net, []), (SHIELDS[net], reach)]
-        tracks += [(net, []) for net in nets if net not in shielded]
+        taken = set(shielded) | {SHIELDS[net] for net in shielded}
+        tracks += [(net, []) for net in nets if net not in taken]
         track = base + row.above + 0.25 + TRACK_WIDTH / 2
         joined = set()
         for net, reach in tracks:
@@ -225,11 +228,11 @@ def draw_rows(sheet, rows, x, y, width, trunks):
                         sheet.rect(MET1, sx - M1_WIDTH / 2, sy, sx + M1_WIDTH / 2, track + VIA_SIZE / 2 + 0.085)
                         via_stack(sheet, sx, track)
                         xs.append(sx)
-            if not xs and net not in trunks:
-                continue
             if net in trunks:
                 trunks[net].append(track)
                 xs.append(trunks[net][0])
+            if not xs:
+                raise ValueError(f"{sheet.cell.name}: the {net} track has nothing to join")
             sheet.rect(MET2, min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
             track += TRACK_PITCH
         y = track - TRACK_PITCH + TRACK_WIDTH / 2 + 0.35
@@ -410,7 +413,7 @@ def draw_comparator():
         y = top + RING_GAP
     draw_trunks(sheet, trunks, COMP_PORTS)
     markers(sheet)
-    return sheet.finish()
+    return sheet
 
 
 # ------------------------------------------------------------------------------
@@ -510,12 +513,28 @@ def number(device):
     return int(re.search(r"\d+", device.name)[0])
 
 
+# A gate shorter than this leaves too little room for its metal1 stub between
+# the source and drain stubs, so it is contacted beyond the strip's end.
+SHORT_GATE = 2 * (M1_WIDTH + M1_SPACE) - SD
+
+
 def strip_of(device, side="top"):
     drain, gate, source = device.nets[:3]
     diffs = [drain if index % 2 == 0 else source for index in range(device.nf + 1)]
-    kind = ShortStrip if device.l < 0.3 else Strip
+    kind = ShortStrip if device.l < SHORT_GATE else Strip
     return kind(device.kind, snap(device.w / device.nf), device.l, diffs, [gate] * device.nf,
                 [side] * device.nf, native="nvt" in device.model)
+
+
+def split(device, width):
+    """A device as even parts of whole fingers, each drawn no longer than width."""
+    reach = ShortStrip.REACH if device.l < SHORT_GATE else 0.0
+    most = max(1, int((width - SD - reach) / (device.l + SD) + 1e-9))
+    parts = math.ceil(device.nf / most)
+    finger = device.w / device.nf
+    sizes = [device.nf // parts + (index < device.nf % parts) for index in range(parts)]
+    return [Device(device.name, list(device.nets), device.model, {"w": finger * nf, "l": device.l, "nf": nf})
+            for nf in sizes]
 
 
 def pack(strips, width, order=()):
@@ -635,7 +654,8 @@ class WellStrip(Strip):
         stubs.append((self.body, centre, bottom - 0.06))
         sheet.rect(NSDM, tap0 - IMPLANT, y - IMPLANT, tap1 + IMPLANT, y + self.w + IMPLANT)
         sheet.rect(PSDM, start - IMPLANT, y - IMPLANT, start + self.core + IMPLANT, y + self.w + IMPLANT)
-        sheet.rect(NWELL, x + NW_SIDE, y - NW_ENCLOSE, start + self.core + NW_ENCLOSE, y + self.w + NW_ENCLOSE)
+        well = sheet.rect(NWELL, x + NW_SIDE, y - NW_ENCLOSE, start + self.core + NW_ENCLOSE, y + self.w + NW_ENCLOSE)
+        sheet.wells.append(("n-well", self.body, well))
         if self.lvt:
             sheet.rect(LVTN, start - LVTN_GROW, y - ENDCAP - LVTN_GROW, start + self.core + LVTN_GROW,
                        y + self.w + LVTN_GROW)
@@ -669,7 +689,9 @@ def isolated(sheet, rows, x, y, width, trunks, well, deep):
     for box in ((x, y, x + width, y + DNW_RING), (x, outer_top - DNW_RING, x + width, outer_top),
                 (x, y, x + DNW_RING, outer_top), (x + width - DNW_RING, y, x + width, outer_top)):
         sheet.rect(NWELL, *box)
-    sheet.rect(DNWELL, x + DNW_EDGE, y + DNW_EDGE, x + width - DNW_EDGE, outer_top - DNW_EDGE)
+    deep_well = sheet.rect(DNWELL, x + DNW_EDGE, y + DNW_EDGE, x + width - DNW_EDGE, outer_top - DNW_EDGE)
+    p_well = (x + DNW_RING, y + DNW_RING, x + width - DNW_RING, outer_top - DNW_RING)
+    sheet.wells += [("p-well", well, p_well), ("deep n-well", deep, deep_well)]
 
     ix0, iy0, ix1, iy1 = x + p_at + t, y + p_at + t, x + width - p_at - t, p_top - t
     sheet.rect(NSDM, ix0 + IMPLANT, iy0 + IMPLANT, ix1 - IMPLANT, iy1 - IMPLANT)
@@ -903,7 +925,7 @@ def draw_divider():
     short_gates(sheet, unit_rows)
     port_stubs(sheet, trunks, ports, -1.0)
     draw_trunks(sheet, trunks, ports)
-    return sheet.finish()
+    return sheet
 
 
 # ------------------------------------------------------------------------------
@@ -970,7 +992,7 @@ def draw_reference():
     native_rows = native_grid(fixed, segments, well)
     switch_rows = pack([strip_of(d) for d in inside], WELL_WIDTH)
     outer_rows = pack([strip_of(d) for d in outside], ROW_WIDTH)
-    diode_rows = pack([strip_of(d) for d in merged(diodes)], ROW_WIDTH)
+    diode_rows = pack([strip_of(part) for d in merged(diodes) for part in split(d, ROW_WIDTH)], ROW_WIDTH)
 
     rows = native_rows + switch_rows + outer_rows + diode_rows
     nets = trunk_nets(ports, [row_nets(row) for row in rows] + [[well, deep, "VSS"]])
@@ -987,7 +1009,7 @@ def draw_reference():
     short_gates(sheet, diode_rows)
     port_stubs(sheet, trunks, ports, -1.0)
     draw_trunks(sheet, trunks, ports)
-    return sheet.finish()
+    return sheet
 
 
 # ------------------------------------------------------------------------------
@@ -997,13 +1019,12 @@ CELLS = {"estro_comp": draw_comparator, "estro_div": draw_divider, "estro_ref": 
 
 
 def lvs_schematic(name, folder="cells"):
-    """The schematic as LVS reads it: without its well junction diodes, which no extractor draws."""
+    """The schematic as LVS reads it: without the divider's unit well diodes, which no extractor draws."""
     text = re.sub(r"\n\+", " ", pathlib.Path(folder, f"{name}.spice").read_text())
     kept, used = [], []
     for line in text.splitlines():
         words = line.split()
-        if words and (words[0][0] in "Dd" or words[0].lower() == ".model" or
-                      (words[0][0] in "Xx" and "parasitic" in line)):
+        if words and words[0][0] in "Xx" and "parasitic" in line:
             continue
         if words and words[0][0] in "Xx" and not any("sky130_fd_pr__" in w for w in words):
             used.append([w for w in words if "=" not in w][-1])
@@ -1014,19 +1035,31 @@ def lvs_schematic(name, folder="cells"):
 def main():
     parser = argparse.ArgumentParser(description="Draws the ESTRO core leaf cells as GDS.")
     parser.add_argument("--out", default="build/layout", help="folder for CELL.gds")
+    parser.add_argument("--wells", action="store_true", help="print each drawn well's area and perimeter")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        cell = CELLS[name]()
+        sheet = CELLS[name]()
+        cell = sheet.finish()
         library.add(cell)
         library.write_gds(out / f"{name}.gds")
-        (out / f"{name}.lvs.spice").write_text(lvs_schematic(name))
+        # only a cell that still holds well junctions needs a schematic of its own for LVS
+        lvs = out / f"{name}.lvs.spice"
+        if read_cell(name)[2]:
+            lvs.write_text(lvs_schematic(name))
+        else:
+            lvs.unlink(missing_ok=True)
         x0, y0 = cell.bounding_box()[0]
         x1, y1 = cell.bounding_box()[1]
         print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+        if args.wells:
+            for kind, net, (wx0, wy0, wx1, wy1) in sheet.wells:
+                width, height = wx1 - wx0, wy1 - wy0
+                print(f"  {kind:12} {net:8} {width:6.2f} x {height:6.2f} um  area {width * height:7.1f} um2"
+                      f"  perimeter {2 * (width + height):6.1f} um")
 
 
 if __name__ == "__main__":
