@@ -8,7 +8,7 @@ REF_INIT := $(REF_DIR)/.spiceinit
 # corner:vcore:vdda:temperature of the fall
 REF_CORNERS := tt:1.8:3.3:27 ss:1.62:3.0:-40 ff:1.98:3.6:85
 
-.PHONY: ref-v0 ref-bench ref-trim
+.PHONY: ref-v0 ref-diode ref-bench ref-trim
 
 $(REF_INIT):
 	mkdir -p $(REF_DIR)
@@ -17,6 +17,10 @@ $(REF_INIT):
 # zero-TC sweep of the native and diode pair (table in build/ref/v0_table.csv)
 ref-v0: $(REF_INIT)
 	PDK_ROOT=$(PDK_ROOT) python3 -m estro.vzero $(REF_DIR) --jobs 2
+
+# finger size of the reference diode against VREF's corners, drift and mismatch
+ref-diode:
+	PDK_ROOT=$(PDK_ROOT) python3 -m estro.refdiode build/refdiode --jobs 2
 
 # segment widths of the reference, printed with their VREF by corner
 ref-trim:
