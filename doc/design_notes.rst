@@ -29,14 +29,14 @@ Isolated p-well at VREF      0.462   0.468   0.478
 
 Selected rows of the same run are listed below.
 
-================================================ ===================== ==========
-Body, native/diode L, native/diode finger (um)    V0 tt / ss / ff (V)   Wd/Wn, tt
-================================================ ===================== ==========
-VSS, 0.9/0.15, 4/4                                0.302 / 0.298 / 0.297     13.1
-p-well, 0.9/0.15, 0.45/0.45                       0.462 / 0.468 / 0.479     3.47
-p-well, 0.9/0.15, 0.5/1                           0.419 / 0.436 / 0.405     8.18
-p-well, 8/0.15, 4/0.45 (chosen)                   0.429 / 0.440 / 0.439    0.309
-================================================ ===================== ==========
+================================================ ======================= ==========
+Body, native/diode L, native/diode finger (um)   V0 tt / ss / ff (V)      Wd/Wn, tt
+================================================ ======================= ==========
+VSS, 0.9/0.15, 4/4                               0.302 / 0.298 / 0.297         13.1
+p-well, 0.9/0.15, 0.45/0.45                      0.462 / 0.468 / 0.479         3.47
+p-well, 0.9/0.15, 0.5/1                          0.419 / 0.436 / 0.405         8.18
+p-well, 8/0.15, 4/0.45 (chosen)                  0.429 / 0.440 / 0.439        0.309
+================================================ ======================= ==========
 
 The first cut read this sweep as no configuration within 2% of 0.48 V at
 every corner and built each divider unit of four quarter units with the tap at
@@ -54,38 +54,38 @@ estro_bias at tt, ss and ff (the native's drain also runs on a fixed 1.2 V copy
 to separate VDRAIN's share), ``benches/ref_fall.sp`` on the 3.3 to 1.0 V fall in
 100 us at each sign-off corner's temperature, and ``benches/ref_mismatch.sp``
 (30 instances, seed 1, tt). The figures below are from that run on the
-schematic of commit 278caa2, at TRIM code 8 and 27 C unless the row says
-otherwise.
+schematic of commit cf50ee3, at 27 C and at the code nearest 0.48 V unless the
+row says otherwise.
 
-======================================== ================= ================= =================
-Figure                                    tt                ss                ff
-======================================== ================= ================= =================
-VREF at code 0 / 8 / 15 (V)               0.4422 / 0.4800   0.4481 / 0.4810   0.4527 / 0.4933
-                                          / 0.5131          / 0.5127          / 0.5264
-Code nearest 0.48 V                       8                 8                 5
-Step mean / min / max (mV)                4.73 / 4.72 /     4.31 / 3.72 /     4.92 / 4.64 /
-                                          4.76              4.77              5.61
-VREF at -40 / 27 / 85 C (V)               0.4748 / 0.4799   0.4750 / 0.4809   0.4907 / 0.4933
-                                          / 0.4829          / 0.4837          / 0.4953
-Drift at -40 / 85 C from 27 C (%)         -1.07 / +0.62     -1.22 / +0.59     -0.53 / +0.40
-Slope, VDRAIN from bias / fixed (uV/K)    64.9 / 87.9       69.5 / 88.4       36.8 / 61.9
-VDRAIN slope with temperature (mV/K)      -1.25             -1.15             -1.32
-V0, fixed drain / bias drain (V)          0.458 / 0.464     0.462 / 0.467     0.475 / 0.482
-dVREF/dVDRAIN (mV/V)                      19.2              16.6              21.2
-Line, VDDA 1.8 to 3.6 V, steepest (mV/V)  0.30              0.32              0.30
-Reference current at -40 / 27 / 85 C (nA) 10.1 / 219 / 1170 3.40 / 98.3 / 601 29.5 / 484 / 2259
-VREF change on the 100 us fall (mV)       -0.23 (27 C)      -0.56 (-40 C)     -0.24 (85 C)
-======================================== ================= ================= =================
+========================================== =================== =================== ===================
+Figure                                     tt                  ss                  ff
+========================================== =================== =================== ===================
+VREF at code 0 / 8 / 15 (V)                0.4454 / 0.4800 /   0.4472 / 0.4827 /   0.4432 / 0.4770 /
+                                           0.5103              0.5122              0.5084
+Code nearest 0.48 V                        8                   7                   9
+Step mean / min / max (mV)                 4.33 / 4.33 / 4.33  4.33 / 4.12 / 4.61  4.34 / 4.05 / 4.61
+VREF at -40 / 27 / 85 C (V)                0.4765 / 0.4800 /   0.4734 / 0.4783 /   0.4791 / 0.4812 /
+                                           0.4820              0.4804              0.4832
+Drift at -40 / 85 C from 27 C (%)          -0.71 / +0.43       -1.03 / +0.45       -0.44 / +0.42
+Slope, VDRAIN from bias / fixed (uV/K)     43.9 / 65.2         56.4 / 75.1         33.0 / 55.5
+VDRAIN slope with temperature (mV/K)       -1.25               -1.14               -1.34
+V0, fixed drain / bias drain (V)           0.465 / 0.470       0.461 / 0.465       0.469 / 0.474
+dVREF/dVDRAIN (mV/V)                       17.9                16.6                19.7
+Line, VDDA 1.8 to 3.6 V, steepest (mV/V)   0.28                0.31                0.28
+Reference current at -40 / 27 / 85 C (nA)  9.9 / 219 / 1170    2.6 / 91 / 497      37 / 523 / 2740
+VREF change on the 100 us fall (mV)        -0.22 (27 C)        -1.50 (-40 C)       -0.23 (85 C)
+========================================== =================== =================== ===================
 
-The native is 11.72 um wide at code 8 in fingers of at least 0.45 um, a fixed
-3.54 um part and 15 segments from 0.55 to 3.17 um, about 1.149 a code. The
-segment widths come from ``make ref-trim`` (``estro/reftrim.py``) and are
-corrected by simulation to 4.80 mV a code at tt. Sitting above V0 costs about
-3.8 to 4.0 uV/K for each mV, and VDRAIN's own drift takes -19 to -25 uV/K of
-the slope away. VREF's sigma over the 30 instances is 2.57 mV (0.53%), against
-its 1.2% share of the trip sigma. The VDRAIN follower stays at 40/2 um, carries
-2.25 uA at ff, 85 C, and VDRAIN moves by 0.012 V per volt of VDDA at every
-corner.
+The native is 12.0 um wide at code 8 in fingers of at least 0.45 um, a fixed
+3.55 um part and 15 segments of about 1.15 a code. The segment widths come
+from ``make ref-trim`` (``estro/reftrim.py``), corrected by simulation to
+4.40 mV a code at tt with VDRAIN fixed at 1.14 V. The diode is 19 fingers of
+1.0/0.18 um (see the drawn core below for the sweep that chose it). Sitting
+above V0 costs about 4.2 uV/K for each mV, and VDRAIN's own drift takes about
+-21 uV/K of the slope away. VREF's mean and sigma over the 30 instances are
+478.4 and 3.30 mV (0.69%), against the 1.2% share of the trip sigma. The
+VDRAIN follower stays at 40/2 um, and VDRAIN moves by 0.011 V per volt of VDDA
+at every corner.
 
 COLD sets at -6.5, 8.5 and -22.5 C and clears at -3.5, 12.5 and -19.5 C (tt, ss,
 ff, ``make bias-bench``). It is held by a latch while PD_H is high or BIAS_OK is
@@ -477,6 +477,41 @@ benches):
   488.3 mV at ss / ff, but 465.0 / 493.6 mV at -40 / 85 C, a steeper slope
   than the present diode's 473.1 / 484.3 mV. The landed schematics keep their
   multi-finger devices until the diode is chosen again.
+
+Third attempt, the reference diode chosen again. The kit scales each
+instance's threshold shift at a corner, and its mismatch, by a factor that
+grows as the finger's width and length shrink (about 3.9 for 0.45/0.15 um,
+1.4 for the same device written as w=19.8 nf=44). ``make ref-diode``
+(``estro/refdiode.py``) sweeps the finger size with the drawn natives. For
+each size it finds the count that puts VREF nearest 0.480 V at tt, 27 C and
+code 8, then reads VREF at the three corners and temperatures and over 32
+mismatch copies. Selected rows of its run on commit cf50ee3 are given below
+(drift from 27 C to -40 / 85 C, in mV).
+
+============ ====== ============================= ============== ============== ==========================
+Finger (um)  Count  VREF tt / ss / ff, 27 C (mV)  Drift tt (mV)  Drift ss (mV)  Mismatch mean, sigma (mV)
+============ ====== ============================= ============== ============== ==========================
+0.45/0.15    44     480 / 513 / 463               -7.1 / +4.5    -7.8 / +4.1    451.7, 10.40
+0.45/0.50    20     481 / 475 / 487               -30.0 / +26.2  -30.8 / +26.2  479.2, 3.61
+1.0/0.15     16     479 / 486 / 475               -16.5 / +13.0  -13.3 / +9.1   473.8, 4.38
+1.0/0.18     19     480 / 481 / 479               -5.0 / +3.3    -7.3 / +4.2    476.4, 3.74
+1.0/0.25     18     481 / 472 / 491               -16.1 / +13.0  -17.4 / +12.9  480.5, 3.43
+2.0/0.18     8      480 / 473 / 480               -8.6 / +6.4    -11.6 / +7.7   480.6, 3.43
+============ ====== ============================= ============== ============== ==========================
+
+The diode is now 19 fingers of 1.0/0.18 um. It has the smallest drift of the
+sweep and moves by less than 1.5 mV between corners at 27 C, and its
+mismatch costs 3.6 mV of mean and 3.7 mV of sigma. The steeper slopes at the
+other lengths follow the kit's threshold against length, which is flat near
+0.18 um. With the new diode the trim step is 4.40 mV a code, so
+``estro/reftrim.py`` was rerun at that step and now writes every native and
+switch one finger to an instance. The native is 12.0 um at code 8. The
+reference alone (extracted, ``signoff run signoff/estro_ref.toml``) reads
+479.6 to 482.4 mV at code 8 over the three corners, against 464.1 to
+513.6 mV with the 0.45/0.15 fingers. In the whole circuit with the reference
+and divider extracted, the trim bench at tt read -0.85, -0.10 and +0.35% of
+trip error at -40, 27 and 85 C (code 9), and the mismatch bench gave a trip
+sigma of 1.36% with every sample tripping (``signoff sim`` at tt).
 
 Layout failures met and fixed while drawing:
 
