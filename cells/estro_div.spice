@@ -184,6 +184,15 @@ Xcbn   en_b   cold_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  a
 Xbnp   en_b_n en_b   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xbnn   en_b_n en_b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
+* The segment enables take en_b_n through two more long stages, so that as
+* COLD clears en_b_n and the dummy finish their edge while the Cff plate is
+* still on TAP. Taken straight from en_b_n, the segment switch opened first and
+* the rest of the edge moved TAP, then alone, by 4.5 mV at sf.
+Xbdp1  en_b_m en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xbdn1  en_b_m en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xbdp2  en_b_d en_b_m VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xbdn2  en_b_d en_b_m VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
 * all_n is low while no bypass is on (T = 12)
 Xalp1  all_n  BYP_N1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
 Xalp2  all_n  BYP_N2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1  ad=0.29     as=0.29     pd=2.58     ps=2.58
@@ -194,26 +203,26 @@ Xaln2  alm1   BYP_N2 alm2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 Xaln3  alm2   BYP_N3 alm3 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xaln4  alm3   BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
-* segment enables, en = en_b_n nor select_n, long as the drivers above
-Xe12p1 e12m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+* segment enables, en = en_b_d nor select_n, long as the drivers above
+Xe12p1 e12m   en_b_d VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe12p2 en12   all_n  e12m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe12n1 en12   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe12n1 en12   en_b_d VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe12n2 en12   all_n  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe11p1 e11m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11p1 e11m   en_b_d VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe11p2 en11   BYP_N1 e11m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe11n1 en11   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe11n1 en11   en_b_d VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe11n2 en11   BYP_N1 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe10p1 e10m   en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10p1 e10m   en_b_d VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe10p2 en10   BYP_N2 e10m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe10n1 en10   en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe10n1 en10   en_b_d VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe10n2 en10   BYP_N2 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe9p1  e9m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9p1  e9m    en_b_d VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe9p2  en9    BYP_N3 e9m  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe9n1  en9    en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe9n1  en9    en_b_d VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe9n2  en9    BYP_N3 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe8p1  e8m    en_b_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8p1  e8m    en_b_d VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe8p2  en8    BYP_N4 e8m  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
-Xe8n1  en8    en_b_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+Xe8n1  en8    en_b_d VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 Xe8n2  en8    BYP_N4 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * hold enables

@@ -199,9 +199,15 @@ class Row:
 # off, and beside the plate-switch enables it took 3.7 fF from one of them.
 SHIELDS = {"TAP": "VSS"}
 
+# In the divider the hold bus lay between cold_n and en_b_n (6.5 fF), and as
+# COLD set their edges pulled it 14 to 20 mV down just before a Cff plate left
+# it for TAP. IBN took 1.1 fF from en_b_n, a 60 mV kick on the shared bias.
+CELL_SHIELDS = {"estro_div": {"hold": "VSS", "IBN": "VSS"}}
+
 
 def draw_rows(sheet, rows, x, y, width, trunks):
     """Places rows upward from y, centred in width; returns the top of the last channel."""
+    shields = SHIELDS | CELL_SHIELDS.get(sheet.cell.name, {})
     for row in rows:
         base = y + row.below
         left = x + (width - row.width) / 2
@@ -210,12 +216,12 @@ def draw_rows(sheet, rows, x, y, width, trunks):
             stubs += strip.draw(sheet, left, base)
             left += strip.length + STRIP_GAP
         nets = list(dict.fromkeys(row.order + [net for net, _, _ in stubs]))
-        shielded = [net for net in nets if net in SHIELDS and SHIELDS[net] in trunks]
+        shielded = [net for net in nets if net in shields and shields[net] in trunks]
         tracks = []
         for net in shielded:
             reach = [sx for n, sx, _ in stubs if n == net]
-            tracks += [(SHIELDS[net], reach), (net, []), (SHIELDS[net], reach)]
-        taken = set(shielded) | {SHIELDS[net] for net in shielded}
+            tracks += [(shields[net], reach), (net, []), (shields[net], reach)]
+        taken = set(shielded) | {shields[net] for net in shielded}
         tracks += [(net, []) for net in nets if net not in taken]
         track = base + row.above + 0.25 + TRACK_WIDTH / 2
         joined = set()
@@ -882,6 +888,37 @@ ROW_WIDTH = 24.0
 WELL_WIDTH = 24.0
 
 
+class DummyStrip(ShortStrip):
+    """A TAP dummy. Its left diffusion joins the right one on li below the strip and carries no
+    metal1, so the gate's stub at the left end has no TAP wire beside it."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.below = 0.60
+
+    def draw(self, sheet, x, y):
+        first = len(sheet.shapes.get(MCON, []))
+        stubs = super().draw(sheet, x, y)
+        (_, left, _), (_, right, _) = stubs[:2]
+        sheet.shapes[MCON][first:] = [box for box in sheet.shapes[MCON][first:]
+                                      if abs((box[0] + box[2]) / 2 - left) > 0.01]
+        strap = y - ENDCAP - 0.12
+        sheet.rect(LI, left - CONT / 2, strap - CONT, left + CONT / 2, y + 0.1)
+        sheet.rect(LI, right - CONT / 2, strap - CONT, right + CONT / 2, y + 0.1)
+        sheet.rect(LI, left - CONT / 2, strap - CONT, right + CONT / 2, strap)
+        return stubs[1:]
+
+
+def tap_switch(device):
+    """A device on TAP, with TAP on the right and the gate contacted beyond the left end, so that
+    the gate's metal1 stub stands beside the plate's stub and not beside TAP's."""
+    drain, gate, source = device.nets[:3]
+    plate = source if drain == "TAP" else drain
+    if plate == "TAP":
+        return DummyStrip("n", snap(device.w), device.l, ["TAP", "TAP"], [gate])
+    return ShortStrip("n", snap(device.w), device.l, [plate, "TAP"], [gate])
+
+
 def draw_divider():
     sheet = Sheet("estro_div")
     ports, devices, _ = read_cell("estro_div")
@@ -899,7 +936,10 @@ def draw_divider():
     # 5 V devices by type, in schematic order
     capacitors = [d for d in devices if "cap_mim" in d.model]
     others = merged(d for d in devices if "01v8_lvt" not in d.model and d not in capacitors)
-    nmos, nmos_stripe = halves([strip_of(d) for d in others if d.kind == "n"], ROW_WIDTH)
+    # The Cb switch's gate stub beside TAP's took 0.39 fF, a 6.5 mV peak as COLD set at ss, -40 C
+    switches = [d for d in others if d.nf == 1 and "TAP" in (d.nets[0], d.nets[2])]
+    nmos, nmos_stripe = halves([tap_switch(d) if d in switches else strip_of(d) for d in others if d.kind == "n"],
+                               ROW_WIDTH)
     pmos, pmos_stripe = halves([strip_of(d) for d in others if d.kind == "p"], ROW_WIDTH)
 
     # floorplan: trunks on the left, the capacitor array, then the transistors
