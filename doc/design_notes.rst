@@ -243,6 +243,31 @@ Reference and divider
   gives 3.0 to 4.1 mV on clearing and 3.5 to 4.8 mV on engagement at the
   three corners (``signoff sim``, coldset).
 
+* With the divider drawn and extracted, the engagement step read 5.01,
+  6.82 and 4.33 mV at tt, ss_cold and ff_hot (5.47 at sf), against the
+  project row's 5 mV (``signoff sim``, coldset). An ideal follower in a copy
+  of the extracted netlist still read 5.36 and 7.25 mV, so the hold follower
+  was not the cause. Three couplings were: the Cb switch's gate wire ran
+  0.17 um beside TAP's metal1 (0.39 fF, a +6.5 mV peak at ss, -40 C before
+  the switch conducted), en_b_n and cold_n fell onto the hold bus through 6.5
+  and 2.4 fF, and IBN took 1.07 fF from en_b_n (a -63 mV kick on the bias
+  that the comparator shares). Every TAP switch and the TAP dummy now have
+  their gates contacted beyond the plate end of the strip, the hold bus and
+  IBN run between VSS tracks in the divider, and two long inverters delay
+  the segment enables (en_b_d) so a Cff plate is still on TAP while the tail
+  of en_b_n's edge reaches the dummy. The rows then read 3.04 / 3.49 / 3.37
+  mV on engagement and 3.92 / 3.19 / 2.09 mV on clearing (tt / ss_cold /
+  ff_hot), and 2.96 / 3.87 mV and 3.18 / 2.34 mV at sf and fs
+  (``signoff sim`` of ``records/crossings.toml``, coldset, branch of commit
+  b3f8fcc). Attempts that failed: slow enable edges (2 us, starved from IBN)
+  made both steps worse (up to 20 and 30 mV at ss, -40 C), because at 2.7 V
+  TAP's source resistance is tens of megaohms and the Cb plate floated
+  through the ramp; a logic-size en_b_n inverter (10.1 mV); a dummy gated by
+  the segment enables (18 to 20 mV on clearing, since a minimum dummy carries
+  about five times a Cff switch's charge); the TAP switches placed first in
+  their rows (7.5 and 15.8 mV). TAP's extracted wiring rose from 61.8 to
+  73.6 fF, which lowers the capacitive ratio by about 0.6%.
+
 Bias and comparator
 -------------------
 
