@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # trimbench.py  Trim search and trip runs on the transistors
 # ------------------------------------------------------------------------------
-"""Command benches `trim` and `detect` of signoff/estro.toml.
+"""Command benches `trim`, `detect` and `dip` of signoff/estro.toml.
 
 Each simulation is a deck of its own in $SIGNOFF_DIR that includes
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the top level and the release RTL in
@@ -18,13 +18,17 @@ LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
 TRIM_LEVEL = 1
 TRIM_TEMP = 27.0
 SLOW_RATE = 1.0            # V/s, every level trip
-SEARCH_RATE = 10.0         # V/s, the 27 C search; the trim bench prints its lag against SLOW_RATE
+SEARCH_RATE = 30.0         # V/s, the 27 C search; the trim bench prints its lag against SLOW_RATE
 START_MARGIN = 0.03        # settled DC state this far above the expected trip
 SEARCH_SPAN = 0.03         # search ramps end this far below the target
 CHECK_SPAN = 0.08          # level ramps end this far below the level
 SETTLE = 1e-3              # s at the start level before the ramp
 TMAX = 100e-6
+SEARCH_SETTLE = 0.1e-3     # s, ten search steps
+SEARCH_TMAX = 10e-6
 DIP_RATE = 23e3            # V/s, 23 mV/us
+HALT_STEPS = 2             # steps of tmax past the start level before a run may halt
+COLD_BELOW = 0.0           # C, COLD is set at -40 C and clear at 27 C at every corner
 
 
 class Bench:
@@ -53,7 +57,7 @@ class Bench:
     # --------------------------------------------------------------------------
     # Decks
     # --------------------------------------------------------------------------
-    def deck(self, title, temp, lvl, code, vdda_points, tstop, test=1, tmax=TMAX, pd=0, good=None):
+    def deck(self, title, temp, lvl, code, vdda_points, tstop, test=1, tmax=TMAX, pd=0, good=None, halt=None):
         bits = {f"lvl{bit}": (lvl >> bit) & 1 for bit in range(3)}
         bits |= {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
         pwl = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in vdda_points)
@@ -71,13 +75,17 @@ class Bench:
             "vclk  clk_src  0 dc 0",
             # Inside the hysteresis band the operating point has two
             # solutions. The one reached from above is the settled state.
-            "\n".join(nodesets.lines(good, lvl)) if good else "",
+            "\n".join(nodesets.lines(good, lvl, cold=temp < COLD_BELOW)) if good else "",
             ".save v(vdda) v(resetn)",
             f".tran {tmax / 10:.3g} {tstop:.9g} 0 {tmax:.3g}",
             ".control",
+            # Nothing after the first fall of RESETN is read, so the run ends
+            # there once VDDA has left its start level.
+            f"stop when time gt {halt:.9g} when v(resetn) lt {self.vcore / 2:g}" if halt is not None else "",
             "run",
             "set numdgt=15",
             "wrdata wave.txt v(vdda) v(resetn)",
+            "rusage time totiter traniter tranpoints accept rejected",
             "quit",
             ".endc",
             ".end",
@@ -97,19 +105,28 @@ class Bench:
         rows = spice.read_columns(self.folder / name / "wave.txt")
         return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
+    def read_fall(self, times, vdda, resetn, start, stop):
+        """Falling trip from time start on. A run that did not cross must have reached stop."""
+        begin = first_sample(times, start)
+        if resetn[begin] < self.vcore / 2:
+            return vdda[begin], "before"
+        trip, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], self.vcore / 2)
+        if state != "crossed":
+            tester.check_complete(vdda, stop)
+        return trip, state
+
     # --------------------------------------------------------------------------
     # Slow ramps
     # --------------------------------------------------------------------------
-    def falling_trip(self, temp, lvl, code, start, stop, rate=SLOW_RATE):
+    def falling_trip(self, temp, lvl, code, start, stop, rate=SLOW_RATE, tmax=TMAX, settle=SETTLE):
         """Falling trip on a ramp of rate V/s from the settled state at start."""
         ramp = (start - stop) / rate
-        points = [(0, start), (SETTLE, start), (SETTLE + ramp, stop)]
+        points = [(0, start), (settle, start), (settle + ramp, stop)]
         times, vdda, resetn = self.simulate(f"LVL {lvl} TRIM {code} at {temp:g} C from {start:.4f} V",
                                             temp=temp, lvl=lvl, code=code, vdda_points=points,
-                                            tstop=SETTLE + ramp, good=start, tmax=TMAX * SLOW_RATE / rate)
-        tester.check_complete(vdda, stop)
-        begin = next(index for index, time in enumerate(times) if time >= SETTLE)
-        return tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], self.vcore / 2)
+                                            tstop=settle + ramp, good=start, tmax=tmax,
+                                            halt=settle + HALT_STEPS * tmax)
+        return self.read_fall(times, vdda, resetn, settle, stop)
 
     def level_trip(self, temp, lvl, code, level):
         """Falling trip near a level. RESETN low at the first ramp's start means either a trip
@@ -129,7 +146,8 @@ class Bench:
         high, low = target * (1 + START_MARGIN), target * (1 - SEARCH_SPAN)
 
         def measure(code):
-            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, high, low, rate=SEARCH_RATE)
+            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, high, low, rate=SEARCH_RATE,
+                                            tmax=SEARCH_TMAX, settle=SEARCH_SETTLE)
             return {"before": high, "after": low}.get(state, trip)
 
         code, trips = tester.search(measure, target)
@@ -167,20 +185,20 @@ def detect_bench():
     start, stop, delay = 3.3, 1.0, 200e-6
     points = [(0, start), (delay, start), (delay + fall, stop)]
     tstop = delay + fall + max(0.2 * fall, 20e-6)
+    tmax = min(TMAX, fall / 200)
     times, vdda, resetn = bench.simulate(f"fall 3.3 to 1.0 V in {fall:g} s at {bench.temp:g} C",
                                          temp=bench.temp, lvl=TRIM_LEVEL, code=code,
                                          vdda_points=points + [(tstop, stop)], tstop=tstop,
-                                         tmax=min(TMAX, fall / 200))
+                                         tmax=tmax, halt=delay + HALT_STEPS * tmax)
+
     # RESETN may fall after VDDA has settled at 1.0 V; that reads as 1.0 V
-    begin = next(index for index, time in enumerate(times) if time >= delay)
-    tester.check_complete(vdda, stop)
-    reset, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], bench.vcore / 2)
+    reset, state = bench.read_fall(times, vdda, resetn, delay, stop)
     if state == "before":
         raise tester.TesterError("RESETN was already low before the fall began")
 
     # A RESETN that never fell is given the lowest VDDA of the run, which fails the row
     if state == "after":
-        reset = min(vdda[begin:])
+        reset = min(vdda[first_sample(times, delay):])
         print(f"note: RESETN did not fall within {tstop - delay - fall:g} s of VDDA reaching {stop} V",
               file=sys.stderr)
     print(f"reset_vdda_v = {reset:.5f}")
@@ -191,21 +209,24 @@ def dip_bench():
     """Falls from 3.6 V at 23 mV/us at every level after the 27 C trim."""
     bench = Bench()
     code = bench.trim()
-    start, rate, settle = 3.6, DIP_RATE, 20e-6
+    start, rate, settle, tmax = 3.6, DIP_RATE, 20e-6, 0.2e-6
     for lvl, level in LEVELS.items():
         stop = level * (1 - CHECK_SPAN)
         tstop = settle + (start - stop) / rate
         points = [(0, start), (settle, start), (tstop, stop)]
         times, vdda, resetn = bench.simulate(f"LVL {lvl} fall from 3.6 V at {rate * 1e-3:g} mV/us",
                                              temp=bench.temp, lvl=lvl, code=code, vdda_points=points,
-                                             tstop=tstop, tmax=0.2e-6, good=start)
-        tester.check_complete(vdda, stop)
-        begin = next(index for index, time in enumerate(times) if time >= settle)
-        trip, state = tester.read_trip(times[begin:], vdda[begin:], resetn[begin:], bench.vcore / 2)
+                                             tstop=tstop, tmax=tmax, good=start, halt=settle + HALT_STEPS * tmax)
+        trip, state = bench.read_fall(times, vdda, resetn, settle, stop)
         if state == "before":
             raise tester.TesterError(f"LVL {lvl}: RESETN was already low at 3.6 V")
         print(f"dip_trip_lvl{lvl}_v = {trip:.5f}")
         print(f"trip_ratio = {trip / level:.5f}")
+
+
+def first_sample(times, moment):
+    """Index of the first sample at or after moment."""
+    return next(index for index, time in enumerate(times) if time >= moment)
 
 
 def spice_seconds(text):

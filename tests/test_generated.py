@@ -50,3 +50,10 @@ def test_comparator_seeds_follow_vdda():
     assert ".nodeset v(xtop.xcomp.n1)=1.7" in lines
     assert ".nodeset v(xtop.xcomp.y)=0" in lines
     assert not [line for line in nodesets.lines(2.7, 1, comparator="") if "xcomp" in line]
+
+
+def test_reference_seed_has_its_own_path():
+    from estro import nodesets
+    assert ".nodeset v(xtop.vref)=0.48" in nodesets.lines(2.85, 1)
+    assert ".nodeset v(vref)=0.48" in nodesets.lines(2.85, 1, comparator="xcomp", reference="vref")
+    assert not [line for line in nodesets.lines(2.7, 1, comparator="", reference="") if "vref" in line]
