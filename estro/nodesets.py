@@ -7,9 +7,11 @@ hold bus at TAP, and DEC_H at VDDA (the state reached from above), gives the
 settled state. In the whole circuit the comparator is seeded in that same
 decision too, and the divider's plates at TAP, its PD switch on and VREF at
 0.48 V, since some mismatch samples and ss, -40 C otherwise fell back to a
-transient operating point. Cb's enable is seeded at COLD's state: the warm
-guess at -40 C sent the operating point into gmin stepping after about 4000
-Newton iterations.
+transient operating point. Cold runs leave Cb's enable unseeded. At tt and
+-40 C its seed, at either state, sent the operating points of several levels
+into gmin stepping after 2000 to 4000 Newton iterations, and unseeded they
+converge in 60 to 110. Warm runs keep the seed, because without it the
+operating point inside the hysteresis band can settle in the other decision.
 
 Usage: python3 -m estro.nodesets VDDA LVL [alone] > FILE  (alone: the divider as xdiv)
 """
@@ -47,8 +49,9 @@ def lines(vdda, lvl, divider="xtop.xdiv", tap="xtop.tap", decision="xtop.dec_h",
 
         # Cb's plate and the selected Cff plate sit at TAP whether engaged or held
         found += [f".nodeset v({divider}.{plate})={vdda * TAP_NODE / units:.6g}" for plate in ("pb", f"p{units}")]
-        found += [f".nodeset v({divider}.n0)=0", f".nodeset v({divider}.pd_on)={vdda:.6g}",
-                  f".nodeset v({divider}.en_b)={vdda if cold else 0:.6g}"]
+        found += [f".nodeset v({divider}.n0)=0", f".nodeset v({divider}.pd_on)={vdda:.6g}"]
+        if not cold:
+            found.append(f".nodeset v({divider}.en_b)=0")
     if reference:
         found.append(f".nodeset v({reference})={VREF_GUESS:.6g}")
     return found

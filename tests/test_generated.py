@@ -57,3 +57,9 @@ def test_reference_seed_has_its_own_path():
     assert ".nodeset v(xtop.vref)=0.48" in nodesets.lines(2.85, 1)
     assert ".nodeset v(vref)=0.48" in nodesets.lines(2.85, 1, comparator="xcomp", reference="vref")
     assert not [line for line in nodesets.lines(2.7, 1, comparator="", reference="") if "vref" in line]
+
+
+def test_cold_runs_leave_the_enable_unseeded():
+    from estro import nodesets
+    assert ".nodeset v(xtop.xdiv.en_b)=0" in nodesets.lines(2.85, 1)
+    assert not [line for line in nodesets.lines(2.85, 1, cold=True) if "en_b" in line]
