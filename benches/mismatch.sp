@@ -1,6 +1,6 @@
 * ESTRO untrimmed falling trip of one mismatch sample
 * ------------------------------------------------------------------------------
-* mismatch.sp  Falling trip at 10 V/s, 2.64 V level, TRIM 8
+* mismatch.sp  Falling trip at 30 V/s, 2.64 V level, TRIM 8
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/estro_fixture.spice
 .include $ROOT/benches/estro_nodeset_285_lvl1.spice
@@ -8,15 +8,24 @@
 * LVL 1, TRIM 8, test mode (vtest)
 .param lvl0=1 lvl1=0 lvl2=0 trim0=0 trim1=0 trim2=0 trim3=1
 
-* Settled at 2.85 V, down to 2.40 V at 10 V/s. At 27 C the string settles in
+* Settled at 2.85 V, down to 2.40 V at 30 V/s. At 27 C the string settles in
 * microseconds, so the faster ramp reads the same trip (search_lag_pct of the
 * trim bench).
-vvdda vdda_src 0 pwl(0 2.85 1m 2.85 46m 2.40)
+vvdda vdda_src 0 pwl(0 2.85 0.2m 2.85 15.2m 2.40)
 vtest test_src 0 dc {vdd}
 vpd   pd_src   0 dc 0
 vclk  clk_src  0 dc 0
 
-.save v(vdda) v(resetn)
-.tran 2u 46m 0 20u
-.meas tran trip_v find v(vdda) when v(resetn)=half fall=1 td=1m
+.save v(vdda) v(resetn) v(vcore)
+.tran 2u 15.2m 0 20u
+
+.control
+* Nothing after the trip is read, so the run ends there. Its threshold is
+* VCORE/2, at least 0.81 V.
+stop when time gt 0.24m when v(resetn) lt 0.5
+run
+let threshold = v(vcore)[0] / 2
+meas tran trip_v find v(vdda) when v(resetn)=$&threshold fall=1 td=0.2m
+quit
+.endc
 .end
