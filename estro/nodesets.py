@@ -7,11 +7,13 @@ hold bus at TAP, and DEC_H at VDDA (the state reached from above), gives the
 settled state. In the whole circuit the comparator is seeded in that same
 decision too, and the divider's plates at TAP, its PD switch on and VREF at
 0.48 V, since some mismatch samples and ss, -40 C otherwise fell back to a
-transient operating point. Cold runs leave Cb's enable unseeded. At tt and
--40 C its seed, at either state, sent the operating points of several levels
-into gmin stepping after 2000 to 4000 Newton iterations, and unseeded they
-converge in 60 to 110. Warm runs keep the seed, because without it the
-operating point inside the hysteresis band can settle in the other decision.
+transient operating point. Cold slow ramps leave Cb's enable unseeded. At tt
+and -40 C its seed, at either state, sent the operating points of several
+levels into gmin stepping after 2000 to 4000 Newton iterations, and unseeded
+they converge in 60 to 110 with the same trips. Warm runs keep the seed,
+because without it the operating point inside the hysteresis band can settle
+in the other decision, and so do the fast falls, whose trip at -40 C follows
+the operating point the seed leads to (3.4 mV at 23 mV/us, 2.88 V level).
 
 Usage: python3 -m estro.nodesets VDDA LVL [alone] > FILE  (alone: the divider as xdiv)
 """

@@ -57,7 +57,8 @@ class Bench:
     # --------------------------------------------------------------------------
     # Decks
     # --------------------------------------------------------------------------
-    def deck(self, title, temp, lvl, code, vdda_points, tstop, test=1, tmax=TMAX, pd=0, good=None, halt=None):
+    def deck(self, title, temp, lvl, code, vdda_points, tstop, test=1, tmax=TMAX, pd=0, good=None, halt=None,
+             cold=False):
         bits = {f"lvl{bit}": (lvl >> bit) & 1 for bit in range(3)}
         bits |= {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
         pwl = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in vdda_points)
@@ -75,12 +76,13 @@ class Bench:
             "vclk  clk_src  0 dc 0",
             # Inside the hysteresis band the operating point has two
             # solutions. The one reached from above is the settled state.
-            "\n".join(nodesets.lines(good, lvl, cold=temp < COLD_BELOW)) if good else "",
+            "\n".join(nodesets.lines(good, lvl, cold=cold)) if good else "",
             ".save v(vdda) v(resetn)",
             f".tran {tmax / 10:.3g} {tstop:.9g} 0 {tmax:.3g}",
             ".control",
-            # Nothing after the first fall of RESETN is read, so the run ends
-            # there once VDDA has left its start level.
+            # Nothing after the first fall of RESETN is read, so a slow ramp
+            # ends there. A halt also changes how ngspice retries a failed
+            # operating point, and the fast falls at -40 C read that start.
             f"stop when time gt {halt:.9g} when v(resetn) lt {self.vcore / 2:g}" if halt is not None else "",
             "run",
             "set numdgt=15",
@@ -125,7 +127,7 @@ class Bench:
         times, vdda, resetn = self.simulate(f"LVL {lvl} TRIM {code} at {temp:g} C from {start:.4f} V",
                                             temp=temp, lvl=lvl, code=code, vdda_points=points,
                                             tstop=settle + ramp, good=start, tmax=tmax,
-                                            halt=settle + HALT_STEPS * tmax)
+                                            halt=settle + HALT_STEPS * tmax, cold=temp < COLD_BELOW)
         return self.read_fall(times, vdda, resetn, settle, stop)
 
     def level_trip(self, temp, lvl, code, level):
@@ -185,11 +187,10 @@ def detect_bench():
     start, stop, delay = 3.3, 1.0, 200e-6
     points = [(0, start), (delay, start), (delay + fall, stop)]
     tstop = delay + fall + max(0.2 * fall, 20e-6)
-    tmax = min(TMAX, fall / 200)
     times, vdda, resetn = bench.simulate(f"fall 3.3 to 1.0 V in {fall:g} s at {bench.temp:g} C",
                                          temp=bench.temp, lvl=TRIM_LEVEL, code=code,
                                          vdda_points=points + [(tstop, stop)], tstop=tstop,
-                                         tmax=tmax, halt=delay + HALT_STEPS * tmax)
+                                         tmax=min(TMAX, fall / 200))
 
     # RESETN may fall after VDDA has settled at 1.0 V; that reads as 1.0 V
     reset, state = bench.read_fall(times, vdda, resetn, delay, stop)
@@ -209,14 +210,14 @@ def dip_bench():
     """Falls from 3.6 V at 23 mV/us at every level after the 27 C trim."""
     bench = Bench()
     code = bench.trim()
-    start, rate, settle, tmax = 3.6, DIP_RATE, 20e-6, 0.2e-6
+    start, rate, settle = 3.6, DIP_RATE, 20e-6
     for lvl, level in LEVELS.items():
         stop = level * (1 - CHECK_SPAN)
         tstop = settle + (start - stop) / rate
         points = [(0, start), (settle, start), (tstop, stop)]
         times, vdda, resetn = bench.simulate(f"LVL {lvl} fall from 3.6 V at {rate * 1e-3:g} mV/us",
                                              temp=bench.temp, lvl=lvl, code=code, vdda_points=points,
-                                             tstop=tstop, tmax=tmax, good=start, halt=settle + HALT_STEPS * tmax)
+                                             tstop=tstop, tmax=0.2e-6, good=start)
         trip, state = bench.read_fall(times, vdda, resetn, settle, stop)
         if state == "before":
             raise tester.TesterError(f"LVL {lvl}: RESETN was already low at 3.6 V")
