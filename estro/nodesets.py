@@ -5,9 +5,10 @@
 not converge from zero. Seeding each unit node at its share of VDDA, the plate
 hold bus at TAP, and DEC_H at VDDA (the state reached from above), gives the
 settled state. In the whole circuit the comparator is seeded in that same
-decision too, and the divider's plates at TAP, its PD switch on and VREF at
-0.48 V, since some mismatch samples and ss, -40 C otherwise fell back to a
-transient operating point. Cold slow ramps leave Cb's enable unseeded. At tt
+decision too, and the divider's plates at TAP, its PD switch on and VREF near
+its mean over mismatch, since some mismatch samples and ss, -40 C otherwise
+fell back to a transient operating point (a seed at the nominal 0.48 V left two
+samples of 30 there). Cold slow ramps leave Cb's enable unseeded. At tt
 and -40 C its seed, at either state, sent the operating points of several
 levels into gmin stepping after 2000 to 4000 Newton iterations, and unseeded
 they converge in 60 to 110 with the same trips. Warm runs keep the seed,
@@ -26,7 +27,7 @@ TAP_NODE = 2
 COMPARATOR_FIXED = {"tail": 0.3, "d1": 0.57, "d2": 0.62, "h1": 0.57, "h2": 0.0, "m8": 0.9,
                     "y": 0.0, "dec_n": 0.0, "z": 0.0, "za": 0.0}
 COMPARATOR_BELOW_VDDA = {"n1": 1.15, "n2": 0.02, "dec": 0.0, "zb": 0.0}
-VREF_GUESS = 0.48
+VREF_GUESS = 0.476      # VREF's mean over mismatch at tt, 27 C
 
 
 def node(index):

@@ -54,8 +54,8 @@ def test_comparator_seeds_follow_vdda():
 
 def test_reference_seed_has_its_own_path():
     from estro import nodesets
-    assert ".nodeset v(xtop.vref)=0.48" in nodesets.lines(2.85, 1)
-    assert ".nodeset v(vref)=0.48" in nodesets.lines(2.85, 1, comparator="xcomp", reference="vref")
+    assert ".nodeset v(xtop.vref)=0.476" in nodesets.lines(2.85, 1)
+    assert ".nodeset v(vref)=0.476" in nodesets.lines(2.85, 1, comparator="xcomp", reference="vref")
     assert not [line for line in nodesets.lines(2.7, 1, comparator="", reference="") if "vref" in line]
 
 
