@@ -420,10 +420,12 @@ Ramp rate
 ``make slow-ramp`` reads the untrimmed falling trip at the 2.64 V level at ss,
 -40 C on ramps of 0.5 and 1 V/s (``benches/ramprate.sp``). Both read
 2.5916 V, well inside the 0.2% that the two must agree to. The trim and
-mismatch benches ramp at 10 V/s at 27 C. The trim bench prints the lag of that
-ramp against its own 1 V/s trip at the same code as ``search_lag_pct``, which
-read -0.0083 to -0.0134% at the three corners (``signoff sim``, commit
-55107ad), inside the 0.05% that allows the faster ramp.
+mismatch benches ramp at 30 V/s at 27 C, and every slow ramp stops at RESETN's
+first fall. The trim bench prints the lag of the search ramp against its own
+1 V/s trip at the same code as ``search_lag_pct``, which read -0.0283,
+-0.0337 and -0.0218% at tt, ss_cold and ff_hot (``signoff run`` on commit
+1d29cb2, reference and divider extracted), inside the 0.05% that allows the
+faster ramp. At 10 V/s it read -0.0083 to -0.0134% (commit 55107ad).
 
 Drawn core
 ----------

@@ -225,8 +225,9 @@ it. Rows are judged at tt, ss_cold and ff_hot by ``signoff run``.
      - CI took 47 minutes on 8 cores, with trim at 95, detect at 49 and
        mismatch at 39 minutes of CPU, too much for a 2-core machine.
      - high
-     - A squared sine clock in the system bench, fewer devices, 10 V/s
-       ramps for the 27 C search and the mismatch samples.
+     - A squared sine clock in the system bench, fewer devices, 30 V/s
+       ramps for the 27 C search and the mismatch samples, and slow ramps
+       that stop at RESETN's first fall.
      - CPU table in ``README.md``, read from a whole run.
    * - C5
      - The release logic has no power-on state.
@@ -243,12 +244,12 @@ it. Rows are judged at tt, ss_cold and ff_hot by ``signoff run``.
      - The p-well junction was left out of the reference's schematic after
        it collapsed VREF.
      - low
-     - The cause was the kit card's series resistance over an area in um2;
-       a local card without it is in the schematic, with the deep n-well at
-       VDRAIN.
-     - Reference run in ``doc/design_notes.rst``; every row. The reference
-       is drawn, but its extracted netlist is not yet in the whole-circuit
-       rows (*pending*, ``drawn_core``, ``finger_binning``).
+     - The cause was the kit card's series resistance over an area in um2.
+       A local card without it stands in estro_wells, beside the extracted
+       reference, at the drawn areas, with the deep n-well at VDRAIN.
+     - Reference run in ``doc/design_notes.rst``; ``tests/test_wells.py``
+       keeps the areas equal to the drawing; every row of the whole circuit
+       with the reference extracted.
    * - C8
      - The plate-hold follower is a feedback amplifier with no stability row.
      - medium
@@ -258,7 +259,7 @@ it. Rows are judged at tt, ss_cold and ff_hot by ``signoff run``.
      - A deep n-well at VDDA draws 0.7 nA out of VREF on a 23 mV/us fall.
      - high
      - Deep n-well and ring at VDRAIN.
-     - ``benches/ref_fall.sp`` (VREF moves 0.23 to 0.56 mV); row detection.
+     - ``benches/ref_fall.sp`` (VREF moves 0.22 to 1.50 mV); row detection.
    * - V2
      - Plates held at VREF pull TAP toward VREF on engagement.
      - high
