@@ -390,36 +390,37 @@ Corner crossings
 
 ``make crossings`` runs the shortest bench of each block through
 ``records/crossings.toml`` at the skewed corners and the crossings. The whole
-circuit is simulated in each run, with estro_comp extracted and the other
-blocks as schematics. The figures below are from that run on commit abd2781,
-except the two step columns, which are from ``signoff sim`` of the coldset
-bench at the same corners on commit 0076be9, after the dummy on TAP.
-The quiescent row is specified at the typical corner only, so its figures here
-are a record, not a miss.
+circuit is simulated in each run, with estro_comp, estro_ref and estro_div
+extracted and the other blocks as schematics. The figures below are from that
+run on commit edf9e62. The quiescent row is specified at the typical corner
+only, so its figures here are a record, not a miss.
 
 ======================= ======== ======== ========== ========== ========== ==========
 Corner                   hyst     iq       loop PM    engage     clear      PD exit
                          (mV)     (uA)     (deg)      step (mV)  step (mV)  (clocks)
 ======================= ======== ======== ========== ========== ========== ==========
-sf, 27 C                 50.6     1.55     88.9       5.50       4.83       15.5
-fs, 27 C                 47.6     3.56     88.6       4.32       3.23       15.7
-ss, -40 C, R/C low       37.6     0.58     88.3       4.69       4.06       15.5
-ff, 85 C, R/C high       58.4     7.82     89.3       3.56       3.00       15.4
+sf, 27 C                 50.8     1.74     88.7       2.96       3.87       15.4
+fs, 27 C                 47.5     3.72     88.7       3.18       2.34       15.5
+ss, -40 C, R/C low       37.4     0.57     88.4       3.99       4.12       15.4
+ff, 85 C, R/C high       58.6     8.15     89.2       3.36       1.78       15.5
 ======================= ======== ======== ========== ========== ========== ==========
 
-The engagement step at sf (5.50 mV) misses the project row cold_engage_step,
-and it stands in ``signoff/pending``. At the bottom of the VDDA range
+Every project row holds at every crossing. The engagement step at sf read
+5.50 mV on the schematics of commit 0076be9; the drawn divider's layout fix
+(section 2) brought it to 2.96 mV. At the bottom of the VDDA range
 (``benches/lowsupply.sp``, 1.92 V level at TRIM 8, VDDA held at 1.8 V, then up
 to 2.2 V and back at 20 V/s) RESETN stays low at 1.8 V and every block works.
-At ss, -40 C with VCORE 1.62 V the rising and falling trips are 1.911 and
-1.884 V, and at ff, 85 C with VCORE 1.98 V they are 2.003 and 1.959 V.
+At ss, -40 C with VCORE 1.62 V the rising and falling trips are 1.917 and
+1.891 V, and at ff, 85 C with VCORE 1.98 V they are 1.933 and 1.889 V.
 
 Ramp rate
 ---------
 
 ``make slow-ramp`` reads the untrimmed falling trip at the 2.64 V level at ss,
 -40 C on ramps of 0.5 and 1 V/s (``benches/ramprate.sp``). Both read
-2.5916 V, well inside the 0.2% that the two must agree to. The trim and
+2.6002 V with the reference and the divider extracted (commit 74f504b; 2.5916 V
+on the schematics of commit 55107ad), well inside the 0.2% that the two must
+agree to. The trim and
 mismatch benches ramp at 30 V/s at 27 C, and every slow ramp stops at RESETN's
 first fall. The trim bench prints the lag of the search ramp against its own
 1 V/s trip at the same code as ``search_lag_pct``, which read -0.0283,
