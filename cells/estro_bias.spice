@@ -180,7 +180,32 @@ Xcn2  COLD  lat     VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=
 * released only once its stages have settled. At ss, -40 C the comparator
 * restarting after PD pulsed its decision low for 1 us about 11 us after ok_b,
 * which ended the release logic's PD blanking and cleared its count.
-Xbop  BIAS_OK en_n  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xbon  BIAS_OK en_n  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* BIAS_OK = en and not held
+Xbop1 bo_m    en_n  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xbop2 BIAS_OK held  bo_m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xbon1 BIAS_OK en_n  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xbon2 BIAS_OK held  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Power-up hold
+* ------------------------------------------------------------------------------
+* After a power-up from zero, BIAS_OK waits a further 0.27 to 0.41 ms (bias
+* alone, ss at -40 C to ff at 85 C). At ss, -40 C the plate switches have no
+* gate drive below VDDA 1.2 V, so the cold plates ride near 0.88 x VDDA and
+* land on TAP with excess charge as the switches close. TAP then reads up to
+* 140 mV high, and the string takes about 0.13 ms to bleed the excess off, so a
+* fast ramp would release early. Only VDDA discharges up, through the drain
+* junction of Xuh2, so PD and a restart leave the hold spent.
+
+* a quarter of the Xp6 copy, two L = 16 um in series, charges 0.29 pF
+Xuh1  up_m    vp    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xuh2  up      vp    up_m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xuc   up      VSS   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* The inverter is skewed high because up keeps near 0.6 V for a while after
+* VDDA collapses. With equal halves, VDDA back after 0.2 ms found up above the
+* threshold at 1.5 V, and BIAS_OK pulsed high at the enable before the hold.
+Xhp   held    up    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xhn   held    up    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends estro_bias
