@@ -5,6 +5,10 @@
 .include $ROOT/benches/estro_fixture.spice
 .include $ROOT/benches/estro_nodeset_285_lvl1.spice
 
+* BIAS_OK settled high. Without this seed the operating point at ss, -40 C fell
+* back to a transient one once the power-up hold was added to the bias block.
+.nodeset v(xtop.bias_ok)=2.85
+
 * LVL 1, TRIM 8, test mode (vtest)
 .param lvl0=1 lvl1=0 lvl2=0 trim0=0 trim1=0 trim2=0 trim3=1
 

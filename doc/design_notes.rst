@@ -319,6 +319,24 @@ Bias and comparator
 * A pfet_01v8_lvt leakage device for COLD moved its threshold by +43 K at ss
   and -40 K at ff. A native at Vgs = 0 moves it by about 15 K, and COLD sets at
   -6.5, 8.5 and -22.5 C at tt, ss and ff.
+* With the divider extracted, the power-up rows missed at ss_cold
+  (powerup_release -496.7 mV, powerup_low 1.62 V; ``signoff run`` on commit
+  74f504b), while the same circuit with only the reference extracted met them
+  (+59.9 mV, ``signoff sim``). COLD powers up set, but below VDDA of about 1.2
+  V no plate switch has gate drive at ss, -40 C, so the Cff plate rides at
+  0.88 times VDDA, a ratio that puts about 47 fF from the extracted plate to
+  VSS against its 346 fF MIM. When the switches close near 1.3 V, that plate
+  lands on TAP and Cb, TAP jumps from 0.12 to 0.34 V, reads up to 140 mV high
+  during the 100 us ramp, and crosses VREF at VDDA 2.04 V. The string removes
+  the excess in about 0.13 ms. BIAS_OK is now held for a further 0.27 to 0.41
+  ms after a power-up from zero (a quarter of the COLD branch's PTAT current
+  charging 0.29 pF, read by an inverter skewed high), so the comparator is
+  released only after TAP has settled. Only the loss of VDDA discharges the
+  timer, so PD and a bias restart leave it spent (bias_restart and
+  pd_release_low are unchanged). The first attempt, with an inverter of equal
+  halves, let BIAS_OK pulse high at the enable when VDDA returned 0.2 ms after
+  a collapse, because the timer node stays near 0.64 V. The plates still float
+  below 1.2 V; the hold covers that, it does not remove it.
 
 Logic and co-simulation
 -----------------------
