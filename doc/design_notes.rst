@@ -441,9 +441,9 @@ on the schematics of commit 55107ad), well inside the 0.2% that the two must
 agree to. The trim and
 mismatch benches ramp at 30 V/s at 27 C, and every slow ramp stops at RESETN's
 first fall. The trim bench prints the lag of the search ramp against its own
-1 V/s trip at the same code as ``search_lag_pct``, which read -0.0283,
--0.0337 and -0.0218% at tt, ss_cold and ff_hot (``signoff run`` on commit
-1d29cb2, reference and divider extracted), inside the 0.05% that allows the
+1 V/s trip at the same code as ``search_lag_pct``, which read -0.0320,
+-0.0343 and -0.0218% at tt, ss_cold and ff_hot (``signoff run`` on commit
+8e72fdd, reference and divider extracted), inside the 0.05% that allows the
 faster ramp. At 10 V/s it read -0.0083 to -0.0134% (commit 55107ad).
 
 Drawn core
@@ -452,28 +452,30 @@ Drawn core
 ``layout/estro_core.py`` draws estro_comp, estro_ref and estro_div with gdstk.
 Each passes KLayout and Magic DRC, LVS and the row of its own configuration
 (``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
-``estro_div.toml`` on commit ccf3025; the two redrawn cells passed again, with
-the same row figures, in runs of ``estro_div.toml`` and ``estro_ref.toml`` on
-the tree that adds the TAP shields, before its commit). LVS of the reference and the divider
-compares against ``build/layout/<cell>.lvs.spice``, which the script writes
-from the schematic without the well junction diodes, because Magic extracts no
-well junction and LVS cannot waive them. The extracted netlists lack them too.
+``estro_div.toml`` on commit edf9e62). The reference's well junctions stand in
+estro_wells, at the areas that ``make layout-wells`` prints, beside the
+extracted reference. LVS of the divider compares against
+``build/layout/estro_div.lvs.spice``, which the script writes from the
+schematic without the units' n-well junctions, because Magic extracts no well
+junction. Ten of those wells sit on string nodes with no port, so they are not
+in the extracted divider (``divider_well_junctions`` in ``signoff/pending``).
+
+The sizes and the rows of the three cells are given below.
 
 ========== =============== ============ ==========================================
 Cell        Size (um)       Area (um2)   Row on the cell alone (tt / ss_cold / ff_hot)
 ========== =============== ============ ==========================================
 estro_comp  40.42 x 76.22   3081         comp_hysteresis 9.45 / 7.30 / 11.08 mV
-estro_ref   44.94 x 76.95   3458         ref_code8 481.1 / 513.6 / 464.1 mV
-estro_div   76.63 x 237.62  18208        div_tap_ratio 18.182 / 18.182 / 18.187 %
+estro_ref   44.94 x 72.97   3279         ref_code8 481.1 / 482.4 / 479.6 mV
+estro_div   77.47 x 250.27  19388        div_tap_ratio 18.182 / 18.182 / 18.187 %
 ========== =============== ============ ==========================================
 
-The drawn core takes 24750 um2, over the 0.02 mm2 goal of the plan, and the
+The drawn core takes 25748 um2, over the 0.02 mm2 goal of the plan, and the
 divider's MIM array is about 60% of the divider's height.
 
-The whole circuit was run once with the reference and the divider extracted
-(``signoff run`` of ``signoff/estro.toml`` with their layout keys, on commit
-88f03f3 merged with main, not committed). Only estro_comp's layout key stands
-in ``signoff/estro.toml``, because that run missed these rows:
+The first whole run with the reference and the divider extracted (``signoff
+run`` of ``signoff/estro.toml`` with their layout keys, on commit 88f03f3
+merged with main, not committed) missed these rows:
 
 * trip_error gave no trip for the 2.88 V level at ff_hot, 85 C, and
   detection_warm none at ff_hot, 85 C.
@@ -559,6 +561,16 @@ and divider extracted, the trim bench at tt read -0.85, -0.10 and +0.35% of
 trip error at -40, 27 and 85 C (code 9), and the mismatch bench gave a trip
 sigma of 1.36% with every sample tripping (``signoff sim`` at tt).
 
+The whole circuit now runs with estro_comp, estro_ref and estro_div extracted
+(``signoff run`` on commit 8e72fdd). Every locked transistor row is met at tt,
+ss_cold and ff_hot; the detection row reads 2.579, 2.605 and 2.574 V on the
+extracted core. On the way, the power-up rows at ss_cold and the engagement
+step failed on the extracted divider and were mended (section 2), and the
+planted PD fault in the divider's schematic no longer reaches the simulation,
+because the divider is simulated from its layout. A top-level slip (the PD
+shifter's outputs swapped) now stands as the circuit fault that the whole
+circuit catches, and the first one stays listed in ``signoff/pending``.
+
 Layout failures met and fixed while drawing:
 
 * The schematic's reference diode, written as w=19.8 nf=44, simulates
@@ -567,8 +579,8 @@ Layout failures met and fixed while drawing:
   at tt). VREF at code 8 moves from 480.6 / 496.2 mV to 513.6 / 464.1 mV at ss
   / ff, 27 C. A single-device test deck of the combined models shows the same
   36 mV shift on a diode at 200 nA. The natives split into fingers move by
-  about 3 mV. This is open (``finger_binning`` in ``signoff/pending``; the
-  second attempt is above).
+  about 3 mV. Every device is now written one finger to an instance, and the
+  diode was chosen again (the second and third attempts above).
 * VREF shorted to VSS on the first extraction, where the gate's metal1 stub
   on the 0.15 um diode fingers overlapped the source and drain stubs. Short
   gates are contacted beyond the end of the strip.

@@ -33,38 +33,42 @@ gates from VCORE directly, because their switches sit at VREF.
 The table gives every row of the specification and the project's own rows at
 the three sign-off corners (tt: 27 C, VCORE 1.8 V; ss_cold: ss, -40 C, VCORE
 1.62 V; ff_hot: ff, 85 C, VCORE 1.98 V). Every figure is from `signoff run
-signoff/estro.toml` on commit cb33203, 2026-12-24. estro_comp is simulated
-from its extracted layout, and every other block from its schematic with
-estimated wire loads, so the figures are mixed schematic and extracted.
-Rows still missed stand in `signoff/pending` with their reasons.
+signoff/estro.toml` on commit 8e72fdd, 2026-12-24. estro_comp, estro_ref and
+estro_div are simulated from their extracted layouts (capacitance only), and
+the other blocks from their schematics with estimated wire loads between the
+blocks. Rows still missed stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trip_error (-40, 27, 85 C, 5 levels) | -4 to 4 % | -1.12 to 0.59 | -1.12 to 0.65 | -0.45 to -0.04 |
-| trip_sigma (30 samples, TRIM 8) | at most 0.02 V/V | 0.0112 | | |
-| detection (-40 C, 100 us fall) | at least 2.49 V | 2.531 | 2.533 | 2.568 |
-| hysteresis | 30 to 90 mV | 49.2 | 37.4 | 59.1 |
-| quiescent | at most 1.5 uA | 1.057 | | |
-| powerup_release | at least 0 mV | 97.8 | 22.3 | 58.2 |
-| powerup_low | at most 0.15 V | 2.2e-9 | 4.7e-10 | 9.5e-8 |
-| bias_startup | at most 1.8 V | 1.112 | 1.373 | 0.999 |
-| follower_stability | at least 45 deg | 88.7 | 88.8 | 88.7 |
-| function_typ, function | 8192 to 8194 clocks | 8192.5 | 8192.6 | 8193.5 |
+| trip_error (-40, 27, 85 C, 5 levels) | -4 to 4 % | -0.85 to 0.36 | -0.84 to 1.11 | -0.24 to 0.70 |
+| trip_sigma (30 samples, TRIM 8) | at most 0.02 V/V | 0.0156 | | |
+| detection (-40 C, 100 us fall) | at least 2.49 V | 2.579 | 2.605 | 2.574 |
+| hysteresis | 30 to 90 mV | 49.1 | 37.3 | 59.3 |
+| quiescent | at most 1.5 uA | 1.056 |  |  |
+| powerup_release | at least 0 mV | 636.7 | 662.4 | 642.5 |
+| powerup_low | at most 0.15 V | 2.2e-09 | 4.7e-10 | 9.5e-08 |
+| bias_startup | at most 1.8 V | 1.112 | 1.375 | 1.000 |
+| follower_stability | at least 45 deg | 88.7 | 88.9 | 88.7 |
+| function_typ, function | 8192 to 8194 clocks | 8192.5 | 8192.5 | 8192.5 |
 | model_match, logic and flow rows | | not built | | |
-| quiescent_hot (stretch) | at most 3 uA | | | 8.06, missed |
-| detection_fast (stretch, 10 us fall) | at least 2.49 V | 1.968, missed | 1.874, missed | 2.081, missed |
-| bias_restart (own row) | at most 488 us | 14.9 | 13.9 | 14.8 |
-| cold_engage_step (own row) | at most 5 mV | 4.26 | 3.88 | 3.65 |
-| cold_clear_step (own row) | at most 5 mV | 8.96, missed | 9.32, missed | 4.96 |
+| quiescent_hot (stretch) | at most 3 uA |  |  | 8.39, missed |
+| detection_fast (stretch, 10 us fall) | at least 2.49 V | 2.077, missed | 1.974, missed | 2.195, missed |
+| bias_restart (own row) | at most 488 us | 15.0 | 14.2 | 14.7 |
+| cold_engage_step (own row) | at most 5 mV | 3.04 | 3.49 | 3.37 |
+| cold_clear_step (own row) | at most 5 mV | 3.92 | 3.19 | 2.09 |
 | pd_pulse_high (own row) | at least 1.4 V | 1.80 | 1.62 | 1.98 |
-| detection_warm (own row, 27 and 85 C) | at least 2.49 V | 2.572, 2.590 | 2.547, 2.590 | 2.573, 2.569 |
-| early_trip (own row, 5 levels, -40 C) | at most 1.04 | 0.954 to 0.960 | 0.952 to 0.961 | 0.967 to 0.975 |
-| pd_release_low (own row, -40 C) | at most 18 clocks | 15.5 | 15.6 | 15.3 |
+| detection_warm (own row, 27 and 85 C) | at least 2.49 V | 2.569, 2.585 | 2.565, 2.599 | 2.592, 2.599 |
+| early_trip (own row, 5 levels, -40 C) | at most 1.04 | 0.957 to 0.982 | 0.956 to 0.991 | 0.965 to 0.978 |
+| pd_release_low (own row, -40 C) | at most 18 clocks | 15.4 | 15.6 | 15.5 |
 
-The 27 C trim picks code 9 at tt and ss_cold and code 6 at ff_hot. The static
-falling trip at -40 C after trim is 2.611 V at tt and ss_cold and 2.639 V at
-ff_hot, and the 10 V/s search ramp reads 0.008 to 0.013% below the 1 V/s trip
-at 27 C (`search_lag_pct`).
+The 27 C trim picks code 9 at tt and ss_cold and code 10 at ff_hot. The
+static falling trip at -40 C after trim is 2.618 V at tt and ss_cold and
+2.634 V at ff_hot, and the 30 V/s search ramp reads 0.022 to 0.034% below the
+1 V/s trip at 27 C (`search_lag_pct`). After a power-up from zero, BIAS_OK and
+so RESETN wait a further 0.27 to 0.41 ms, which is why powerup_release reads
+about 0.64 V. trip_sigma read 1.27% on commit 74f504b, before that hold was
+added; the hold does not act in the mismatch runs, and the difference is taken
+to come from another set of mismatch draws.
 
 ## 3. Use
 
@@ -92,28 +96,31 @@ and runs `signoff run` on each configuration in `signoff/`.
 ## 4. CPU time
 
 The table gives each bench's time over the three corners in the whole run
-named in section 2, read from the elapsed time of each single-threaded
-ngspice or command run. The run used the eight cores of the machine.
+named in section 2, read from the times of its run folders (first file
+written to last log written). The run used the eight cores of the machine,
+with every bench in parallel.
 
 | Bench | Runs | Minutes over all runs | Longest run (s) | Budget (min) |
 |---|---|---|---|---|
-| system | 3 | 11.7 | 240 | 40 |
-| trim | 9 | 12.4 | 88 | 30 |
-| detect (detection, detection_fast, detection_warm) | 12 | 9.0 | 53 | 25 |
-| mismatch | 30 | 4.8 | 16 | 8 |
-| powerup | 3 | 3.9 | 80 | 8 |
-| dip | 3 | 3.6 | 96 | 5 |
-| hyst | 3 | 1.2 | 25 | 5 |
-| pdexit | 3 | 0.4 | 9 | 3 |
-| iq, coldset, loop | 8 | 0.1 | 5 | 2 |
-| Sum | | 47.1 | | 150 |
+| system | 3 | 31.2 | 647 | 40 |
+| detect (detection, detection_fast, detection_warm) | 12 | 15.0 | 95 | 25 |
+| trim | 9 | 14.1 | 126 | 30 |
+| dip | 3 | 8.8 | 218 | 5 |
+| powerup | 3 | 6.3 | 131 | 8 |
+| mismatch | 30 | 5.0 | 33 | 8 |
+| hyst | 3 | 4.8 | 109 | 5 |
+| pdexit | 3 | 1.5 | 38 | 3 |
+| iq, coldset, loop | 8 | 0.6 | 21 | 2 |
+| Sum | | 87.3 | | 150 |
 
-The whole `signoff run signoff/estro.toml` took 6 minutes 51 seconds of wall
-time and 46 minutes of user CPU time. The system bench takes 3 to 4 minutes a
+The whole `signoff run signoff/estro.toml` took 15 minutes 7 seconds of wall
+time and 88 minutes of user CPU time. The dip bench is over its budget
+(`cpu_by_bench` in `signoff/pending`): each of its runs repeats the 27 C trim
+search before its five falls from 3.6 V, whose operating points at -40 C take
+thousands of Newton iterations. The system bench takes 3 to 11 minutes a
 corner because its 32.768 kHz clock is a sine through the fixture's 1 kOhm,
 squared by the kit buffer as a crystal oscillator's output is, which puts no
-breakpoint on every edge (the pulse source cost 2019 s at tt in the first cut,
-the sine 264 s of CPU in `signoff sim` on the same circuit).
+breakpoint on every edge (the pulse source cost 2019 s at tt in the first cut).
 
 ## 5. Layout
 
@@ -125,14 +132,14 @@ configuration of kind analog of its own (`signoff/estro_comp.toml`,
 | Cell | Size (um) | Area (um2) | Drawn | Row on the cell alone |
 |---|---|---|---|---|
 | estro_comp | 40.42 x 76.22 | 3081 | yes | comp_hysteresis |
-| estro_ref | 44.94 x 76.95 | 3458 | yes | ref_code8 |
-| estro_div | 76.63 x 237.62 | 18208 | yes | div_tap_ratio |
+| estro_ref | 44.94 x 72.97 | 3279 | yes | ref_code8 |
+| estro_div | 77.47 x 250.27 | 19388 | yes | div_tap_ratio |
 
-The three cells pass DRC in KLayout and Magic, LVS and their own rows. Only
-estro_comp's extracted netlist stands in `signoff/estro.toml` so far. A whole
-run with the reference and the divider extracted missed several rows, listed
-with their causes under `drawn_core` and `finger_binning` in
-`signoff/pending`, so the detection row is not yet shown on the extracted core.
+The three cells pass DRC in KLayout and Magic, LVS and their own rows, and
+every bench of `signoff/estro.toml` simulates their extracted netlists. The
+reference's well junctions, which Magic does not extract, stand beside it in
+estro_wells at the drawn areas. The divider's unit n-well junctions are not in
+its extracted netlist (`divider_well_junctions` in `signoff/pending`).
 
 ![estro_comp](doc/estro_comp.png) ![estro_ref](doc/estro_ref.png) ![estro_div](doc/estro_div.png)
 
