@@ -722,12 +722,17 @@ TAB_WIDTH  = 0.40
 SPINE      = 0.50
 
 
+def centre_pairs(cells, rows, cols):
+    """Point-symmetric pairs of grid cells, nearest the centre first."""
+    return sorted({tuple(sorted([(r, c), (rows - 1 - r, cols - 1 - c)])) for r, c in cells},
+                  key=lambda pair: ((pair[0][0] - (rows - 1) / 2) ** 2 + ((pair[0][1] - (cols - 1) / 2) / 2) ** 2,
+                                    pair))
+
+
 def deal(cells, counts, shape=None):
     """Point-symmetric pairs of cells, nearest the centre first, dealt to nets in proportion."""
     rows, cols = shape or (max(r for r, _ in cells) + 1, max(c for _, c in cells) + 1)
-    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, cols - 1 - c)])) for r, c in cells},
-                   key=lambda pair: ((pair[0][0] - (rows - 1) / 2) ** 2 + ((pair[0][1] - (cols - 1) / 2) / 2) ** 2,
-                                     pair))
+    pairs = centre_pairs(cells, rows, cols)
     left = dict(counts)
     placed = {}
 
@@ -989,11 +994,8 @@ def native_grid(fixed, segments, well):
     rows = math.ceil(total / NATIVE_COLUMNS)
     shape = (rows, NATIVE_COLUMNS)
     # whole point-symmetric pairs from the centre out, so the middle is symmetric too
-    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, NATIVE_COLUMNS - 1 - c)]))
-                    for r in range(rows) for c in range(NATIVE_COLUMNS)},
-                   key=lambda pair: ((pair[0][0] - (rows - 1) / 2) ** 2
-                                     + ((pair[0][1] - (NATIVE_COLUMNS - 1) / 2) / 2) ** 2, pair))
-    cells = [cell for pair in pairs for cell in pair]
+    places = [(r, c) for r in range(rows) for c in range(NATIVE_COLUMNS)]
+    cells = [cell for pair in centre_pairs(places, rows, NATIVE_COLUMNS) for cell in pair]
     middle = cells[:inner + inner % 2]
     placed = deal(middle, {d.nets[2]: fingers[d.nets[2]] for d in segments} | ({"dummy": 1} if inner % 2 else {}), shape)
     outer = {d.nets[2]: fingers[d.nets[2]] for d in fixed}
