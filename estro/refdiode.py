@@ -15,7 +15,7 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spice
+from . import reftrim, spice
 
 # ------------------------------------------------------------------------------
 # Sweep
@@ -37,10 +37,8 @@ def cell(width, length, count):
     text = (ROOT / "cells/estro_ref.spice").read_text()
     lines = [line for line in text.splitlines() if not line.startswith("xdio")]
     end = lines.index(".ends estro_ref")
-    side = 0.29 * width
-    diode = [f"xdio_{index} VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 "
-             f"ad={side:.4f} as={side:.4f} pd={2 * (width + 0.29):.3f} ps={2 * (width + 0.29):.3f}"
-             for index in range(1, count + 1)]
+    diode = reftrim.fingers("xdio", "VREF", "VREF", "VSS", "VSS", "sky130_fd_pr__nfet_01v8",
+                            width * count, count, length)
     return "\n".join(lines[:end] + diode + lines[end:]) + "\n"
 
 
