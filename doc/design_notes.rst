@@ -319,6 +319,14 @@ Bias and comparator
 * A pfet_01v8_lvt leakage device for COLD moved its threshold by +43 K at ss
   and -40 K at ff. A native at Vgs = 0 moves it by about 15 K, and COLD sets at
   -6.5, 8.5 and -22.5 C at tt, ss and ff.
+* With the new reference diode and the core extracted, two of the 30
+  mismatch samples fell back to ngspice's transient operating point with VREF
+  seeded at 0.48 V (``signoff run`` on commit 1d29cb2). Seeded at 0.476 V, its
+  mean over mismatch, all 30 converge (operating points of the 30 decks run
+  alone). After the power-up hold was added, the hysteresis bench's operating
+  point at ss, -40 C fell back too (commit 9bf934b); a seed of BIAS_OK at
+  VDDA in that bench alone mends it, while the same seed in the shared
+  nodeset file left one mismatch sample on the fallback.
 * With the divider extracted, the power-up rows missed at ss_cold
   (powerup_release -496.7 mV, powerup_low 1.62 V; ``signoff run`` on commit
   74f504b), while the same circuit with only the reference extracted met them
@@ -581,6 +589,10 @@ Layout failures met and fixed while drawing:
   36 mV shift on a diode at 200 nA. The natives split into fingers move by
   about 3 mV. Every device is now written one finger to an instance, and the
   diode was chosen again (the second and third attempts above).
+* The new finger counts of the trim segments stopped the native grid's
+  dealer (no net left to place), because its middle cells were cut from a
+  list sorted by distance, which split point-symmetric pairs at the cut. The
+  middle is now taken as whole pairs; the old schematic draws the same GDS.
 * VREF shorted to VSS on the first extraction, where the gate's metal1 stub
   on the 0.15 um diode fingers overlapped the source and drain stubs. Short
   gates are contacted beyond the end of the strip.
