@@ -95,16 +95,24 @@ class Bench:
         ]
         return "\n".join(lines)
 
-    def simulate(self, title, **settings):
+    def block_deck(self, title, temp, body):
+        """A deck of blocks alone: the corner's header and netlist, then body."""
+        return "\n".join([f"* {title}", self.header_text.rstrip(), f".temp {temp:g}",
+                           f'.include "{self.netlist}"', body.rstrip(), ".end", ""])
+
+    def next_folder(self):
         self.count += 1
-        name = f"run{self.count:02d}"
-        folder = self.folder / name
+        folder = self.folder / f"run{self.count:02d}"
         folder.mkdir(parents=True, exist_ok=True)
+        return folder
+
+    def simulate(self, title, **settings):
+        folder = self.next_folder()
         link = folder / "estro_release.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(self.vvp)
-        spice.run(self.deck(title, **settings), self.folder / name, "deck")
-        rows = spice.read_columns(self.folder / name / "wave.txt")
+        spice.run(self.deck(title, **settings), folder, "deck")
+        rows = spice.read_columns(folder / "wave.txt")
         return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
     def read_fall(self, times, vdda, resetn, start, stop):
