@@ -113,18 +113,16 @@ def check_wave(times, *columns):
         raise tester.TesterError("the waveform's time runs backwards")
 
 
-def ramp_lag(times, vdda, tap, level):
-    """Lag of TAP, referred to VDDA, where a falling ramp of VDDA passes level.
-
-    The run starts from its operating point, whose ratio stands for the DC
-    ratio at the level. Returns (lag in volts, DC ratio).
-    """
+def ramp_lag(times, vdda, tap, level, ratio):
+    """Lag of TAP, referred to VDDA, where a falling ramp of VDDA passes level;
+    ratio is the DC ratio at the level."""
     check_wave(times, vdda, tap)
     if not vdda[-1] < level < vdda[0]:
         raise tester.TesterError("the ramp does not pass the level")
-    ratio = tap[0] / vdda[0]
+    if not 0 < ratio < 1:
+        raise tester.TesterError(f"a DC ratio of {ratio} is not a divider's")
     moment = crossing(times, vdda, level, True)
-    return interpolate(times, tap, moment) / ratio - level, ratio
+    return interpolate(times, tap, moment) / ratio - level
 
 
 def crossing(times, values, level, falling, start=None):
@@ -331,24 +329,14 @@ class Fit:
         parameters["cold_below"] = cold_edge(temps, cold, LEVEL)
         return parameters, residual
 
-    def divider(self, temp, cold, vref):
-        """Ramp lag at RAMP_RATE as a time constant, and the DC ratio.
-
-        The ratio is read at the ramp's start, because an operating point at
-        the level fails at ss and -40 C and falls back to a transient one.
-        Over 3.3 to 2.56 V it moved by 1e-6 at tt, 27 C and 1e-5 at ff, 85 C.
-        """
-        stop = LEVEL * RAMP_TO
-        seeds = nodesets.lines(RAMP_FROM, MATCH_LVL, divider="xdiv", tap="tap", decision="dec_h",
-                               comparator="xcomp", reference="", cold=cold)
-        begin = 1e-6
-        fallen = begin + (RAMP_FROM - stop) / RAMP_RATE
-        body = "\n".join([
-            f"vsup vsup 0 pwl(0 {RAMP_FROM:g} {begin:.6g} {RAMP_FROM:g} {fallen:.6g} {stop:.6g})",
+    def divider_body(self, supply, seeds, vref, analysis, cold=False):
+        return "\n".join([
+            *supply,
             "rsup vsup vdda 10",
             *[f"ebyp{index} b{index} 0 vdda 0 {0 if index == MATCH_LVL else 1}" for index in range(1, 5)],
             *[f"rbyp{index} b{index} byp_n{index} 5k" for index in range(1, 5)],
-            f"ecold c1 0 vdda 0 {1 if cold else 0}",
+            f".param coldv={1 if cold else 0}",
+            "ecold c1 0 vdda 0 {coldv}",
             "rcold c1 cold 5k",
             "vpd p1 0 dc 0",
             "rpd p1 pd_h 5k",
@@ -358,15 +346,43 @@ class Fit:
             f"vref vref_src 0 dc {vref * LOAD_BELOW:.6g}",
             "rref vref_src vref 200k",
             *seeds,
-            ".save v(vdda) v(tap)",
-            f".tran 10n {fallen:.6g} 0 0.1u",
-            ".control", "run", "set numdgt=15", "wrdata ramp.txt v(vdda) v(tap)", "quit", ".endc",
+            ".control", *analysis, "quit", ".endc",
         ])
+
+    def divider_ratios(self, cases, vref):
+        """DC ratio at the level for each (temperature, COLD) case, in one deck."""
+        seeds = nodesets.lines(LEVEL, MATCH_LVL, divider="xdiv", tap="tap", decision="dec_h",
+                               comparator="xcomp", reference="", cold=True)
+        analysis = ["set numdgt=15"]
+        for index, (temp, cold) in enumerate(cases):
+            # option temp after reset, which restores the deck's own
+            analysis += [f"alterparam coldv={1 if cold else 0}", "reset", f"option temp={temp:g}", "op",
+                         f"wrdata ratio{index}.txt v(vdda) v(tap)"]
+        body = self.divider_body([f"vsup vsup 0 dc {LEVEL:g}"], seeds, vref, analysis)
+        folder, _ = self.run("divider ratio at the level", cases[0][0], body)
+        ratios = {}
+        for index, case in enumerate(cases):
+            rows = spice.read_columns(folder / f"ratio{index}.txt")
+            if len(rows) != 1 or len(rows[0]) != 4 or rows[0][1] <= 0:
+                raise tester.TesterError(f"{folder}: ratio{index}.txt holds no operating point")
+            ratios[case] = rows[0][3] / rows[0][1]
+        return ratios
+
+    def divider(self, temp, cold, vref, ratio):
+        """Ramp lag at RAMP_RATE, as a time constant."""
+        stop = LEVEL * RAMP_TO
+        seeds = nodesets.lines(RAMP_FROM, MATCH_LVL, divider="xdiv", tap="tap", decision="dec_h",
+                               comparator="xcomp", reference="", cold=cold)
+        begin = 1e-6
+        fallen = begin + (RAMP_FROM - stop) / RAMP_RATE
+        supply = [f"vsup vsup 0 pwl(0 {RAMP_FROM:g} {begin:.6g} {RAMP_FROM:g} {fallen:.6g} {stop:.6g})"]
+        analysis = ["set numdgt=15", f"tran 10n {fallen:.6g} 0 0.1u", "wrdata ramp.txt v(vdda) v(tap)"]
+        body = self.divider_body(supply, seeds, vref, analysis, cold)
         folder, _ = self.run(f"divider on a {RAMP_RATE * 1e-3:g} mV/us fall at {temp:g} C, "
                              f"COLD {'set' if cold else 'clear'}", temp, body)
         rows = spice.read_columns(folder / "ramp.txt")
-        lag, ratio = ramp_lag([row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], LEVEL)
-        return lag / RAMP_RATE, ratio
+        lag = ramp_lag([row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], LEVEL, ratio)
+        return lag / RAMP_RATE
 
     def comparator(self, temp, vref):
         points, marks = comparator_points(vref)
@@ -412,15 +428,15 @@ def fit_corner(bench):
     parameters |= {"hyst_in": vin_rise - vin_fall, "vos": (vin_rise + vin_fall) / 2,
                    "tau_comp": delay / math.log(2)}
 
-    taus, ratios = [], {}
-    for string_temp in STRING_TEMPS:
-        tau, ratios[string_temp] = fit.divider(string_temp, False, vref)
-        taus.append(tau)
+    cases = [(string_temp, False) for string_temp in STRING_TEMPS] + [(COLD_TEMP, True)]
+    ratios = fit.divider_ratios(cases, vref)
+    taus = [fit.divider(string_temp, False, vref, ratios[string_temp, False]) for string_temp in STRING_TEMPS]
     parameters |= fit_string(STRING_TEMPS, taus)
-    parameters["tau_cold"], ratios[COLD_TEMP] = fit.divider(COLD_TEMP, True, vref)
-    if temp not in ratios:
+    parameters["tau_cold"] = fit.divider(COLD_TEMP, True, vref, ratios[COLD_TEMP, True])
+    corner = [case for case in cases if case[0] == temp]
+    if not corner:
         raise tester.TesterError(f"no divider run at the corner's {temp:g} C")
-    parameters["div_gain"] = ratios[temp] * UNITS[MATCH_LVL] / 2
+    parameters["div_gain"] = ratios[corner[0]] * UNITS[MATCH_LVL] / 2
     return parameters, {"vref_residual": residual, "delay": delay, "string_taus": dict(zip(STRING_TEMPS, taus))}
 
 

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 """Reads a trip point from a ramp and binary-searches TRIM onto a target level.
 
-The same procedure runs on the transistors (estro.trimbench) and on the model.
+The same procedure runs on the transistors (estro.trimbench) and on the model
+(estro.modelbench), each through a rig.
 """
 import math
 
@@ -102,3 +103,23 @@ def search(measure, target, codes=CODES):
 
 def trip_error_pct(trip, level):
     return 100.0 * (trip - level) / level
+
+
+# ------------------------------------------------------------------------------
+# Search on a rig
+# ------------------------------------------------------------------------------
+def trim_search(rig, target, lvl, temp, rate, tmax, settle, margin=0.03, span=0.03):
+    """Binary search of TRIM through a rig, the transistors or the model.
+
+    rig.falling_trip(temp, lvl, code, start, stop, rate=, tmax=, settle=)
+    returns (trip, state) as read_trip does, on a ramp from the settled state
+    at start down to stop. A trip above the ramp reads as its start, and none
+    as its end, so the search still moves the right way.
+    """
+    high, low = target * (1 + margin), target * (1 - span)
+
+    def measure(code):
+        trip, state = rig.falling_trip(temp, lvl, code, high, low, rate=rate, tmax=tmax, settle=settle)
+        return {"before": high, "after": low}.get(state, trip)
+
+    return search(measure, target)

@@ -152,15 +152,7 @@ class Bench:
 
     def trim(self):
         """Binary search of TRIM at 27 C, test mode, on the 2.64 V level."""
-        target = LEVELS[TRIM_LEVEL]
-        high, low = target * (1 + START_MARGIN), target * (1 - SEARCH_SPAN)
-
-        def measure(code):
-            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, high, low, rate=SEARCH_RATE,
-                                            tmax=SEARCH_TMAX, settle=SEARCH_SETTLE)
-            return {"before": high, "after": low}.get(state, trip)
-
-        code, trips = tester.search(measure, target)
+        code, trips = search(self)
         for measured, trip in trips.items():
             print(f"search_trip_code{measured}_v = {trip:.5f}")
         print(f"trim_code = {code}")
@@ -171,6 +163,12 @@ class Bench:
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
+def search(rig):
+    """The production search at 27 C on the 2.64 V level, on either rig."""
+    return tester.trim_search(rig, LEVELS[TRIM_LEVEL], TRIM_LEVEL, TRIM_TEMP, SEARCH_RATE, SEARCH_TMAX,
+                              SEARCH_SETTLE, START_MARGIN, SEARCH_SPAN)
+
+
 def trim_bench():
     bench = Bench()
     code = bench.trim()

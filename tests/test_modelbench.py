@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from estro import modelbench, tester
+from estro import modelbench, tester, trimbench
 
 TEMPS = [-40.0 + index for index in range(126)]
 
@@ -74,26 +74,27 @@ def lagged_ramp(tau, ratio=2 / 11, rate=23e3, start=3.3, stop=2.56, points=2000)
 
 @pytest.mark.parametrize("tau", [20e-9, 400e-9])
 def test_ramp_lag_of_a_first_order_lag(tau):
-    lag, ratio = modelbench.ramp_lag(*lagged_ramp(tau), 2.64)
-    assert ratio == pytest.approx(2 / 11, rel=1e-9)
+    lag = modelbench.ramp_lag(*lagged_ramp(tau), 2.64, 2 / 11)
     assert lag == pytest.approx(23e3 * tau, rel=2e-3)
 
 
 def test_ramp_lag_of_a_leading_tap_is_negative():
     times, vdda, tap = lagged_ramp(400e-9)
     ahead = [2 * (2 / 11) * volts - value for volts, value in zip(vdda, tap)]
-    lag, _ = modelbench.ramp_lag(times, vdda, ahead, 2.64)
+    lag = modelbench.ramp_lag(times, vdda, ahead, 2.64, 2 / 11)
     assert lag == pytest.approx(-23e3 * 400e-9, rel=2e-3)
 
 
 def test_ramp_lag_refuses_a_garbled_run():
     times, vdda, tap = lagged_ramp(100e-9)
     with pytest.raises(tester.TesterError):
-        modelbench.ramp_lag(times, vdda, tap[:-5], 2.64)
+        modelbench.ramp_lag(times, vdda, tap[:-5], 2.64, 2 / 11)
     with pytest.raises(tester.TesterError):
-        modelbench.ramp_lag(times, vdda, tap[:-1] + [float("nan")], 2.64)
+        modelbench.ramp_lag(times, vdda, tap[:-1] + [float("nan")], 2.64, 2 / 11)
     with pytest.raises(tester.TesterError):
-        modelbench.ramp_lag(times, vdda, tap, 2.50)
+        modelbench.ramp_lag(times, vdda, tap, 2.50, 2 / 11)
+    with pytest.raises(tester.TesterError):
+        modelbench.ramp_lag(times, vdda, tap, 2.64, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -177,3 +178,30 @@ def test_model_trip_is_vref_times_half_the_units_less_half_the_hysteresis():
     assert modelbench.model_trip(parameters(), 27.0, lvl=6, code=8) == pytest.approx((0.48 - 5e-3) * 6)
     assert modelbench.model_trip(parameters(), 27.0, lvl=1, code=9) == pytest.approx((0.4843 - 5e-3) * 5.5)
     assert modelbench.model_trip(parameters(), 85.0) > modelbench.model_trip(parameters(), 27.0)
+
+
+# ------------------------------------------------------------------------------
+# Model rig (runs the compiled model in ngspice)
+# ------------------------------------------------------------------------------
+def test_model_rig_reads_the_model_trip(tmp_path):
+    rig = modelbench.ModelRig(parameters(), tmp_path, 1.8)
+    expected = modelbench.model_trip(parameters(), 27.0)
+    trip, state = rig.falling_trip(27.0, 1, 8, expected * 1.03, expected * 0.97)
+    assert state == "crossed"
+    assert trip == pytest.approx(expected, abs=0.5e-3)
+
+
+def test_model_rig_reads_a_trip_above_the_ramp_as_before(tmp_path):
+    rig = modelbench.ModelRig(parameters(), tmp_path, 1.8)
+    expected = modelbench.model_trip(parameters(), 27.0)
+    assert rig.falling_trip(27.0, 1, 8, expected * 0.99, expected * 0.9)[1] == "before"
+
+
+def test_search_on_the_model_rig_finds_the_nearest_code(tmp_path):
+    rig = modelbench.ModelRig(parameters(), tmp_path, 1.8)
+    trips = {code: modelbench.model_trip(parameters(), 27.0, code=code) for code in range(16)}
+    nearest = min(trips, key=lambda code: abs(trips[code] - 2.64))
+    code, measured = trimbench.search(rig)
+    assert code == nearest
+    for each, trip in measured.items():
+        assert trip == pytest.approx(trips[each], abs=1e-3)
