@@ -611,3 +611,133 @@ Layout failures met and fixed while drawing:
   decision flipped. INP and INN now run between quiet tracks with a VSS shield,
   and the comparator bench reads trips at its sources.
 
+
+4. Verilog-A model
+==================
+
+``models/estro.va`` is a continuous-time model of the macro from VDDA to DEC_L,
+compiled by OpenVAF in ``make all`` to ``build/models/estro.osdi``. It has no
+events. The falling trip is
+
+    VTRIP = (VREF(T, TRIM) + VOS - HYST_IN / 2) x T_units / (2 x DIV_GAIN)
+
+with T_units of 12, 11, 10, 9 and 8 for LVL 0 to 4 (reserved codes act as
+LVL 0) and
+
+    VREF(T, TRIM) = VREF_27 + VREF_TC1 (T - 27) + VREF_TC2 (T - 27)^2
+                    + TRIM_STEP x (T / 300.15 K) x (TRIM - 8).
+
+The native's width grows by one ratio a code, so its logarithmic law is linear
+in the code, with a slope that scales as kT/q. TAP is a first-order lag of the
+DC ratio times VDDA with a time constant of TAU_DIV_27 exp(TAU_DIV_SLOPE
+(T - 27)). Below COLD_BELOW a feed-forward term, standing for Cb and Cff,
+sets the lag on a ramp to TAU_COLD, which is negative where TAP leads. The
+comparator's threshold moves by HYST_IN with its own decision, and DEC_L
+follows the decision through a first-order lag of TAU_COMP, so a step of the
+decision reaches DEC_L in TAU_COMP ln 2. DEC_L is held low below 1 V of VDDA.
+The defaults come from ``models/estro_params.vh``, which ``make model-params``
+writes from the bench's fit at tt.
+
+4.1 Model bench
+---------------
+
+The ``model`` bench (``estro/modelbench.py``) fits every parameter at its
+corner from the blocks alone, with estro_ref, estro_div and estro_comp
+extracted and the other blocks from their schematics:
+
+* estro_ref with estro_bias and estro_wells at VDDA 2.64 V, an operating point
+  at each of the 16 codes at 27 C, and a sweep from -40 to 85 C at code 8. The
+  temperature law passes through the 27 C point, and the largest residual is
+  printed. COLD_BELOW is the temperature where estro_bias clears COLD on the
+  rising sweep.
+* estro_comp with estro_bias, estro_lsdn and a kit buffer as DEC_L's load,
+  INP and INN through 200 kohm. The falling and rising thresholds are read at
+  the sources on 0.05 mV/us ramps, and the delay to DEC_L on a 4.18 mV/us fall,
+  the 23 mV/us fall of VDDA seen at TAP.
+* estro_div with estro_bias and estro_comp as TAP's load, LVL 1. The DC ratio
+  is an operating point at 2.64 V, and the lag is read where a 23 mV/us fall
+  from 3.3 V passes 2.64 V, at 0, 27 and 85 C with COLD held clear (the string
+  law) and at -40 C with COLD held set (TAU_COLD).
+
+The model and the whole circuit (``benches/estro_fixture.spice``, the RTL in
+d_cosim, test mode, CLK still) then trip on the same 1 V/s ramp at LVL 1,
+TRIM 8 and the corner's temperature, from 3% above the model's trip. The
+model's ramp is preceded by a short fall from 10% above its start, because its
+operating point has two solutions inside the hysteresis band, as the
+transistors' has. The fitted values below are from ``signoff sim
+signoff/estro.toml model --corner CORNER`` on commit 837257c.
+
+============================== ============ ============ ============
+Parameter                       tt           ss_cold      ff_hot
+============================== ============ ============ ============
+VREF_27 (V)                     0.47992      0.48233      0.47727
+VREF_TC1 (uV/K)                 38.64        66.38        14.00
+VREF_TC2 (nV/K2)                -134.7       -315.6       31.5
+Residual of the law (mV)        0.31         0.24         0.26
+TRIM_STEP (mV)                  4.326        4.339        4.328
+HYST_IN (mV)                    10.59        8.57         12.27
+VOS (mV)                        -0.17        -0.09        -0.32
+DIV_GAIN                        1.0000       1.0000       1.0002
+TAU_DIV_27 (ns)                 79.7         521.6        15.1
+TAU_DIV_SLOPE (1/K)             -0.0351      -0.0421      -0.0267
+TAU_COLD (ns)                   -1832        -3512        -230
+COLD_BELOW (C)                  -7.5         9.5          -21.5
+TAU_COMP (us)                   3.86         4.87         3.02
+============================== ============ ============ ============
+
+The model's trip is compared with the whole circuit's in the following table
+(same run). The CPU time is the run's user time.
+
+============================== ============ ============ ============
+Figure                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+Model trip (V)                  2.6094       2.5965       2.5938
+Transistor trip (V)             2.6138       2.6002       2.5979
+trip_diff_mv (at most 25)       4.41         3.78         4.07
+CPU (s)                         52           48           53
+============================== ============ ============ ============
+
+The model trips 4 mV low at every corner. About 0.7 mV of it is the
+comparator's delay on the 0.05 mV/us threshold ramps, and the rest was not
+traced.
+
+On the cold 23 mV/us fall TAP leads its DC ratio, by 42 mV at tt, 81 mV at
+ss and 5.3 mV at ff, referred to VDDA at 2.64 V (TAU_COLD times the slew).
+With the drawn divider the capacitive ratio is above 2/T. The schematic's
+divider led by at most 4.2 mV on the 100 us fall (section 1). Only the divider
+deck above showed it; it moves the cold trip on a fast fall up, toward the
+early_trip row, and was not checked on the whole circuit here.
+
+The planted fault ``tests/faults/trim_bus_reversed.patch`` reverses the
+thermometer bus T1 to T15 into estro_ref in ``cells/estro_top.spice``. The
+model takes VREF from estro_ref alone, so the whole circuit's trip at code 8
+moves away from it. The figures are from ``signoff sim signoff/estro.toml
+model`` at each corner in a patched copy of commit 837257c.
+
+============================== ============ ============ ============
+Figure                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+Transistor trip (V)             2.7357       2.6887       2.7560
+trip_diff_mv (at most 25)       126.25       92.2         162.2
+============================== ============ ============ ============
+
+4.2 Failures met in the model
+-----------------------------
+
+* OpenVAF refuses ``units`` as a name, since it is a keyword of Verilog-AMS.
+* A decision of 0.1 mV width tripped 1.7 mV above its equation at VDDA,
+  because the fold of the positive feedback sits a few widths past the
+  threshold. The width is 10 uV, which leaves 0.1 mV.
+* The model's first ramp started low, because its operating point inside the
+  hysteresis band picked the low decision. Model ramps start 10% higher.
+* The comparator's thresholds read at its pins gave 30 mV of hysteresis at
+  the input, because the flip kicks INP and INN through the 200 kohm
+  sources. They are read at the sources.
+* An operating point at the end of the divider's ramp, reached by stepping a
+  series source, fell back to a transient one at ss, and the ratio it gave was
+  3% off. The ratio now comes from a deck of its own seeded at 2.64 V, which
+  the bench refuses to use if any of its operating points falls back.
+* The ratio at the ramp's start instead of at the level gave a negative warm
+  lag at ff, 85 C, where the ratio moves by 6e-5 between 3.3 and 2.64 V.
+* ``option temp`` set before ``reset`` is undone by it, so the ratio deck
+  read one temperature four times. The temperature is now set after.
