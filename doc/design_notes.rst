@@ -725,7 +725,7 @@ trip_diff_mv (at most 25)       126.25       92.2         162.2
 -----------------------------
 
 * OpenVAF refuses ``units`` as a name, since it is a keyword of Verilog-AMS.
-* A decision of 0.1 mV width tripped 1.7 mV above its equation at VDDA,
+* A decision of 0.1 mV width tripped 1.7 mV off its equation at VDDA,
   because the fold of the positive feedback sits a few widths past the
   threshold. The width is 10 uV, which leaves 0.1 mV.
 * The model's first ramp started low, because its operating point inside the

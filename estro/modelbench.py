@@ -41,6 +41,10 @@ COMP_SPAN = 0.02                   # V either side of VREF
 COMP_SLOW = 50.0                   # V/s at the input
 COMP_FAST = 23e3 * 2 / UNITS[MATCH_LVL]   # V/s, the 23 mV/us fall seen at TAP
 COMP_HOLD = 20e-6
+SLOW_INPUT = trimbench.SLOW_RATE * 2 / UNITS[MATCH_LVL]   # V/s at TAP on the 1 V/s ramp
+WINDOW_AHEAD = 1.2e-3              # V, the slow window's start past the first reading
+WINDOW_BEHIND = 0.3e-3             # V, its end on the other side
+WINDOW_TMAX = 5e-6                 # s, 1 uV at the input
 
 # Model runs
 ABOVE = 1.1                        # first point of a model ramp over its start
@@ -154,6 +158,42 @@ def comparator_points(vref):
     return points, marks
 
 
+def window_points(vref, vin_fall, vin_rise):
+    """Input PWL for the slow thresholds: high, fast to the falling window, slow
+    through it, fast to the rising window, slow through it. The first reading
+    came late on faster ramps, so each window opens ahead of it.
+    Returns the points and the start and end of both slow ramps."""
+    fast, slow = COMP_SLOW, SLOW_INPUT
+    span = WINDOW_AHEAD + WINDOW_BEHIND
+    top, bottom = vref + vin_rise + 2 * WINDOW_AHEAD, vref + vin_fall - 2 * WINDOW_AHEAD
+    points, marks = [(0.0, top), (COMP_HOLD, top)], []
+    for begin, end in ((vref + vin_fall + WINDOW_AHEAD, vref + vin_fall - WINDOW_BEHIND),
+                       (vref + vin_rise - WINDOW_AHEAD, vref + vin_rise + WINDOW_BEHIND)):
+        moment = points[-1][0] + abs(begin - points[-1][1]) / fast
+        points.append((moment, begin))
+        marks.append(moment)
+        moment += span / slow
+        points.append((moment, end))
+        marks.append(moment)
+        points.append((moment + COMP_HOLD, end))
+    points.append((points[-1][0] + abs(bottom - points[-1][1]) / fast, bottom))
+    return points, marks
+
+
+def window_thresholds(times, vin, dec, half, marks):
+    """Falling and rising thresholds read on the two slow windows."""
+    check_wave(times, vin, dec)
+    found = []
+    for (begin, end), falling in (((marks[0], marks[1]), True), ((marks[2], marks[3]), False)):
+        if (dec[trimbench.first_sample(times, begin)] < half) == falling:
+            raise tester.TesterError("the comparator switched before its slow window")
+        moment = crossing(times, dec, half, falling, begin)
+        if moment is None or moment > end:
+            raise tester.TesterError("the comparator did not switch inside its slow window")
+        found.append(interpolate(times, vin, moment))
+    return tuple(found)
+
+
 def comparator_figures(times, vin, dec, half, marks):
     """Falling and rising input thresholds on the slow ramps, and the delay
     from the input crossing the falling threshold on the fast ramp to DEC_L."""
@@ -212,10 +252,14 @@ def model_vref(parameters, temp, code=MATCH_CODE):
             + parameters["trim_step"] * (temp + 273.15) / 300.15 * (code - 8))
 
 
+def model_hyst(parameters, temp):
+    return parameters["hyst_in"] * (temp + 273.15) / 300.15
+
+
 def model_trip(parameters, temp, lvl=MATCH_LVL, code=MATCH_CODE):
     """Static falling trip of the model's equations."""
     ratio = parameters["div_gain"] * 2.0 / UNITS.get(lvl, 12)
-    return (model_vref(parameters, temp, code) + parameters["vos"] - parameters["hyst_in"] / 2) / ratio
+    return (model_vref(parameters, temp, code) + parameters["vos"] - model_hyst(parameters, temp) / 2) / ratio
 
 
 def model_card(parameters, lvl, code):
@@ -384,8 +428,7 @@ class Fit:
         lag = ramp_lag([row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], LEVEL, ratio)
         return lag / RAMP_RATE
 
-    def comparator(self, temp, vref):
-        points, marks = comparator_points(vref)
+    def comparator_run(self, title, temp, vref, points, tmax):
         pwl = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points)
         vdda = LEVEL
         seeds = [f".nodeset v(xcomp.{name})={volts:.6g}" for name, volts in nodesets.COMPARATOR_FIXED.items()]
@@ -407,14 +450,27 @@ class Fit:
             *seeds,
             f".nodeset v(dec_h)={vdda:g}",
             ".save v(inp_src) v(inn_src) v(dec_l)",
-            f".tran 0.05u {points[-1][0]:.6g} 0 0.5u",
+            f".tran 0.05u {points[-1][0]:.6g} 0 {tmax:.3g}",
             ".control", "run", "set numdgt=15", "wrdata comp.txt v(inp_src) v(inn_src) v(dec_l)", "quit", ".endc",
         ])
-        folder, _ = self.run(f"comparator thresholds and delay at {temp:g} C", temp, body)
+        folder, _ = self.run(f"{title} at {temp:g} C", temp, body)
         rows = spice.read_columns(folder / "comp.txt")
-        times = [row[0] for row in rows]
-        vin = [row[1] - row[3] for row in rows]
-        return comparator_figures(times, vin, [row[5] for row in rows], self.vcore / 2, marks)
+        return [row[0] for row in rows], [row[1] - row[3] for row in rows], [row[5] for row in rows]
+
+    def comparator(self, temp, vref):
+        """Thresholds at the input's rate on the 1 V/s ramp, and the delay at 23 mV/us.
+
+        The comparator's threshold moves with the input's rate (0.5 mV at the
+        input from 0.05 to 0.01 mV/us at tt), so the first run finds it on fast
+        ramps and a second reads it on slow windows around that."""
+        points, marks = comparator_points(vref)
+        times, vin, dec = self.comparator_run("comparator thresholds and delay", temp, vref, points, 0.5e-6)
+        vin_fall, vin_rise, delay = comparator_figures(times, vin, dec, self.vcore / 2, marks)
+        points, marks = window_points(vref, vin_fall, vin_rise)
+        times, vin, dec = self.comparator_run("comparator thresholds on slow windows", temp, vref, points,
+                                              WINDOW_TMAX)
+        slow_fall, slow_rise = window_thresholds(times, vin, dec, self.vcore / 2, marks)
+        return slow_fall, slow_rise, delay
 
 
 def fit_corner(bench):
@@ -425,7 +481,7 @@ def fit_corner(bench):
     vref = model_vref(parameters, temp)
 
     vin_fall, vin_rise, delay = fit.comparator(temp, vref)
-    parameters |= {"hyst_in": vin_rise - vin_fall, "vos": (vin_rise + vin_fall) / 2,
+    parameters |= {"hyst_in": (vin_rise - vin_fall) * 300.15 / (temp + 273.15), "vos": (vin_rise + vin_fall) / 2,
                    "tau_comp": delay / math.log(2)}
 
     cases = [(string_temp, False) for string_temp in STRING_TEMPS] + [(COLD_TEMP, True)]
@@ -462,7 +518,7 @@ def model_bench():
     print(f"fit_vref_tc2_nv_per_k2 = {1e9 * parameters['vref_tc2']:.3f}")
     print(f"fit_vref_residual_mv = {1e3 * extra['vref_residual']:.3f}")
     print(f"fit_trim_step_mv = {1e3 * parameters['trim_step']:.4f}")
-    print(f"fit_hyst_in_mv = {1e3 * parameters['hyst_in']:.3f}")
+    print(f"fit_hyst_in_27_mv = {1e3 * parameters['hyst_in']:.3f}")
     print(f"fit_vos_mv = {1e3 * parameters['vos']:.3f}")
     print(f"fit_div_gain = {parameters['div_gain']:.5f}")
     print(f"fit_tau_div_27_ns = {1e9 * parameters['tau_div_27']:.2f}")

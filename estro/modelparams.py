@@ -12,7 +12,7 @@ import sys
 from . import modelbench
 
 UNITS = {"vref_27": "V, code 8, 27 C", "vref_tc1": "V/K", "vref_tc2": "V/K^2", "trim_step": "V a code at 27 C",
-         "hyst_in": "V at the comparator's input", "vos": "V at the comparator's input",
+         "hyst_in": "V at the comparator's input, 27 C, PTAT", "vos": "V at the comparator's input",
          "div_gain": "tap ratio over 2/T", "tau_div_27": "s, tap lag at 27 C, COLD clear",
          "tau_div_slope": "1/K, d ln(tau)/dT of the string", "tau_cold": "s, tap lag with COLD set (negative leads)",
          "cold_below": "C, COLD set below this", "tau_comp": "s, comparator and shifter delay"}

@@ -11,6 +11,7 @@ tester: the 27 C trim search on the model fitted at the corner and on the
 Usage: python3 -m estro.modelrecords model|tester OUTDIR
 """
 import csv
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,9 +20,13 @@ from . import modelbench, spice, tester, trimbench
 
 LEVELS = trimbench.LEVELS
 TEMPS = [-40.0 + 5.0 * index for index in range(26)]
-RATES = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5]      # V/s, 1 V/s to 100 V/ms
+RATES = [1.0, 10.0, 100.0, 1e3, 1e4, 23e3, 1e5]   # V/s, 1 V/s to 100 V/ms and the 100 us fall
 RATE_TEMPS = (-40.0, 27.0, 85.0)
 FALL_FROM = 3.3
+FALL_TO = 1.0
+NEAR = 0.01                                    # V above the trip, slow falls
+STATIC_RATE = 0.1                              # V/s
+STATIC_TMAX = 10e-6
 POINTS = 2000                                  # time steps over a fast fall
 
 
@@ -43,16 +48,40 @@ def slow_trip(rig, temp, lvl, code, parameters):
     return trip
 
 
-def fall_trip(rig, temp, lvl, code, level, rate):
-    """VDDA where DEC_L falls on a fall from 3.3 V at rate."""
-    stop = level * (1 - trimbench.CHECK_SPAN)
-    ramp = (FALL_FROM - stop) / rate
-    settle = max(1e-3, 10 * ramp / POINTS)
-    trip, state = rig.falling_trip(temp, lvl, code, FALL_FROM, stop, rate=rate, settle=settle,
-                                   tmax=min(trimbench.TMAX, ramp / POINTS))
+def slowest(parameters, temp):
+    """Longest time constant of the model at temp."""
+    string = parameters["tau_div_27"] * math.exp(parameters["tau_div_slope"] * (temp - 27.0))
+    return max(string, abs(parameters["tau_cold"]), parameters["tau_comp"])
+
+
+def static_trip(rig, parameters, temp, lvl, code):
+    """The model's own trip on a ramp slow enough that its lags leave under 1 uV.
+    It sits about 0.1 mV from its equation, by the width of the decision."""
+    expected = modelbench.model_trip(parameters, temp, lvl, code)
+    trip, state = rig.falling_trip(temp, lvl, code, expected + NEAR, expected - NEAR, rate=STATIC_RATE,
+                                   settle=max(1e-3, 20 * slowest(parameters, temp)), tmax=STATIC_TMAX)
+    if state != "crossed":
+        raise tester.TesterError(f"the model did not trip near {expected:.4f} V at {temp:g} C ({state})")
+    return trip
+
+
+def fall_trip(rig, parameters, temp, lvl, code, rate):
+    """VDDA where DEC_L falls on a fall from 3.3 to 1.0 V at rate, and the
+    ramp's start. A fall that takes a thousand of the model's time constants
+    to reach the trip starts from its settled state 10 mV above the trip
+    instead, where the same trip is read with fine steps."""
+    static = modelbench.model_trip(parameters, temp, lvl, code)
+    longest = slowest(parameters, temp)
+    start, stop = FALL_FROM, FALL_TO
+    if (FALL_FROM - static) / rate > 1000 * longest:
+        start = static + NEAR
+        stop = max(FALL_TO, static - NEAR - 20 * rate * longest)
+    ramp = (start - stop) / rate
+    trip, state = rig.falling_trip(temp, lvl, code, start, stop, rate=rate, settle=max(1e-3, 20 * longest),
+                                   tmax=min(trimbench.TMAX, ramp / POINTS, longest / 5))
     if state != "crossed":
         raise tester.TesterError(f"the model did not trip on the {rate:g} V/s fall at {temp:g} C ({state})")
-    return trip
+    return trip, start
 
 
 def model_records(folder):
@@ -90,14 +119,14 @@ def model_records(folder):
     rows = []
     level = LEVELS[modelbench.MATCH_LVL]
     for temp in RATE_TEMPS:
-        static = modelbench.model_trip(parameters, temp, modelbench.MATCH_LVL, code)
+        static = static_trip(rig, parameters, temp, modelbench.MATCH_LVL, code)
         for rate in RATES:
-            trip = fall_trip(rig, temp, modelbench.MATCH_LVL, code, level, rate)
+            trip, start = fall_trip(rig, parameters, temp, modelbench.MATCH_LVL, code, rate)
             delay = (static - trip) / rate
-            rows.append([corner, temp, modelbench.MATCH_LVL, code, f"{rate:g}", f"{static:.5f}", f"{trip:.5f}",
-                         f"{1e3 * (level - trip):.2f}", f"{1e6 * delay:.4g}"])
-    write(folder / f"{corner}_rate.csv", ["corner", "temp_c", "lvl", "code", "rate_v_per_s", "static_trip_v",
-                                         "trip_v", "below_level_mv", "delay_us"], rows)
+            rows.append([corner, temp, modelbench.MATCH_LVL, code, f"{rate:g}", f"{start:.4f}", f"{static:.5f}",
+                         f"{trip:.5f}", f"{1e3 * (level - trip):.2f}", f"{1e6 * delay:.4g}"])
+    write(folder / f"{corner}_rate.csv", ["corner", "temp_c", "lvl", "code", "rate_v_per_s", "start_v",
+                                         "static_trip_v", "trip_v", "below_level_mv", "delay_us"], rows)
 
 
 def tester_records(folder):

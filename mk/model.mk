@@ -39,7 +39,7 @@ model-records: rtl model
 	@for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(MODEL_RECORDS) modelrecords --corner $$corner --out $(MODEL_OUT)/run_$$corner \
 	    > $(MODEL_OUT)/records_$$corner.log 2>&1; \
-	  echo "== $$corner"; grep -E "^(model|row) " $(MODEL_OUT)/records_$$corner.log; \
+	  echo "== $$corner"; grep -E "^(modelrecords|row) " $(MODEL_OUT)/records_$$corner.log; \
 	done
 
 # the 27 C trim search on the model and on the transistors, by corner

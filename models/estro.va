@@ -65,8 +65,9 @@ module estro(vdda, vcore, vss, dec_l);
         I(tap) <+ V(tap) - ratio * V(vdda, vss);
         I(tap) <+ ddt(tau_string * V(tap) - (tau_string - tau_ramp) * ratio * V(vdda, vss));
 
-        // Comparator: hysteresis as positive feedback from the decision
-        threshold = vref + vos + hyst_in * (0.5 - V(core));
+        // Comparator: hysteresis as positive feedback from the decision,
+        // PTAT like the n Vt of its switched sinks
+        threshold = vref + vos + hyst_in * $temperature / (27.0 + `P_CELSIUS0) * (0.5 - V(core));
         decision  = 0.5 * (1.0 + tanh((V(tap) - threshold) / sharp));
         I(core) <+ V(core) - decision;
         I(core) <+ ddt(tau_core * V(core));

@@ -180,6 +180,14 @@ def test_model_trip_is_vref_times_half_the_units_less_half_the_hysteresis():
     assert modelbench.model_trip(parameters(), 85.0) > modelbench.model_trip(parameters(), 27.0)
 
 
+def test_model_hysteresis_is_ptat():
+    assert modelbench.model_hyst(parameters(), 27.0) == pytest.approx(10e-3)
+    assert modelbench.model_hyst(parameters(), -40.0) == pytest.approx(10e-3 * 233.15 / 300.15)
+    flat = parameters(vref_tc1=0.0, trim_step=0.0)
+    assert modelbench.model_trip(flat, -40.0) - modelbench.model_trip(flat, 27.0) == pytest.approx(
+        5.5 * 5e-3 * 67 / 300.15)
+
+
 # ------------------------------------------------------------------------------
 # Model rig (runs the compiled model in ngspice)
 # ------------------------------------------------------------------------------
@@ -205,3 +213,41 @@ def test_search_on_the_model_rig_finds_the_nearest_code(tmp_path):
     assert code == nearest
     for each, trip in measured.items():
         assert trip == pytest.approx(trips[each], abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Slow windows
+# ------------------------------------------------------------------------------
+def window_run(fall=-4.8e-3, rise=4.3e-3, first=(-5.4e-3, 5.0e-3), vref=0.48, vcore=1.8, flipped=False):
+    points, marks = modelbench.window_points(vref, *first)
+    end = points[-1][0]
+    count = 200000
+    times = [end * index / count for index in range(count + 1)]
+    index, vin = 0, []
+    for time in times:
+        while points[index + 1][0] < time:
+            index += 1
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        vin.append((v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1) - vref)
+    state, dec = True, []
+    for value in vin:
+        state = value > fall if state else value > rise
+        dec.append(vcore * (state != flipped))
+    return times, vin, dec, vcore / 2, marks
+
+
+def test_window_reads_thresholds_ahead_of_the_first_reading():
+    fall, rise = modelbench.window_thresholds(*window_run())
+    assert fall == pytest.approx(-4.8e-3, abs=2e-6)
+    assert rise == pytest.approx(4.3e-3, abs=2e-6)
+
+
+def test_window_that_opens_after_the_switch_fails():
+    # a threshold further ahead than the window's start switches on the fast approach
+    with pytest.raises(tester.TesterError):
+        modelbench.window_thresholds(*window_run(fall=-3.0e-3))
+
+
+def test_window_with_an_inverted_output_fails():
+    with pytest.raises(tester.TesterError):
+        modelbench.window_thresholds(*window_run(flipped=True))
