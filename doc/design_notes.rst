@@ -619,24 +619,26 @@ Layout failures met and fixed while drawing:
 compiled by OpenVAF in ``make all`` to ``build/models/estro.osdi``. It has no
 events. The falling trip is
 
-    VTRIP = (VREF(T, TRIM) + VOS - HYST_IN / 2) x T_units / (2 x DIV_GAIN)
+    VTRIP = (VREF(T, TRIM) + VOS - HYST(T) / 2) x T_units / (2 x DIV_GAIN)
 
 with T_units of 12, 11, 10, 9 and 8 for LVL 0 to 4 (reserved codes act as
-LVL 0) and
+LVL 0),
 
     VREF(T, TRIM) = VREF_27 + VREF_TC1 (T - 27) + VREF_TC2 (T - 27)^2
-                    + TRIM_STEP x (T / 300.15 K) x (TRIM - 8).
+                    + TRIM_STEP x (T / 300.15 K) x (TRIM - 8)
 
+and HYST(T) = HYST_IN x T / 300.15 K, temperatures in kelvin where divided.
 The native's width grows by one ratio a code, so its logarithmic law is linear
-in the code, with a slope that scales as kT/q. TAP is a first-order lag of the
-DC ratio times VDDA with a time constant of TAU_DIV_27 exp(TAU_DIV_SLOPE
-(T - 27)). Below COLD_BELOW a feed-forward term, standing for Cb and Cff,
-sets the lag on a ramp to TAU_COLD, which is negative where TAP leads. The
-comparator's threshold moves by HYST_IN with its own decision, and DEC_L
+in the code, with a slope that scales as kT/q. The hysteresis is PTAT like the
+n Vt of the comparator's switched sinks. TAP is a first-order lag of the DC
+ratio times VDDA, with a time constant of TAU_DIV_27 exp(TAU_DIV_SLOPE
+(T - 27)). Below COLD_BELOW a feed-forward term, standing for Cb and Cff, sets
+TAP's lag on a ramp to TAU_COLD, which is negative where TAP leads. The
+comparator's threshold moves by HYST(T) with its own decision, and DEC_L
 follows the decision through a first-order lag of TAU_COMP, so a step of the
-decision reaches DEC_L in TAU_COMP ln 2. DEC_L is held low below 1 V of VDDA.
-The defaults come from ``models/estro_params.vh``, which ``make model-params``
-writes from the bench's fit at tt.
+decision reaches DEC_L after TAU_COMP ln 2. DEC_L is held low below 1 V of
+VDDA. The defaults come from ``models/estro_params.vh``, which ``make
+model-params`` writes from the bench's fit at tt.
 
 4.1 Model bench
 ---------------
@@ -651,9 +653,10 @@ extracted and the other blocks from their schematics:
   printed. COLD_BELOW is the temperature where estro_bias clears COLD on the
   rising sweep.
 * estro_comp with estro_bias, estro_lsdn and a kit buffer as DEC_L's load,
-  INP and INN through 200 kohm. The falling and rising thresholds are read at
-  the sources on 0.05 mV/us ramps, and the delay to DEC_L on a 4.18 mV/us fall,
-  the 23 mV/us fall of VDDA seen at TAP.
+  INP and INN through 200 kohm. A first run reads the thresholds at the
+  sources on 0.05 mV/us ramps, and the delay to DEC_L on a 4.18 mV/us fall
+  (the 23 mV/us fall of VDDA seen at TAP). A second run reads both thresholds
+  again on windows of 1.5 mV at 0.18 mV/ms, the rate at TAP on the 1 V/s ramp.
 * estro_div with estro_bias and estro_comp as TAP's load, LVL 1. The DC ratio
   is an operating point at 2.64 V, and the lag is read where a 23 mV/us fall
   from 3.3 V passes 2.64 V, at 0, 27 and 85 C with COLD held clear (the string
@@ -665,7 +668,7 @@ TRIM 8 and the corner's temperature, from 3% above the model's trip. The
 model's ramp is preceded by a short fall from 10% above its start, because its
 operating point has two solutions inside the hysteresis band, as the
 transistors' has. The fitted values below are from ``signoff sim
-signoff/estro.toml model --corner CORNER`` on commit 837257c.
+signoff/estro.toml model --corner CORNER`` on commit eb2f9f7.
 
 ============================== ============ ============ ============
 Parameter                       tt           ss_cold      ff_hot
@@ -675,8 +678,8 @@ VREF_TC1 (uV/K)                 38.64        66.38        14.00
 VREF_TC2 (nV/K2)                -134.7       -315.6       31.5
 Residual of the law (mV)        0.31         0.24         0.26
 TRIM_STEP (mV)                  4.326        4.339        4.328
-HYST_IN (mV)                    10.59        8.57         12.27
-VOS (mV)                        -0.17        -0.09        -0.32
+HYST_IN at 27 C (mV)            8.97         8.74         9.06
+VOS (mV)                        -0.23        -0.14        -0.44
 DIV_GAIN                        1.0000       1.0000       1.0002
 TAU_DIV_27 (ns)                 79.7         521.6        15.1
 TAU_DIV_SLOPE (1/K)             -0.0351      -0.0421      -0.0267
@@ -686,39 +689,38 @@ TAU_COMP (us)                   3.86         4.87         3.02
 ============================== ============ ============ ============
 
 The model's trip is compared with the whole circuit's in the following table
-(same run). The CPU time is the run's user time.
+(same run). The CPU time is the user time of the ``signoff sim`` run.
 
 ============================== ============ ============ ============
 Figure                          tt           ss_cold      ff_hot
 ============================== ============ ============ ============
-Model trip (V)                  2.6094       2.5965       2.5938
+Model trip (V)                  2.6135       2.6010       2.5972
 Transistor trip (V)             2.6138       2.6002       2.5979
-trip_diff_mv (at most 25)       4.41         3.78         4.07
-CPU (s)                         52           48           53
+trip_diff_mv (at most 25)       0.32         0.75         0.66
+CPU (s)                         59           50           49
 ============================== ============ ============ ============
-
-The model trips 4 mV low at every corner. About 0.7 mV of it is the
-comparator's delay on the 0.05 mV/us threshold ramps, and the rest was not
-traced.
 
 On the cold 23 mV/us fall TAP leads its DC ratio, by 42 mV at tt, 81 mV at
 ss and 5.3 mV at ff, referred to VDDA at 2.64 V (TAU_COLD times the slew).
-With the drawn divider the capacitive ratio is above 2/T. The schematic's
-divider led by at most 4.2 mV on the 100 us fall (section 1). Only the divider
-deck above showed it; it moves the cold trip on a fast fall up, toward the
-early_trip row, and was not checked on the whole circuit here.
+The capacitive ratio of the drawn divider is above 2/T. The schematic's
+divider led by at most 4.2 mV on the 100 us fall (section 1). The comparator's
+delay takes back about as much on the same fall: the ``dip`` bench (``signoff
+sim signoff/estro.toml dip --corner ss_cold`` on commit a5cb40e) read the
+2.64 V level's trip at 2.6154 V at code 9 on the 23 mV/us fall from 3.6 V,
+4 mV below the slow trip of 2.6197 V that the model gives at that code. The
+lead was not checked on the whole circuit in any other way.
 
 The planted fault ``tests/faults/trim_bus_reversed.patch`` reverses the
 thermometer bus T1 to T15 into estro_ref in ``cells/estro_top.spice``. The
 model takes VREF from estro_ref alone, so the whole circuit's trip at code 8
 moves away from it. The figures are from ``signoff sim signoff/estro.toml
-model`` at each corner in a patched copy of commit 837257c.
+model`` at each corner in a patched copy of commit eb2f9f7.
 
 ============================== ============ ============ ============
 Figure                          tt           ss_cold      ff_hot
 ============================== ============ ============ ============
-Transistor trip (V)             2.7357       2.6887       2.7560
-trip_diff_mv (at most 25)       126.25       92.2         162.2
+Transistor trip (V)             2.7356       2.6887       2.7560
+trip_diff_mv (at most 25)       122.17       87.69        158.78
 ============================== ============ ============ ============
 
 4.2 Failures met in the model
@@ -727,17 +729,26 @@ trip_diff_mv (at most 25)       126.25       92.2         162.2
 * OpenVAF refuses ``units`` as a name, since it is a keyword of Verilog-AMS.
 * A decision of 0.1 mV width tripped 1.7 mV off its equation at VDDA,
   because the fold of the positive feedback sits a few widths past the
-  threshold. The width is 10 uV, which leaves 0.1 mV.
+  threshold. The width is 10 uV, which leaves 0.1 to 0.2 mV, depending on the
+  time step. A width of 1 uV made the trip on the 30 V/s search ramp depend
+  on the 10 us step by 1 mV, so it was not kept.
 * The model's first ramp started low, because its operating point inside the
   hysteresis band picked the low decision. Model ramps start 10% higher.
 * The comparator's thresholds read at its pins gave 30 mV of hysteresis at
   the input, because the flip kicks INP and INN through the 200 kohm
   sources. They are read at the sources.
+* With the thresholds read on 0.05 mV/us ramps, the model tripped 3.8 to
+  4.4 mV below the whole circuit at every corner. The falling threshold at tt
+  read -5.47, -4.93 and -4.76 mV at 0.05, 0.01 and 0.002 mV/us, because the
+  weak-inversion comparator needs less overdrive on a slower input. The slow
+  windows at the rate of the 1 V/s ramp brought the difference under 1 mV.
 * An operating point at the end of the divider's ramp, reached by stepping a
   series source, fell back to a transient one at ss, and the ratio it gave was
-  3% off. The ratio now comes from a deck of its own seeded at 2.64 V, which
-  the bench refuses to use if any of its operating points falls back.
+  3% off. The ratio now comes from a deck of its own seeded at 2.64 V, and the
+  bench stops if any of its operating points falls back.
 * The ratio at the ramp's start instead of at the level gave a negative warm
   lag at ff, 85 C, where the ratio moves by 6e-5 between 3.3 and 2.64 V.
 * ``option temp`` set before ``reset`` is undone by it, so the ratio deck
   read one temperature four times. The temperature is now set after.
+* The rate records first ended every fall 8% below the level, where the
+  100 V/ms fall had not yet tripped. Falls now run to 1.0 V.
