@@ -723,7 +723,92 @@ Transistor trip (V)             2.7356       2.6887       2.7560
 trip_diff_mv (at most 25)       122.17       87.69        158.78
 ============================== ============ ============ ============
 
-4.2 Failures met in the model
+4.2 Production trim on the model
+--------------------------------
+
+The trim search of ``estro/tester.py`` runs through a rig, either the whole
+circuit (``estro.trimbench.Bench``) or the model (``estro.modelbench.ModelRig``),
+each giving the falling trip on a ramp. At 27 C both rigs use the same 30 V/s
+search ramps at the 2.64 V level. ``make tester-records`` fits the model at
+each corner and then runs both searches, and the table below is from that run
+on commit b8dc9d4. The model at 27 C is the one fitted at the corner's own
+temperature.
+
+=========== ============ ============ =================== =================
+Corner       Model code   Transistor   Model trip at the   Transistor trip
+                          code         code (V)            at the code (V)
+=========== ============ ============ =================== =================
+tt           9            9            2.63658             2.63676
+ss_cold      9            9            2.65125             2.65091
+ff_hot       10           10           2.64471             2.64610
+=========== ============ ============ =================== =================
+
+Both searches pick the same code at every corner, and the trips at every code
+that both measured agree within 2.3 mV. The largest differences are at ff
+(1.4 mV at code 10, 2.3 mV at code 11) and at ss code 11 (2.1 mV). The ff
+model is fitted at 85 C and carries its comparator offset and ratio to 27 C
+unchanged, and the model's trim law has one step for every code while the
+segments' steps at VREF vary by up to 0.3 mV at ss. An earlier run, with the
+comparator's thresholds read on faster ramps and a hysteresis that did not
+scale with temperature, chose code 8 on the model at ss_cold against 9 on
+the transistors, because the target sat within about 1 mV of the middle of
+codes 8 and 9 there.
+
+4.3 Model records
+-----------------
+
+``make model-records`` fits the model at each corner, runs the model's own
+trim search at 27 C, and sweeps the model's falling trip at that code. It
+writes the files below to ``build/records/model/``, where CORNER is tt,
+ss_cold or ff_hot. Every figure there comes from the model.
+
+========================== =====================================================================
+File                        Columns
+========================== =====================================================================
+CORNER_parameters.csv       corner, parameter, value (SI units, names as in the Verilog-A model)
+CORNER_levels.csv           corner, temp_c, lvl, level_v, code, trip_v, error_pct
+CORNER_trim.csv             corner, temp_c, lvl, code, trip_v
+CORNER_temperature.csv      corner, temp_c, lvl, level_v, code, trip_v, error_pct
+CORNER_rate.csv             corner, temp_c, lvl, code, rate_v_per_s, start_v, static_trip_v,
+                            trip_v, below_level_mv, delay_us
+CORNER_tester.csv           corner, rig, code, trip_v, measured_codes (from make tester-records)
+========================== =====================================================================
+
+The levels run at the corner's temperature, the codes at 27 C and LVL 1, and
+the temperatures from -40 to 85 C in 5 C steps at every level, all on 1 V/s
+ramps. The rate sweep falls from 3.3 to 1.0 V at 1 V/s to 100 V/ms and at
+23 V/ms (the 100 us fall) at -40, 27 and 85 C, LVL 1. The delay is the
+static trip less the trip, over the rate. A fall slower than a thousand of
+the model's time constants starts from its settled state 10 mV above the
+trip instead (start_v), and below about 1 kV/s the delay is under the
+model's resolution of about 0.1 mV of VDDA, so it means nothing there. The
+comparator's delay is fitted at one input slope, and TAU_COLD on one fall,
+so the delay against rate follows the model's two first-order lags only.
+
+The following table gives selected figures of the run on commit b8dc9d4.
+
+=============================================== ============= ============= =============
+Figure (model)                                  tt            ss_cold       ff_hot
+=============================================== ============= ============= =============
+Trim code at 27 C                               9             9             10
+Trip error at every level, corner's temp (%)    -0.10         -0.78..-0.77  +0.53..+0.54
+Trip error, -40 / 25 / 85 C, every level (%)    -0.76 /       -0.78 /       -0.19 /
+                                                -0.12 /       +0.43 /       +0.17 /
+                                                +0.27         +1.04         +0.54
+Trip at code 0 / 15, 27 C (V)                   2.4233 /      2.4369 /      2.4066 /
+                                                2.7803        2.7949        2.7636
+Below the level on the 100 us fall, -40 C (mV)  40.0          21.6          48.1
+Below the level on the 100 us fall, 27 C (mV)   66.4          78.0          43.9
+Delay on the 100 us fall, -40 / 27 C (us)       0.88 / 2.79   0.06 / 3.92   1.90 / 2.13
+=============================================== ============= ============= =============
+
+The model trips within its trim residual of the level at 27 C and drifts by
+at most 1.04% over temperature, from VREF's law alone. The cold delay is short
+because TAP leads on the cold fall (section 4.1). The model's CPU time was
+2.4 minutes for the three corners of ``make model-records`` and 3.1 minutes
+for ``make tester-records``.
+
+4.4 Failures met in the model
 -----------------------------
 
 * OpenVAF refuses ``units`` as a name, since it is a keyword of Verilog-AMS.
