@@ -154,3 +154,32 @@ def test_non_monotonic_ramp_fails():
     vdda[80] += 0.01
     with pytest.raises(tester.TesterError):
         tester.read_trip(times, vdda, resetn, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Search through a rig
+# ------------------------------------------------------------------------------
+class FakeRig:
+    """Trips 1% a code, best at one code; reads before or after when off the ramp."""
+
+    def __init__(self, best):
+        self.best = best
+        self.calls = []
+
+    def falling_trip(self, temp, lvl, code, start, stop, rate, tmax, settle):
+        self.calls.append((temp, lvl, code, rate))
+        trip = synthetic_trip(self.best)(code)
+        if trip > start:
+            return start, "before"
+        if trip < stop:
+            return stop, "after"
+        return trip, "crossed"
+
+
+@pytest.mark.parametrize("best, read", [(2, LEVEL * 1.03), (13, LEVEL * 0.97)])
+def test_rig_search_reads_off_ramp_codes_as_the_ramp_ends(best, read):
+    rig = FakeRig(best)
+    code, trips = tester.trim_search(rig, LEVEL, 1, 27.0, 30.0, 10e-6, 0.1e-3)
+    assert code == best
+    assert trips[7] == pytest.approx(read)
+    assert all(call[0] == 27.0 and call[1] == 1 and call[3] == 30.0 for call in rig.calls)
