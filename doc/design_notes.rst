@@ -802,6 +802,13 @@ Below the level on the 100 us fall, 27 C (mV)   66.4          78.0          43.9
 Delay on the 100 us fall, -40 / 27 C (us)       0.88 / 2.79   0.06 / 3.92   1.90 / 2.13
 =============================================== ============= ============= =============
 
+The tt model was held against the whole circuit at other temperatures with
+``signoff sim signoff/estro.toml trim --corner tt`` (commit 2e0960e,
+transistors, code 9 from the same search). At every level the model's trip is
+within 0.3 mV of the transistors' at 27 C, 2.0 to 2.5 mV above it at -40 C and
+1.5 to 2.5 mV below it at 85 C, because the fit holds the comparator's offset
+and the divider's ratio at their 27 C values.
+
 The model trips within its trim residual of the level at 27 C and drifts by
 at most 1.04% over temperature, from VREF's law alone. The cold delay is short
 because TAP leads on the cold fall (section 4.1). The model's CPU time was
