@@ -806,8 +806,9 @@ The tt model was held against the whole circuit at other temperatures with
 ``signoff sim signoff/estro.toml trim --corner tt`` (commit 2e0960e,
 transistors, code 9 from the same search). At every level the model's trip is
 within 0.3 mV of the transistors' at 27 C, 2.0 to 2.5 mV above it at -40 C and
-1.5 to 2.5 mV below it at 85 C, because the fit holds the comparator's offset
-and the divider's ratio at their 27 C values.
+1.5 to 2.5 mV below it at 85 C. The residual of VREF's quadratic law (up to
+0.31 mV, 1.7 mV at the 2.64 V level) and the comparator's offset, which the
+fit holds at its 27 C value, can account for it. The split was not measured.
 
 The model trips within its trim residual of the level at 27 C and drifts by
 at most 1.04% over temperature, from VREF's law alone. The cold delay is short
