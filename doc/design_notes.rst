@@ -611,3 +611,237 @@ Layout failures met and fixed while drawing:
   decision flipped. INP and INN now run between quiet tracks with a VSS shield,
   and the comparator bench reads trips at its sources.
 
+
+4. Verilog-A model
+==================
+
+``models/estro.va`` is a continuous-time model of the macro from VDDA to DEC_L,
+compiled by OpenVAF in ``make all`` to ``build/models/estro.osdi``. It has no
+events. The falling trip is
+
+    VTRIP = (VREF(T, TRIM) + VOS - HYST(T) / 2) x T_units / (2 x DIV_GAIN)
+
+with T_units of 12, 11, 10, 9 and 8 for LVL 0 to 4 (reserved codes act as
+LVL 0),
+
+    VREF(T, TRIM) = VREF_27 + VREF_TC1 (T - 27) + VREF_TC2 (T - 27)^2
+                    + TRIM_STEP x (T / 300.15 K) x (TRIM - 8)
+
+and HYST(T) = HYST_IN x T / 300.15 K, temperatures in kelvin where divided.
+The native's width grows by one ratio a code, so its logarithmic law is linear
+in the code, with a slope that scales as kT/q. The hysteresis is PTAT like the
+n Vt of the comparator's switched sinks. TAP is a first-order lag of the DC
+ratio times VDDA, with a time constant of TAU_DIV_27 exp(TAU_DIV_SLOPE
+(T - 27)). Below COLD_BELOW a feed-forward term, standing for Cb and Cff, sets
+TAP's lag on a ramp to TAU_COLD, which is negative where TAP leads. The
+comparator's threshold moves by HYST(T) with its own decision, and DEC_L
+follows the decision through a first-order lag of TAU_COMP, so a step of the
+decision reaches DEC_L after TAU_COMP ln 2. DEC_L is held low below 1 V of
+VDDA. The defaults come from ``models/estro_params.vh``, which ``make
+model-params`` writes from the bench's fit at tt.
+
+4.1 Model bench
+---------------
+
+The ``model`` bench (``estro/modelbench.py``) fits every parameter at its
+corner from the blocks alone, with estro_ref, estro_div and estro_comp
+extracted and the other blocks from their schematics:
+
+* estro_ref with estro_bias and estro_wells at VDDA 2.64 V, an operating point
+  at each of the 16 codes at 27 C, and a sweep from -40 to 85 C at code 8. The
+  temperature law passes through the 27 C point, and the largest residual is
+  printed. COLD_BELOW is the temperature where estro_bias clears COLD on the
+  rising sweep.
+* estro_comp with estro_bias, estro_lsdn and a kit buffer as DEC_L's load,
+  INP and INN through 200 kohm. A first run reads the thresholds at the
+  sources on 0.05 mV/us ramps, and the delay to DEC_L on a 4.18 mV/us fall
+  (the 23 mV/us fall of VDDA seen at TAP). A second run reads both thresholds
+  again on windows of 1.5 mV at 0.18 mV/ms, the rate at TAP on the 1 V/s ramp.
+* estro_div with estro_bias and estro_comp as TAP's load, LVL 1. The DC ratio
+  is an operating point at 2.64 V, and the lag is read where a 23 mV/us fall
+  from 3.3 V passes 2.64 V, at 0, 27 and 85 C with COLD held clear (the string
+  law) and at -40 C with COLD held set (TAU_COLD).
+
+The model and the whole circuit (``benches/estro_fixture.spice``, the RTL in
+d_cosim, test mode, CLK still) then trip on the same 1 V/s ramp at LVL 1,
+TRIM 8 and the corner's temperature, from 3% above the model's trip. The
+model's ramp is preceded by a short fall from 10% above its start, because its
+operating point has two solutions inside the hysteresis band, as the
+transistors' has. The fitted values below are from ``signoff sim
+signoff/estro.toml model --corner CORNER`` on commit eb2f9f7.
+
+============================== ============ ============ ============
+Parameter                       tt           ss_cold      ff_hot
+============================== ============ ============ ============
+VREF_27 (V)                     0.47992      0.48233      0.47727
+VREF_TC1 (uV/K)                 38.64        66.38        14.00
+VREF_TC2 (nV/K2)                -134.7       -315.6       31.5
+Residual of the law (mV)        0.31         0.24         0.26
+TRIM_STEP (mV)                  4.326        4.339        4.328
+HYST_IN at 27 C (mV)            8.97         8.74         9.06
+VOS (mV)                        -0.23        -0.14        -0.44
+DIV_GAIN                        1.0000       1.0000       1.0002
+TAU_DIV_27 (ns)                 79.7         521.6        15.1
+TAU_DIV_SLOPE (1/K)             -0.0351      -0.0421      -0.0267
+TAU_COLD (ns)                   -1832        -3512        -230
+COLD_BELOW (C)                  -7.5         9.5          -21.5
+TAU_COMP (us)                   3.86         4.87         3.02
+============================== ============ ============ ============
+
+The model's trip is compared with the whole circuit's in the following table
+(same run). The CPU time is the user time of the ``signoff sim`` run.
+
+============================== ============ ============ ============
+Figure                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+Model trip (V)                  2.6135       2.6010       2.5972
+Transistor trip (V)             2.6138       2.6002       2.5979
+trip_diff_mv (at most 25)       0.32         0.75         0.66
+CPU (s)                         59           50           49
+============================== ============ ============ ============
+
+On the cold 23 mV/us fall TAP leads its DC ratio, by 42 mV at tt, 81 mV at
+ss and 5.3 mV at ff, referred to VDDA at 2.64 V (TAU_COLD times the slew).
+The capacitive ratio of the drawn divider is above 2/T. The schematic's
+divider led by at most 4.2 mV on the 100 us fall (section 1). The comparator's
+delay takes back about as much on the same fall: the ``dip`` bench (``signoff
+sim signoff/estro.toml dip --corner ss_cold`` on commit a5cb40e) read the
+2.64 V level's trip at 2.6154 V at code 9 on the 23 mV/us fall from 3.6 V,
+4 mV below the slow trip of 2.6197 V that the model gives at that code. The
+lead was not checked on the whole circuit in any other way.
+
+The planted fault ``tests/faults/trim_bus_reversed.patch`` reverses the
+thermometer bus T1 to T15 into estro_ref in ``cells/estro_top.spice``. The
+model takes VREF from estro_ref alone, so the whole circuit's trip at code 8
+moves away from it. The figures are from ``signoff sim signoff/estro.toml
+model`` at each corner in a patched copy of commit eb2f9f7.
+
+============================== ============ ============ ============
+Figure                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+Transistor trip (V)             2.7356       2.6887       2.7560
+trip_diff_mv (at most 25)       122.17       87.69        158.78
+============================== ============ ============ ============
+
+4.2 Production trim on the model
+--------------------------------
+
+The trim search of ``estro/tester.py`` runs through a rig, either the whole
+circuit (``estro.trimbench.Bench``) or the model (``estro.modelbench.ModelRig``),
+each giving the falling trip on a ramp. At 27 C both rigs use the same 30 V/s
+search ramps at the 2.64 V level. ``make tester-records`` fits the model at
+each corner and then runs both searches, and the table below is from that run
+on commit b8dc9d4. The model at 27 C is the one fitted at the corner's own
+temperature.
+
+=========== ============ ============ =================== =================
+Corner       Model code   Transistor   Model trip at the   Transistor trip
+                          code         code (V)            at the code (V)
+=========== ============ ============ =================== =================
+tt           9            9            2.63658             2.63676
+ss_cold      9            9            2.65125             2.65091
+ff_hot       10           10           2.64471             2.64610
+=========== ============ ============ =================== =================
+
+Both searches pick the same code at every corner, and the trips at every code
+that both measured agree within 2.3 mV. The largest differences are at ff
+(1.4 mV at code 10, 2.3 mV at code 11) and at ss code 11 (2.1 mV). The ff
+model is fitted at 85 C and carries its comparator offset and ratio to 27 C
+unchanged, and the model's trim law has one step for every code while the
+segments' steps at VREF vary by up to 0.3 mV at ss. An earlier run, with the
+comparator's thresholds read on faster ramps and a hysteresis that did not
+scale with temperature, chose code 8 on the model at ss_cold against 9 on
+the transistors, because the target sat within about 1 mV of the middle of
+codes 8 and 9 there.
+
+4.3 Model records
+-----------------
+
+``make model-records`` fits the model at each corner, runs the model's own
+trim search at 27 C, and sweeps the model's falling trip at that code. It
+writes the files below to ``build/records/model/``, where CORNER is tt,
+ss_cold or ff_hot. Every figure there comes from the model.
+
+========================== =====================================================================
+File                        Columns
+========================== =====================================================================
+CORNER_parameters.csv       corner, parameter, value (SI units, names as in the Verilog-A model)
+CORNER_levels.csv           corner, temp_c, lvl, level_v, code, trip_v, error_pct
+CORNER_trim.csv             corner, temp_c, lvl, code, trip_v
+CORNER_temperature.csv      corner, temp_c, lvl, level_v, code, trip_v, error_pct
+CORNER_rate.csv             corner, temp_c, lvl, code, rate_v_per_s, start_v, static_trip_v,
+                            trip_v, below_level_mv, delay_us
+CORNER_tester.csv           corner, rig, code, trip_v, measured_codes (from make tester-records)
+========================== =====================================================================
+
+The levels run at the corner's temperature, the codes at 27 C and LVL 1, and
+the temperatures from -40 to 85 C in 5 C steps at every level, all on 1 V/s
+ramps. The rate sweep falls from 3.3 to 1.0 V at 1 V/s to 100 V/ms and at
+23 V/ms (the 100 us fall) at -40, 27 and 85 C, LVL 1. The delay is the
+static trip less the trip, over the rate. A fall slower than a thousand of
+the model's time constants starts from its settled state 10 mV above the
+trip instead (start_v), and below about 1 kV/s the delay is under the
+model's resolution of about 0.1 mV of VDDA, so it means nothing there. The
+comparator's delay is fitted at one input slope, and TAU_COLD on one fall,
+so the delay against rate follows the model's two first-order lags only.
+
+The following table gives selected figures of the run on commit b8dc9d4.
+
+=============================================== ============= ============= =============
+Figure (model)                                  tt            ss_cold       ff_hot
+=============================================== ============= ============= =============
+Trim code at 27 C                               9             9             10
+Trip error at every level, corner's temp (%)    -0.10         -0.78..-0.77  +0.53..+0.54
+Trip error, -40 / 25 / 85 C, every level (%)    -0.76 /       -0.78 /       -0.19 /
+                                                -0.12 /       +0.43 /       +0.17 /
+                                                +0.27         +1.04         +0.54
+Trip at code 0 / 15, 27 C (V)                   2.4233 /      2.4369 /      2.4066 /
+                                                2.7803        2.7949        2.7636
+Below the level on the 100 us fall, -40 C (mV)  40.0          21.6          48.1
+Below the level on the 100 us fall, 27 C (mV)   66.4          78.0          43.9
+Delay on the 100 us fall, -40 / 27 C (us)       0.88 / 2.79   0.06 / 3.92   1.90 / 2.13
+=============================================== ============= ============= =============
+
+The tt model was held against the whole circuit at other temperatures with
+``signoff sim signoff/estro.toml trim --corner tt`` (commit 2e0960e,
+transistors, code 9 from the same search). At every level the model's trip is
+within 0.3 mV of the transistors' at 27 C, 2.0 to 2.5 mV above it at -40 C and
+1.5 to 2.5 mV below it at 85 C. The residual of VREF's quadratic law (up to
+0.31 mV, 1.7 mV at the 2.64 V level) and the comparator's offset, which the
+fit holds at its 27 C value, can account for it. The split was not measured.
+
+The model trips within its trim residual of the level at 27 C and drifts by
+at most 1.04% over temperature, from VREF's law alone. The cold delay is short
+because TAP leads on the cold fall (section 4.1). The model's CPU time was
+2.4 minutes for the three corners of ``make model-records`` and 3.1 minutes
+for ``make tester-records``.
+
+4.4 Failures met in the model
+-----------------------------
+
+* OpenVAF refuses ``units`` as a name, since it is a keyword of Verilog-AMS.
+* A decision of 0.1 mV width tripped 1.7 mV off its equation at VDDA,
+  because the fold of the positive feedback sits a few widths past the
+  threshold. The width is 10 uV, which leaves 0.1 to 0.2 mV, depending on the
+  time step. A width of 1 uV made the trip on the 30 V/s search ramp depend
+  on the 10 us step by 1 mV, so it was not kept.
+* The model's first ramp started low, because its operating point inside the
+  hysteresis band picked the low decision. Model ramps start 10% higher.
+* The comparator's thresholds read at its pins gave 30 mV of hysteresis at
+  the input, because the flip kicks INP and INN through the 200 kohm
+  sources. They are read at the sources.
+* With the thresholds read on 0.05 mV/us ramps, the model tripped 3.8 to
+  4.4 mV below the whole circuit at every corner. The falling threshold at tt
+  read -5.47, -4.93 and -4.76 mV at 0.05, 0.01 and 0.002 mV/us, because the
+  weak-inversion comparator needs less overdrive on a slower input. The slow
+  windows at the rate of the 1 V/s ramp brought the difference under 1 mV.
+* An operating point at the end of the divider's ramp, reached by stepping a
+  series source, fell back to a transient one at ss, and the ratio it gave was
+  3% off. The ratio now comes from a deck of its own seeded at 2.64 V, and the
+  bench stops if any of its operating points falls back.
+* The ratio at the ramp's start instead of at the level gave a negative warm
+  lag at ff, 85 C, where the ratio moves by 6e-5 between 3.3 and 2.64 V.
+* ``option temp`` set before ``reset`` is undone by it, so the ratio deck
+  read one temperature four times. The temperature is now set after.
+* The rate records first ended every fall 8% below the level, where the
+  100 V/ms fall had not yet tripped. Falls now run to 1.0 V.

@@ -95,16 +95,24 @@ class Bench:
         ]
         return "\n".join(lines)
 
-    def simulate(self, title, **settings):
+    def block_deck(self, title, temp, body):
+        """A deck of blocks alone: the corner's header and netlist, then body."""
+        return "\n".join([f"* {title}", self.header_text.rstrip(), f".temp {temp:g}",
+                           f'.include "{self.netlist}"', body.rstrip(), ".end", ""])
+
+    def next_folder(self):
         self.count += 1
-        name = f"run{self.count:02d}"
-        folder = self.folder / name
+        folder = self.folder / f"run{self.count:02d}"
         folder.mkdir(parents=True, exist_ok=True)
+        return folder
+
+    def simulate(self, title, **settings):
+        folder = self.next_folder()
         link = folder / "estro_release.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(self.vvp)
-        spice.run(self.deck(title, **settings), self.folder / name, "deck")
-        rows = spice.read_columns(self.folder / name / "wave.txt")
+        spice.run(self.deck(title, **settings), folder, "deck")
+        rows = spice.read_columns(folder / "wave.txt")
         return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
     def read_fall(self, times, vdda, resetn, start, stop):
@@ -144,15 +152,7 @@ class Bench:
 
     def trim(self):
         """Binary search of TRIM at 27 C, test mode, on the 2.64 V level."""
-        target = LEVELS[TRIM_LEVEL]
-        high, low = target * (1 + START_MARGIN), target * (1 - SEARCH_SPAN)
-
-        def measure(code):
-            trip, state = self.falling_trip(TRIM_TEMP, TRIM_LEVEL, code, high, low, rate=SEARCH_RATE,
-                                            tmax=SEARCH_TMAX, settle=SEARCH_SETTLE)
-            return {"before": high, "after": low}.get(state, trip)
-
-        code, trips = tester.search(measure, target)
+        code, trips = search(self)
         for measured, trip in trips.items():
             print(f"search_trip_code{measured}_v = {trip:.5f}")
         print(f"trim_code = {code}")
@@ -163,6 +163,12 @@ class Bench:
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
+def search(rig):
+    """The production search at 27 C on the 2.64 V level, on either rig."""
+    return tester.trim_search(rig, LEVELS[TRIM_LEVEL], TRIM_LEVEL, TRIM_TEMP, SEARCH_RATE, SEARCH_TMAX,
+                              SEARCH_SETTLE, START_MARGIN, SEARCH_SPAN)
+
+
 def trim_bench():
     bench = Bench()
     code = bench.trim()
