@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plots.py  Datasheet plots from the records
+# ------------------------------------------------------------------------------
+"""Usage: python3 doc/plots.py [--records build/records] [--trim RUN ...] [--model-detect CSV]"""
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
+CORNERS = ("tt", "ss_cold", "ff_hot")
+STYLE = {"tt": ("tab:blue", "o"), "ss_cold": ("tab:green", "s"), "ff_hot": ("tab:red", "^")}
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def read_csv(path):
+    if not path.exists():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    if not rows:
+        raise PlotError(f"{path} holds no row")
+    return rows
+
+
+def axes(title, xlabel, ylabel):
+    figure, axis = plt.subplots(figsize=(4.6, 3.1), dpi=100)
+    axis.set_title(title, fontsize=9)
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, linewidth=0.4, alpha=0.5)
+    return figure, axis
+
+
+def save(figure, name, caption):
+    figure.text(0.01, 0.01, caption, fontsize=5.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path = ROOT / "doc" / name
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
+
+
+# ------------------------------------------------------------------------------
+# Trip against temperature
+# ------------------------------------------------------------------------------
+def trim_points(runs):
+    """{(corner, level): [(temp, error %)]} from the trim runs' folders."""
+    points = {}
+    for run in runs:
+        base = run / "spec" / "trim"
+        if not base.is_dir():
+            raise PlotError(f"{base} is missing")
+        for folder in sorted(path for path in base.iterdir() if path.is_dir()):
+            corner = max((name for name in CORNERS if folder.name.startswith(name)), key=len, default=None)
+            temp = re.search(r"^\.temp\s+(\S+)", (folder / "header.spice").read_text(), re.M)
+            found = dict(FIGURE.findall((folder / "command.log").read_text()))
+            if corner is None or temp is None:
+                raise PlotError(f"{folder}: no corner or temperature")
+            for lvl, level in LEVELS.items():
+                if f"trip_lvl{lvl}_v" not in found:
+                    raise PlotError(f"{folder}: no trip_lvl{lvl}_v")
+                error = 100 * (float(found[f"trip_lvl{lvl}_v"]) - level) / level
+                points.setdefault((corner, level), []).append((float(temp.group(1)), error))
+    if not points:
+        raise PlotError("no trim run found")
+    return points
+
+
+def plot_trip(points, caption):
+    figure, axis = axes("Falling trip error after the 27 C trim", "Temperature (C)", "Trip error (%)")
+    for (corner, level), values in sorted(points.items()):
+        colour, marker = STYLE[corner]
+        values.sort()
+        axis.plot(*zip(*values), color=colour, marker=marker, markersize=3, linewidth=0.8,
+                  label=corner if level == LEVELS[1] else None)
+    axis.axhline(4, color="0.3", linewidth=0.8, linestyle="--")
+    axis.axhline(-4, color="0.3", linewidth=0.8, linestyle="--")
+    axis.set_ylim(-5, 5)
+    axis.legend(fontsize=7, title="five levels each", title_fontsize=6)
+    save(figure, "plot_trip.png", caption)
+
+
+# ------------------------------------------------------------------------------
+# Detection delay against slew
+# ------------------------------------------------------------------------------
+def plot_delay(rows, caption, model=None):
+    figure, axis = axes("Detection delay, 2.64 V level, fall from 3.3 V", "VDDA slew (V/ms)",
+                        "Delay from the level (us)")
+    for corner in CORNERS:
+        chosen = sorted((float(row["slew_v_per_ms"]), float(row["delay_us"]))
+                        for row in rows if row["corner"] == corner)
+        if chosen:
+            colour, marker = STYLE[corner]
+            temp = next(row["temp"] for row in rows if row["corner"] == corner)
+            axis.plot(*zip(*chosen), color=colour, marker=marker, markersize=4, linewidth=0.8,
+                      label=f"{corner}, {float(temp):g} C, transistors")
+    if model:
+        for corner in CORNERS:
+            chosen = sorted((float(row["slew_v_per_ms"]), float(row["delay_us"]))
+                            for row in model if row.get("corner") == corner)
+            if chosen:
+                axis.plot(*zip(*chosen), color=STYLE[corner][0], linestyle=":", linewidth=1.0,
+                          label=f"{corner}, model")
+    axis.set_xscale("log")
+    if all(float(row["delay_us"]) > 0 for row in rows):
+        axis.set_yscale("log")
+    axis.legend(fontsize=6)
+    save(figure, "plot_delay.png", caption)
+
+
+# ------------------------------------------------------------------------------
+# Quiescent current against VDDA
+# ------------------------------------------------------------------------------
+def plot_iq(rows, caption):
+    figure, axis = axes("Quiescent VDDA current, PD low", "VDDA (V)", "Current (uA)")
+    for corner in CORNERS:
+        colour, marker = STYLE[corner]
+        for lvl in LEVELS:
+            chosen = sorted((float(row["vdda"]), float(row["ivdda_ua"])) for row in rows
+                            if row["corner"] == corner and int(row["level"]) == lvl and int(row["pd"]) == 0)
+            if chosen:
+                axis.plot(*zip(*chosen), color=colour, marker=marker, markersize=3, linewidth=0.7,
+                          alpha=1.0 if lvl == 1 else 0.45, label=corner if lvl == 1 else None)
+    axis.set_yscale("log")
+    axis.legend(fontsize=7, title="LVL 1 solid, others faint", title_fontsize=6)
+    save(figure, "plot_iq.png", caption)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
+    parser.add_argument("--records", type=Path, default=ROOT / "build/records")
+    parser.add_argument("--trim", type=Path, nargs="+", help="run folders that hold spec/trim")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--trim-commit", help="commit of the trim runs, if not --commit")
+    parser.add_argument("--model-detect", type=Path, help="the model's delay against slew, as CSV")
+    args = parser.parse_args()
+    records = f"make records on commit {args.commit}, transistors, core extracted"
+    try:
+        trims = args.trim or [args.records / f"trim_{corner}" for corner in CORNERS]
+        plot_trip(trim_points(trims), f"signoff sim trim on commit {args.trim_commit or args.commit}, "
+                                      "transistors, core extracted")
+        model = read_csv(args.model_detect) if args.model_detect else None
+        plot_delay(read_csv(args.records / "detect.csv"), records.replace("make records", "make detect-records"), model)
+        plot_iq(read_csv(args.records / "iq.csv"), records.replace("make records", "make iq-records"))
+    except (PlotError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()

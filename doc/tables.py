@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tables.py  Datasheet result tables from a whole sign-off run
+# ------------------------------------------------------------------------------
+"""Usage: python3 doc/tables.py results --commit HASH [--run build/signoff/estro] [--out FILE]
+       python3 doc/tables.py records --commit HASH [--records build/records] [--out FILE]"""
+import argparse
+import csv
+import math
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("signoff/estro.limits.toml", "signoff/estro.toml")
+LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
+
+
+class TableError(RuntimeError):
+    """A run that is missing, partial or unreadable."""
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+def load_rows(root=ROOT):
+    """Corners and [[spec]] rows of the configuration, in its order."""
+    corners, rows = [], []
+    for name in CONFIGS:
+        with open(root / name, "rb") as stream:
+            settings = tomllib.load(stream)
+        corners += [corner["name"] for corner in settings.get("corner", [])]
+        rows += settings.get("spec", [])
+    if not corners or not rows:
+        raise TableError("the configuration names no corner or no row")
+    return corners, rows
+
+
+def load_values(run):
+    """{row: [(where, value)]} from the run's spec/values.csv."""
+    path = run / "spec" / "values.csv"
+    if not path.exists():
+        raise TableError(f"{path} is missing")
+    values = {}
+    with open(path, newline="") as stream:
+        table = csv.DictReader(stream)
+        if table.fieldnames is None or not {"row", "where", "value"} <= set(table.fieldnames):
+            raise TableError(f"{path}: not a values table")
+        for entry in table:
+            try:
+                number = float(entry["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: {entry['row']} has value {entry['value']!r}") from None
+            values.setdefault(entry["row"], []).append((entry["where"], number))
+    if not values:
+        raise TableError(f"{path} holds no value")
+    return values
+
+
+def load_report(run):
+    """The verdict of report.json, which must be a whole run's."""
+    path = run / "report.json"
+    if not path.exists():
+        raise TableError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+        verdict = report["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: not a run's report ({error})") from None
+    if report.get("not_run") or verdict == "PARTIAL":
+        raise TableError(f"{path}: checks {report.get('not_run')} were not run, so this is not a whole run")
+    return verdict
+
+
+def load_statuses(run, rows):
+    """{row: status} from the run's spec/table.md, whose lines name a row by its about text."""
+    path = run / "spec" / "table.md"
+    if not path.exists():
+        raise TableError(f"{path} is missing")
+    by_about = {(row.get("about") or row["name"]).replace("|", r"\|"): row["name"] for row in rows}
+    statuses = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+        if len(cells) != 8:
+            raise TableError(f"{path}: {line!r} is not a row of eight cells")
+        if cells[0] not in by_about:
+            raise TableError(f"{path}: no row of the configuration is about {cells[0]!r}")
+        statuses[by_about[cells[0]]] = cells[7]
+    return statuses
+
+
+def figures(text):
+    found = {}
+    for name, word in FIGURE.findall(text):
+        try:
+            found.setdefault(name, []).append(float(word))
+        except ValueError:
+            raise TableError(f"{name} = {word} is not a number") from None
+    return found
+
+
+def corner_of(folder, corners):
+    """The corner whose name begins the run folder's name, the longest that fits."""
+    fits = [corner for corner in corners if folder.name == corner or folder.name.startswith(corner + "_")]
+    if not fits:
+        raise TableError(f"{folder}: no corner of the configuration")
+    return max(fits, key=len)
+
+
+def bench_runs(run, bench, corners):
+    """[(corner, temperature, figures, folder name)] of every run of a command bench."""
+    base = run / "spec" / bench
+    if not base.is_dir():
+        raise TableError(f"{base} is missing")
+    found = []
+    for folder in sorted(path for path in base.iterdir() if path.is_dir()):
+        header, log = folder / "header.spice", folder / "command.log"
+        if not header.exists() or not log.exists():
+            raise TableError(f"{folder}: no header.spice or command.log")
+        temp = re.search(r"^\.temp\s+(\S+)", header.read_text(), re.M)
+        if not temp:
+            raise TableError(f"{header}: no .temp")
+        found.append((corner_of(folder, corners), float(temp.group(1)), figures(log.read_text()), folder.name))
+    if not found:
+        raise TableError(f"{base} holds no run")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+def rst_table(header, rows):
+    widths = [max(len(str(line[column])) for line in [header, *rows]) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(cells):
+        return " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
+
+
+def block(name, words, table):
+    """A table with its introducing sentence, between markers that the datasheet's includes cut at."""
+    return [f".. begin {name}", "", *words, "", table, "", f".. end {name}", ""]
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "max" in row:
+        return f"at most {row['max']:g} {unit}".strip()
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}".strip()
+    return "none"
+
+
+def spread(numbers):
+    low, high = min(numbers), max(numbers)
+    return f"{low:.4g}" if f"{low:.4g}" == f"{high:.4g}" else f"{low:.4g} to {high:.4g}"
+
+
+def results_table(corners, rows, values, statuses):
+    lines = []
+    for row in rows:
+        name = row["name"]
+        found = values.get(name, [])
+        cells = []
+        for corner in corners:
+            numbers = [value for where, value in found if where == corner or where.startswith(corner + " ")
+                       or where.startswith(corner + ",")]
+            cells.append(spread(numbers) if numbers else "")
+        status = statuses.get(name, "not in the run")
+        label = name + " (stretch)" * bool(row.get("stretch"))
+        lines.append([label, limit_text(row), *cells, status])
+    return rst_table(["Row", "Limit", *corners, "Status"], lines)
+
+
+def trip_table(runs):
+    lines = []
+    for corner, temp, found, _ in sorted(runs, key=lambda run: (run[0], run[1])):
+        code = found.get("trim_code", [None])[-1]
+        cells = []
+        for lvl, level in LEVELS.items():
+            trip = found.get(f"trip_lvl{lvl}_v")
+            if not trip:
+                raise TableError(f"the trim run at {corner}, {temp:g} C printed no trip_lvl{lvl}_v")
+            cells.append(f"{trip[-1]:.4f} ({100 * (trip[-1] - level) / level:+.2f})")
+        lines.append([corner, f"{temp:g}", "" if code is None else f"{code:g}", *cells])
+    return rst_table(["Corner", "Temp (C)", "TRIM", *[f"{level:.2f} V" for level in LEVELS.values()]], lines)
+
+
+def detect_table(runs):
+    lines = []
+    for corner, temp, found, folder in sorted(runs, key=lambda run: (run[0], run[1], run[3])):
+        for name in ("trim_code", "static_trip_v", "reset_vdda_v"):
+            if name not in found:
+                raise TableError(f"the detect run {folder} printed no {name}")
+        fall = re.search(r"tfall_([0-9.]+[mun]?)", folder)
+        lines.append([corner, f"{temp:g}", fall.group(1) + "s" if fall else "100us", f"{found['trim_code'][-1]:g}",
+                      f"{found['static_trip_v'][-1]:.4f}", f"{found['reset_vdda_v'][-1]:.4f}"])
+    return rst_table(["Corner", "Temp (C)", "Fall", "TRIM", "Static trip (V)", "VDDA at RESETN's fall (V)"], lines)
+
+
+def render(run, commit, root=ROOT):
+    corners, rows = load_rows(root)
+    values = load_values(run)
+    verdict = load_report(run)
+    statuses = load_statuses(run, rows)
+    trims = bench_runs(run, "trim", corners)
+    detects = bench_runs(run, "detect", corners)
+    source = f"``signoff run signoff/estro.toml`` on commit {commit}"
+    parts = [
+        ".. " + "-" * 78,
+        ".. datasheet_results.rst  Generated by doc/tables.py; do not edit",
+        ".. " + "-" * 78,
+        "",
+        *block("results", [
+            "Every row of the specification and the project's own rows are given in the following table, from the",
+            f"whole run {source} (verdict SIGNOFF {verdict}). estro_comp, estro_ref and estro_div are",
+            "simulated from their extracted layouts and the other blocks from their schematics with estimated",
+            "wire loads. Each cell holds the least and greatest figure at that corner.",
+        ], results_table(corners, rows, values, statuses)),
+        *block("trips", [
+            "The falling trip of each level after the 27 C trim, in volts with its error in percent, is given in",
+            f"the following table (slow ramp of 1 V/s, test mode, trim bench of the whole run {source}).",
+        ], trip_table(trims)),
+        *block("detect", [
+            "The static trip and the VDDA at which RESETN falls on the detect bench's falls from 3.3 to 1.0 V",
+            f"are given in the following table, each after its own 27 C trim (whole run {source}).",
+        ], detect_table(detects)),
+    ]
+    return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Records made outside CI
+# ------------------------------------------------------------------------------
+def read_csv(path):
+    if not path.exists():
+        raise TableError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    if not rows:
+        raise TableError(f"{path} holds no row")
+    return rows
+
+
+def number(row, name, digits):
+    try:
+        value = float(row[name])
+    except (KeyError, TypeError, ValueError):
+        raise TableError(f"a record row has no number {name}: {row}") from None
+    if not math.isfinite(value):
+        raise TableError(f"a record row has {name} = {value}")
+    return f"{value:.{digits}f}"
+
+
+def delay_table(rows):
+    lines = []
+    for row in rows:
+        lines.append([row["corner"], f"{float(row['temp']):g}", row["trim_code"], number(row, "static_trip_v", 4),
+                      number(row, "slew_v_per_ms", 2), number(row, "reset_vdda_v", 4), number(row, "delay_us", 2)])
+    return rst_table(["Corner", "Temp (C)", "TRIM", "Static trip (V)", "Slew (V/ms)", "VDDA at fall (V)",
+                      "Delay (us)"], lines)
+
+
+def iq_table(rows):
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    supplies = sorted({float(row["vdda"]) for row in rows if row["pd"] == "0"})
+    header = ["LVL", "Level (V)"] + [f"{corner} {vdda:g} V" for corner in corners for vdda in supplies]
+    lines = []
+    for lvl, level in LEVELS.items():
+        cells = [str(lvl), f"{level:.2f}"]
+        for corner in corners:
+            for vdda in supplies:
+                match = [row for row in rows if row["corner"] == corner and row["pd"] == "0"
+                         and int(row["level"]) == lvl and float(row["vdda"]) == vdda]
+                if len(match) != 1:
+                    raise TableError(f"{len(match)} iq records for {corner}, LVL {lvl}, {vdda:g} V")
+                cells.append(number(match[0], "ivdda_ua", 3) + " *" * (match[0]["resetn"] == "low"))
+        lines.append(cells)
+    return rst_table(header, lines)
+
+
+def pd_table(rows):
+    lines = [[row["corner"], number(row, "vdda", 1), number(row, "ivdda_ua", 4), row["resetn"]]
+             for row in rows if row["pd"] == "1"]
+    if not lines:
+        raise TableError("no power-down record")
+    return rst_table(["Corner", "VDDA (V)", "Current (uA)", "RESETN"], lines)
+
+
+def noise_table(records, corners):
+    lines = []
+    for corner in corners:
+        log = records / f"noise_{corner}" / "spec" / "noise" / corner / "post.log"
+        run = log.with_name("run.log")
+        if not log.exists() or not run.exists():
+            raise TableError(f"{log} or {run} is missing: run make noise-record")
+        found = figures(log.read_text()) | figures(run.read_text())
+        names = ("vdda_op", "trip_noise_uv", "trip_density_1k_nv", "input_density_1k_nv",
+                 "comparator_density_1k_nv", "trip_negative_devices")
+        if missing := [name for name in names if name not in found]:
+            raise TableError(f"{log}: {missing[0]} was not printed")
+        value = {name: found[name][-1] for name in names}
+        lines.append([corner, f"{value['vdda_op']:.4f}", f"{value['trip_noise_uv']:.0f}",
+                      f"{value['trip_density_1k_nv'] / 1e3:.2f}", f"{value['input_density_1k_nv'] / 1e3:.2f}",
+                      f"{value['comparator_density_1k_nv'] / 1e3:.2f}", f"{value['trip_negative_devices']:g}"])
+    return rst_table(["Corner", "VDDA (V)", "Trip noise (uV rms)", "Trip at 1 kHz", "TAP less VREF",
+                      "Comparator", "Negative"], lines)
+
+
+def area_table(layout):
+    import gdstk
+
+    lines, total = [], 0.0
+    for cell in ("estro_comp", "estro_ref", "estro_div"):
+        path = layout / f"{cell}.gds"
+        if not path.exists():
+            raise TableError(f"{path} is missing: run make layout")
+        tops = gdstk.read_gds(str(path)).top_level()
+        if len(tops) != 1 or tops[0].bounding_box() is None:
+            raise TableError(f"{path}: not one drawn top cell")
+        (left, bottom), (right, top) = tops[0].bounding_box()
+        area = (right - left) * (top - bottom)
+        total += area
+        lines.append([cell, f"{right - left:.2f} x {top - bottom:.2f}", f"{area:.0f}"])
+    lines.append(["core", "", f"{total:.0f}"])
+    return rst_table(["Cell", "Size (um)", "Area (um2)"], lines)
+
+
+def render_records(records, commit, layout=ROOT / "build/layout", root=ROOT):
+    corners, _ = load_rows(root)
+    corners = [corner for corner in corners if corner in ("tt", "ss_cold", "ff_hot")]
+    iq = read_csv(records / "iq.csv")
+    trims = [run for corner in corners for run in bench_runs(records / f"trim_{corner}", "trim", corners)]
+    parts = [
+        ".. " + "-" * 78,
+        ".. datasheet_records.rst  Generated by doc/tables.py; do not edit",
+        ".. " + "-" * 78,
+        "",
+        *block("trip-records", [
+            "The falling trip of each level after the 27 C trim, in volts with its error in percent, is given in",
+            f"the following table (``make trim-records``, the trim bench at each corner, commit {commit}).",
+        ], trip_table(trims)),
+        *block("delay", [
+            "The detection records are given in the following table (``make detect-records``, commit",
+            f"{commit}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",
+            "falls from 3.3 to 1.0 V. The delay runs from VDDA crossing 2.64 V to RESETN's fall, and is",
+            "negative where RESETN falls first.",
+        ], delay_table(read_csv(records / "detect.csv"))),
+        *block("iq", [
+            "The quiescent VDDA current in uA with PD low, at TRIM 8 and in normal mode, is given in the",
+            f"following table (``make iq-records``, commit {commit}). A star marks RESETN asserted, because",
+            "VDDA is below the level's rising trip.",
+        ], iq_table(iq)),
+        *block("pd", [
+            "The current in power-down (PD high, LVL 1) is given in the following table (same run).",
+        ], pd_table(iq)),
+        *block("noise", [
+            f"The noise estimate is given in the following table (``make noise-record``, commit {commit}).",
+            "Densities are in uV per root hertz referred to VDDA, and the last column counts the devices to",
+            "which the kit gives negative or nan noise.",
+        ], noise_table(records, corners)),
+        *block("area", [
+            f"The drawn cells measure as given in the following table (``make layout``, commit {commit}).",
+        ], area_table(layout)),
+    ]
+    return "\n".join(parts)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 doc/tables.py")
+    parser.add_argument("kind", choices=("results", "records"))
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/estro")
+    parser.add_argument("--records", type=Path, default=ROOT / "build/records")
+    parser.add_argument("--out", type=Path)
+    args = parser.parse_args()
+    out = args.out or ROOT / f"doc/datasheet_{args.kind}.rst"
+    try:
+        text = render(args.run, args.commit) if args.kind == "results" else render_records(args.records, args.commit)
+    except (TableError, OSError) as error:
+        sys.exit(f"error: {error}")
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

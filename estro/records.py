@@ -1,0 +1,222 @@
+# ------------------------------------------------------------------------------
+# records.py  Datasheet records read from signoff sim folders
+# ------------------------------------------------------------------------------
+"""Usage: python3 -m estro.records detect|iq FOLDER [--commit HASH]
+
+Reads the run folders that mk/datasheet.mk leaves under FOLDER, prints a
+table and writes it as FOLDER/detect.csv or FOLDER/iq.csv.
+"""
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+from . import spice, tester
+
+LEVEL = 2.64
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
+
+
+class RecordError(RuntimeError):
+    """A run folder that is missing, incomplete or unreadable."""
+
+
+# ------------------------------------------------------------------------------
+# Waveform measures
+# ------------------------------------------------------------------------------
+def crossing_time(times, values, threshold, falling=True, start=0):
+    """First time from index start at which values cross threshold in the given direction."""
+    def past(value):
+        return value < threshold if falling else value > threshold
+
+    if past(values[start]):
+        raise RecordError(f"the signal is already past {threshold:g} at {times[start]:g} s")
+    for index in range(start + 1, len(times)):
+        if past(values[index]):
+            share = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1]), index
+    raise RecordError(f"the signal never crosses {threshold:g}")
+
+
+def fall_delay(times, vdda, resetn, level, threshold):
+    """(VDDA at RESETN's fall, delay from VDDA crossing level to that fall, VDDA slew in V/s).
+
+    RESETN is read from the last sample before VDDA leaves its first value,
+    and must be high there. The slew is read between 90% and 10% of the way
+    from VDDA's first to its last value. The delay is negative where RESETN
+    falls before VDDA reaches the level.
+    """
+    count = len(times)
+    if count < 3 or len(vdda) != count or len(resetn) != count:
+        raise RecordError("the waveform is empty or its columns differ in length")
+    if any(not math.isfinite(value) for value in (*times, *vdda, *resetn)):
+        raise RecordError("the waveform holds a value that is not a number")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise RecordError("the waveform's time runs backwards")
+    high, low = vdda[0], vdda[-1]
+    if not high > level > low:
+        raise RecordError(f"VDDA runs from {high:.3f} to {low:.3f} V and does not fall through {level:g} V")
+
+    top, top_index = crossing_time(times, vdda, low + 0.9 * (high - low))
+    bottom, _ = crossing_time(times, vdda, low + 0.1 * (high - low), start=top_index)
+    slew = 0.8 * (high - low) / (bottom - top)
+    crossed, _ = crossing_time(times, vdda, level)
+    begin = next(index for index, volts in enumerate(vdda) if volts < high - 1e-3) - 1
+    reset, reset_index = crossing_time(times, resetn, threshold, start=begin)
+    share = (reset - times[reset_index - 1]) / (times[reset_index] - times[reset_index - 1])
+    at_reset = vdda[reset_index - 1] + share * (vdda[reset_index] - vdda[reset_index - 1])
+    return at_reset, reset - crossed, slew
+
+
+def figures(text):
+    """{name: float} of the 'name = number' lines; a name printed twice keeps its last value."""
+    found = {}
+    for name, word in FIGURE.findall(text):
+        try:
+            found[name] = float(word)
+        except ValueError:
+            raise RecordError(f"{name} = {word} is not a number") from None
+    return found
+
+
+def folder_seconds(folder, last):
+    """Wall time of a run folder, from its first file to the log named last."""
+    first = min(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
+    return (folder / last).stat().st_mtime - first
+
+
+# ------------------------------------------------------------------------------
+# Detection against slew
+# ------------------------------------------------------------------------------
+def detect_point(folder, vcore):
+    """One detect run: trim code, static trip, VDDA at RESETN's fall, delay and slew."""
+    log = folder / "command.log"
+    if not log.exists():
+        raise RecordError(f"{folder}: no command.log")
+    found = figures(log.read_text())
+    for name in ("trim_code", "static_trip_v", "reset_vdda_v"):
+        if name not in found:
+            raise RecordError(f"{folder}: {name} was not printed")
+    falls = [run for run in sorted(folder.glob("run*"))
+             if (run / "deck.sp").exists() and (run / "deck.sp").read_text().startswith("* fall ")]
+    if len(falls) != 1:
+        raise RecordError(f"{folder}: {len(falls)} fall runs, not one")
+    rows = spice.read_columns(falls[0] / "wave.txt")
+    times, vdda, resetn = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    at_reset, delay, slew = fall_delay(times, vdda, resetn, LEVEL, vcore / 2)
+    static_delay = None
+    if vdda[0] > found["static_trip_v"] > vdda[-1]:
+        static_delay = fall_delay(times, vdda, resetn, found["static_trip_v"], vcore / 2)[1]
+    return {
+        "trim_code": int(found["trim_code"]),
+        "static_trip_v": found["static_trip_v"],
+        "slew_v_per_ms": slew * 1e-3,
+        "reset_vdda_v": at_reset,
+        "delay_us": delay * 1e6,
+        "delay_from_static_us": None if static_delay is None else static_delay * 1e6,
+        "seconds": folder_seconds(folder, "command.log"),
+    }
+
+
+def detect_records(root):
+    """Rows over every corner folder detect_CORNER under root."""
+    table = []
+    for corner in CORNERS:
+        base = root / f"detect_{corner}" / "spec" / "detect"
+        if not base.is_dir():
+            raise RecordError(f"{base} is missing: run make detect-records")
+        points = sorted(path for path in base.iterdir() if path.is_dir())
+        if not points:
+            raise RecordError(f"{base} holds no run")
+        for point in points:
+            vcore, temp = header_conditions(point / "header.spice")
+            row = {"corner": corner, "temp": temp} | detect_point(point, vcore)
+            table.append(row)
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["slew_v_per_ms"]))
+
+
+def header_conditions(header):
+    """(VCORE, temperature) from a command bench's header."""
+    if not header.exists():
+        raise RecordError(f"{header} is missing")
+    text = header.read_text()
+    vdd = re.search(r"^\.param vdd\s*=\s*(\S+)", text, re.M)
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    if not vdd or not temp:
+        raise RecordError(f"{header}: no .param vdd or .temp")
+    return float(vdd.group(1)), float(temp.group(1))
+
+
+# ------------------------------------------------------------------------------
+# Quiescent current
+# ------------------------------------------------------------------------------
+def deck_params(deck):
+    return {name.lower(): float(value) for name, value in
+            re.findall(r"^\.param\s+(\w+)\s*=\s*(" + spice_number() + r")\s*$", deck, re.M)}
+
+
+def spice_number():
+    return r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def iq_records(root):
+    table = []
+    for corner in CORNERS:
+        bases = [root / f"iq_{corner}" / "spec" / "iqsweep", root / f"iq_pd_{corner}" / "spec" / "iqsweep"]
+        if missing := [base for base in bases if not base.is_dir()]:
+            raise RecordError(f"{missing[0]} is missing: run make iq-records")
+        for point in sorted(path for base in bases for path in base.iterdir() if path.is_dir()):
+            deck, log = point / "run.sp", point / "run.log"
+            if not deck.exists() or not log.exists():
+                raise RecordError(f"{point}: no run.sp or run.log")
+            params = deck_params(deck.read_text())
+            found = figures(log.read_text())
+            for name in ("level", "vdda", "pd", "vdd"):
+                if name not in params:
+                    raise RecordError(f"{deck}: no .param {name}")
+            for name in ("ivdda_ua", "resetn_v"):
+                if name not in found:
+                    raise RecordError(f"{log}: {name} was not printed")
+            table.append({"corner": corner, "level": int(params["level"]), "vdda": params["vdda"],
+                          "pd": int(params["pd"]), "ivdda_ua": found["ivdda_ua"],
+                          "resetn": "high" if found["resetn_v"] > params["vdd"] / 2 else "low",
+                          "seconds": folder_seconds(point, "run.log")})
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["pd"], row["level"], row["vdda"]))
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+def write(rows, path, commit):
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# {path.name}, written by estro/records.py from the runs on commit {commit}\n")
+        table = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        table.writeheader()
+        for row in rows:
+            table.writerow({name: round(value, 6) if isinstance(value, float) else value
+                            for name, value in row.items()})
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m estro.records")
+    parser.add_argument("kind", choices=("detect", "iq"))
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--commit", default="unknown")
+    args = parser.parse_args()
+    try:
+        rows = detect_records(args.folder) if args.kind == "detect" else iq_records(args.folder)
+    except (RecordError, tester.TesterError, spice.SimulationError, OSError) as error:
+        sys.exit(f"error: {error}")
+    write(rows, args.folder / f"{args.kind}.csv", args.commit)
+    names = list(rows[0])
+    print("  ".join(f"{name:>14}" for name in names))
+    for row in rows:
+        print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{str(value):>14}"
+                        for value in row.values()))
+
+
+if __name__ == "__main__":
+    main()

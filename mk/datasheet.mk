@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# datasheet.mk  Datasheet records, tables and plots
+# ------------------------------------------------------------------------------
+SHEET_OUT     := build/records
+SHEET_JOBS    ?= 3
+SHEET_CORNERS := tt:27 ss_cold:-40 ff_hot:85
+DETECT_FALLS  := 10m,1m,100u,23u,10u
+SHEET_RECORDS := records/datasheet.toml
+COMMIT         = $(shell git rev-parse --short HEAD)
+
+.PHONY: detect-records iq-records noise-record trim-records datasheet-records datasheet-tables plots
+
+# ------------------------------------------------------------------------------
+# Detection against slew
+# ------------------------------------------------------------------------------
+# The detect rows add their own temperatures to every --at point, so each run
+# is pinned to its corner's temperature.
+detect-records: rtl layout
+	@mkdir -p $(SHEET_OUT)
+	@for entry in $(SHEET_CORNERS); do \
+	  corner=$${entry%%:*}; temp=$${entry##*:}; \
+	  echo "== detect $$corner, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(CONFIG) detect --corner $$corner --at temp=$$temp --at tfall=$(DETECT_FALLS) \
+	    -j $(SHEET_JOBS) --out $(SHEET_OUT)/detect_$$corner > $(SHEET_OUT)/detect_$$corner.log 2>&1; \
+	  tail -3 $(SHEET_OUT)/detect_$$corner.log; \
+	done
+	$(PYTHON) -m estro.records detect $(SHEET_OUT) --commit $(COMMIT) | tee $(SHEET_OUT)/detect.txt
+
+# ------------------------------------------------------------------------------
+# Quiescent current by level, supply and PD
+# ------------------------------------------------------------------------------
+iq-records: rtl layout
+	@mkdir -p $(SHEET_OUT)
+	@for entry in $(SHEET_CORNERS); do \
+	  corner=$${entry%%:*}; \
+	  echo "== iq $$corner, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) iqsweep --corner $$corner --at level=0,1,2,3,4 --at vdda=1.8,3.3,3.6 \
+	    --at pd=0 -j $(SHEET_JOBS) --out $(SHEET_OUT)/iq_$$corner > $(SHEET_OUT)/iq_$$corner.log 2>&1 || exit 1; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) iqsweep --corner $$corner --at level=1 --at vdda=3.3 --at pd=1 \
+	    -j 1 --out $(SHEET_OUT)/iq_pd_$$corner > $(SHEET_OUT)/iq_pd_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m estro.records iq $(SHEET_OUT) --commit $(COMMIT) | tee $(SHEET_OUT)/iq.txt
+
+# ------------------------------------------------------------------------------
+# Trip noise, an estimate from .noise
+# ------------------------------------------------------------------------------
+noise-record: layout
+	@mkdir -p $(SHEET_OUT)
+	@for entry in $(SHEET_CORNERS); do \
+	  corner=$${entry%%:*}; \
+	  echo "== noise $$corner, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) noise --corner $$corner -j 1 --out $(SHEET_OUT)/noise_$$corner \
+	    > $(SHEET_OUT)/noise_$$corner.log 2>&1 || { tail -5 $(SHEET_OUT)/noise_$$corner.log; exit 1; }; \
+	  grep -E "^noise " $(SHEET_OUT)/noise_$$corner.log; \
+	done | tee $(SHEET_OUT)/noise.txt
+
+# ------------------------------------------------------------------------------
+# Level trips after the 27 C trim, every temperature
+# ------------------------------------------------------------------------------
+trim-records: rtl layout
+	@mkdir -p $(SHEET_OUT)
+	@for entry in $(SHEET_CORNERS); do \
+	  corner=$${entry%%:*}; \
+	  echo "== trim $$corner, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner -j $(SHEET_JOBS) --out $(SHEET_OUT)/trim_$$corner \
+	    > $(SHEET_OUT)/trim_$$corner.log 2>&1; \
+	  tail -2 $(SHEET_OUT)/trim_$$corner.log; \
+	done
