@@ -611,3 +611,32 @@ Layout failures met and fixed while drawing:
   decision flipped. INP and INN now run between quiet tracks with a VSS shield,
   and the comparator bench reads trips at its sources.
 
+
+Datasheet records
+-----------------
+
+``mk/datasheet.mk`` runs the records that the datasheet gives, one bench at a
+time at tt, ss_cold and ff_hot, into ``build/records``: ``make detect-records``
+(falls of 10 ms to 10 us after each run's own trim), ``make iq-records`` (every
+level at VDDA 1.8, 3.3 and 3.6 V, and PD high at 3.3 V, through
+``records/datasheet.toml``), ``make noise-record`` (the trip-noise estimate of
+``benches/noise.sp``) and ``make trim-records`` (the trim bench). ``python3
+doc/tables.py records`` writes their tables to ``doc/datasheet_records.rst``,
+with each record's commit. The first records are on commit c0b4812.
+
+Failures met while making them:
+
+* In the detect runs the co-simulated release logic drives RESETN from 0 V at
+  time zero and raises it about 4 ns later, so a reader that looked for
+  RESETN's first fall from time zero refused every run. The delay reader starts
+  at the last sample before VDDA leaves its first value, and RESETN must be high
+  there.
+* The idle-current deck takes its level, VDDA and PD from ``--at``. A default
+  ``.param`` in the deck would stand below signoff's own line and override it,
+  so the deck sets none and runs only with ``--at``.
+* ngspice numbers its plots across analyses, so the two noise analyses after
+  two operating points fill noise2 to noise5, not noise1 to noise4.
+* The kit gives 8 to 23 fully-on nfet_g5v0d10v5 devices nan integrated noise
+  (the divider's PD and plate switches, bias devices, the down shifter's input),
+  while the spectra stay finite. The noise post script lists them, and the
+  datasheet says the estimate lacks their channel noise.

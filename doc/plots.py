@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # plots.py  Datasheet plots from the records
 # ------------------------------------------------------------------------------
-"""Usage: python3 doc/plots.py [--records build/records] [--trim RUN ...] [--model-detect CSV]"""
+"""Usage: python3 doc/plots.py [--records build/records] [--trim RUN ... --trim-commit HASH] [--model-detect CSV]"""
 import argparse
 import csv
 import re
@@ -98,27 +98,39 @@ def plot_trip(points, caption):
 # Detection delay against slew
 # ------------------------------------------------------------------------------
 def plot_delay(rows, caption, model=None):
-    figure, axis = axes("Detection delay, 2.64 V level, fall from 3.3 V", "VDDA slew (V/ms)",
-                        "Delay from the level (us)")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(4.6, 4.6), dpi=100, sharex=True)
+    upper.set_title("Detection, 2.64 V level, falls from 3.3 to 1.0 V", fontsize=9)
+    upper.set_ylabel("VDDA at RESETN's fall (V)", fontsize=8)
+    lower.set_ylabel("Delay from 2.64 V (us)", fontsize=8)
+    lower.set_xlabel("VDDA slew (V/ms)", fontsize=8)
+    for axis in (upper, lower):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.4, alpha=0.5)
+        axis.set_xscale("log")
+    upper.axhline(2.64, color="0.3", linewidth=0.8)
+    upper.axhline(2.49, color="0.3", linewidth=0.8, linestyle="--")
     for corner in CORNERS:
-        chosen = sorted((float(row["slew_v_per_ms"]), float(row["delay_us"]))
+        chosen = sorted((float(row["slew_v_per_ms"]), float(row["reset_vdda_v"]), float(row["delay_us"]))
                         for row in rows if row["corner"] == corner)
         if chosen:
             colour, marker = STYLE[corner]
             temp = next(row["temp"] for row in rows if row["corner"] == corner)
-            axis.plot(*zip(*chosen), color=colour, marker=marker, markersize=4, linewidth=0.8,
-                      label=f"{corner}, {float(temp):g} C, transistors")
+            slews, volts, delays = zip(*chosen)
+
+            # the static trip of the same runs, read on the 1 V/s ramp
+            static = next(float(row["static_trip_v"]) for row in rows if row["corner"] == corner)
+            upper.plot((1e-3, *slews), (static, *volts), color=colour, marker=marker, markersize=4, linewidth=0.8,
+                       label=f"{corner}, {float(temp):g} C")
+            lower.plot(slews, delays, color=colour, marker=marker, markersize=4, linewidth=0.8)
     if model:
         for corner in CORNERS:
             chosen = sorted((float(row["slew_v_per_ms"]), float(row["delay_us"]))
                             for row in model if row.get("corner") == corner)
             if chosen:
-                axis.plot(*zip(*chosen), color=STYLE[corner][0], linestyle=":", linewidth=1.0,
-                          label=f"{corner}, model")
-    axis.set_xscale("log")
-    if all(float(row["delay_us"]) > 0 for row in rows):
-        axis.set_yscale("log")
-    axis.legend(fontsize=6)
+                lower.plot(*zip(*chosen), color=STYLE[corner][0], linestyle=":", linewidth=1.0,
+                           label=f"{corner}, model")
+    lower.set_yscale("symlog", linthresh=1.0)
+    upper.legend(fontsize=6, title="transistors", title_fontsize=6)
     save(figure, "plot_delay.png", caption)
 
 
@@ -144,18 +156,25 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     parser.add_argument("--records", type=Path, default=ROOT / "build/records")
     parser.add_argument("--trim", type=Path, nargs="+", help="run folders that hold spec/trim")
-    parser.add_argument("--commit", required=True)
-    parser.add_argument("--trim-commit", help="commit of the trim runs, if not --commit")
+    parser.add_argument("--trim-commit", help="commit of the runs given by --trim")
     parser.add_argument("--model-detect", type=Path, help="the model's delay against slew, as CSV")
     args = parser.parse_args()
-    records = f"make records on commit {args.commit}, transistors, core extracted"
+    if args.trim and not args.trim_commit:
+        sys.exit("error: --trim needs --trim-commit")
+
+    def source(kind):
+        path = args.records / f"{kind}.commit"
+        if not path.exists():
+            raise PlotError(f"{path} is missing: run make {kind}-records")
+        return f"make {kind}-records on commit {path.read_text().strip()}; transistors, core extracted"
+
     try:
         trims = args.trim or [args.records / f"trim_{corner}" for corner in CORNERS]
-        plot_trip(trim_points(trims), f"signoff sim trim on commit {args.trim_commit or args.commit}, "
-                                      "transistors, core extracted")
+        plot_trip(trim_points(trims), f"signoff sim trim on commit {args.trim_commit}; transistors, core extracted"
+                  if args.trim else source("trim"))
         model = read_csv(args.model_detect) if args.model_detect else None
-        plot_delay(read_csv(args.records / "detect.csv"), records.replace("make records", "make detect-records"), model)
-        plot_iq(read_csv(args.records / "iq.csv"), records.replace("make records", "make iq-records"))
+        plot_delay(read_csv(args.records / "detect.csv"), source("detect"), model)
+        plot_iq(read_csv(args.records / "iq.csv"), source("iq"))
     except (PlotError, OSError, KeyError, ValueError) as error:
         sys.exit(f"error: {error}")
 

@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------
 # tables.py  Datasheet result tables from a whole sign-off run
 # ------------------------------------------------------------------------------
-"""Usage: python3 doc/tables.py results --commit HASH [--run build/signoff/estro] [--out FILE]
-       python3 doc/tables.py records --commit HASH [--records build/records] [--out FILE]"""
+"""Usage: python3 doc/tables.py results [--commit HASH] [--run build/signoff/estro] [--out FILE]
+       python3 doc/tables.py records [--records build/records] [--out FILE]"""
 import argparse
 import csv
 import math
@@ -16,6 +16,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/estro.limits.toml", "signoff/estro.toml")
 LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
+SUBSETS = {
+    "hysteresis": ("The hysteresis row", ["hysteresis"]),
+    "detection": ("The detection rows", ["detection", "detection_warm", "detection_fast", "early_trip"]),
+    "quiescent": ("The quiescent current rows", ["quiescent", "quiescent_hot"]),
+    "powerup": ("The power-up and power-down rows",
+                ["powerup_release", "powerup_low", "bias_startup", "bias_restart", "pd_pulse_high", "pd_release_low"]),
+}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
 
 
@@ -224,6 +231,9 @@ def render(run, commit, root=ROOT):
             "simulated from their extracted layouts and the other blocks from their schematics with estimated",
             "wire loads. Each cell holds the least and greatest figure at that corner.",
         ], results_table(corners, rows, values, statuses)),
+        *[line for name, (words, chosen) in SUBSETS.items() for line in block(f"rows-{name}", [
+            f"{words} of the same whole run are given in the following table.",
+        ], results_table(corners, [row for row in rows if row["name"] in chosen], values, statuses))],
         *block("trips", [
             "The falling trip of each level after the 27 C trim, in volts with its error in percent, is given in",
             f"the following table (slow ramp of 1 V/s, test mode, trim bench of the whole run {source}).",
@@ -333,7 +343,20 @@ def area_table(layout):
     return rst_table(["Cell", "Size (um)", "Area (um2)"], lines)
 
 
-def render_records(records, commit, layout=ROOT / "build/layout", root=ROOT):
+def record_commit(records, kind):
+    """The commit that a record target wrote beside its runs."""
+    path = records / f"{kind}.commit"
+    if not path.exists():
+        raise TableError(f"{path} is missing: run make {kind}-records")
+    commit = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise TableError(f"{path}: {commit!r} is not a commit")
+    return commit
+
+
+def render_records(records, layout=ROOT / "build/layout", root=ROOT):
+    commit = {kind: record_commit(records, kind) for kind in ("trim", "detect", "iq", "noise")}
+    drawn = git_commit(root)
     corners, _ = load_rows(root)
     corners = [corner for corner in corners if corner in ("tt", "ss_cold", "ff_hot")]
     iq = read_csv(records / "iq.csv")
@@ -345,45 +368,56 @@ def render_records(records, commit, layout=ROOT / "build/layout", root=ROOT):
         "",
         *block("trip-records", [
             "The falling trip of each level after the 27 C trim, in volts with its error in percent, is given in",
-            f"the following table (``make trim-records``, the trim bench at each corner, commit {commit}).",
+            f"the following table (``make trim-records``, the trim bench at each corner, commit {commit['trim']}).",
         ], trip_table(trims)),
         *block("delay", [
             "The detection records are given in the following table (``make detect-records``, commit",
-            f"{commit}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",
+            f"{commit['detect']}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",
             "falls from 3.3 to 1.0 V. The delay runs from VDDA crossing 2.64 V to RESETN's fall, and is",
             "negative where RESETN falls first.",
         ], delay_table(read_csv(records / "detect.csv"))),
         *block("iq", [
             "The quiescent VDDA current in uA with PD low, at TRIM 8 and in normal mode, is given in the",
-            f"following table (``make iq-records``, commit {commit}). A star marks RESETN asserted, because",
+            f"following table (``make iq-records``, commit {commit['iq']}). A star marks RESETN asserted, because",
             "VDDA is below the level's rising trip.",
         ], iq_table(iq)),
         *block("pd", [
             "The current in power-down (PD high, LVL 1) is given in the following table (same run).",
         ], pd_table(iq)),
         *block("noise", [
-            f"The noise estimate is given in the following table (``make noise-record``, commit {commit}).",
+            f"The noise estimate is given in the following table (``make noise-record``, commit {commit['noise']}).",
             "Densities are in uV per root hertz referred to VDDA, and the last column counts the devices to",
             "which the kit gives negative or nan noise.",
         ], noise_table(records, corners)),
         *block("area", [
-            f"The drawn cells measure as given in the following table (``make layout``, commit {commit}).",
+            f"The drawn cells measure as given in the following table (``make layout``, commit {drawn}).",
         ], area_table(layout)),
     ]
     return "\n".join(parts)
 
 
+def git_commit(root=ROOT):
+    """HEAD's short hash; the layout is drawn from the checked-out cells."""
+    import subprocess
+
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise TableError(f"git rev-parse failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 doc/tables.py")
     parser.add_argument("kind", choices=("results", "records"))
-    parser.add_argument("--commit", required=True)
+    parser.add_argument("--commit", help="the whole run's commit (results), by default HEAD")
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/estro")
     parser.add_argument("--records", type=Path, default=ROOT / "build/records")
     parser.add_argument("--out", type=Path)
     args = parser.parse_args()
     out = args.out or ROOT / f"doc/datasheet_{args.kind}.rst"
     try:
-        text = render(args.run, args.commit) if args.kind == "results" else render_records(args.records, args.commit)
+        text = (render(args.run, args.commit or git_commit()) if args.kind == "results"
+                else render_records(args.records))
     except (TableError, OSError) as error:
         sys.exit(f"error: {error}")
     out.write_text(text)

@@ -172,19 +172,23 @@ def iq_records(root):
             deck, log = point / "run.sp", point / "run.log"
             if not deck.exists() or not log.exists():
                 raise RecordError(f"{point}: no run.sp or run.log")
+            text = log.read_text()
             params = deck_params(deck.read_text())
-            found = figures(log.read_text())
-            for name in ("level", "vdda", "pd", "vdd"):
+            found = figures(text)
+            for name in ("level", "vdda", "pd", "pdat", "vdd"):
                 if name not in params:
                     raise RecordError(f"{deck}: no .param {name}")
-            for name in ("ivdda_ua", "resetn_v"):
+            for name in ("ivdda_ua", "dec_l_v", "cold_v"):
                 if name not in found:
                     raise RecordError(f"{log}: {name} was not printed")
+            elapsed = re.search(r"Total elapsed time \(seconds\) = (\S+)", text)
             table.append({"corner": corner, "level": int(params["level"]), "vdda": params["vdda"],
-                          "pd": int(params["pd"]), "ivdda_ua": found["ivdda_ua"],
-                          "resetn": "high" if found["resetn_v"] > params["vdd"] / 2 else "low",
-                          "seconds": folder_seconds(point, "run.log")})
-    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["pd"], row["level"], row["vdda"]))
+                          "pd": int(params["pd"]), "pd_at_ms": params["pdat"] * 1e3, "ivdda_ua": found["ivdda_ua"],
+                          "decision": "high" if found["dec_l_v"] > params["vdd"] / 2 else "low",
+                          "cold": "set" if found["cold_v"] > params["vdda"] / 2 else "clear",
+                          "seconds": float(elapsed.group(1)) if elapsed else math.nan})
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["pd"], row["pd_at_ms"], row["level"],
+                                          row["vdda"]))
 
 
 # ------------------------------------------------------------------------------

@@ -17,6 +17,7 @@ COMMIT         = $(shell git rev-parse --short HEAD)
 # is pinned to its corner's temperature.
 detect-records: rtl layout
 	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/detect.commit
 	@for entry in $(SHEET_CORNERS); do \
 	  corner=$${entry%%:*}; temp=$${entry##*:}; \
 	  echo "== detect $$corner, commit $(COMMIT)"; \
@@ -31,13 +32,14 @@ detect-records: rtl layout
 # ------------------------------------------------------------------------------
 iq-records: rtl layout
 	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/iq.commit
 	@for entry in $(SHEET_CORNERS); do \
 	  corner=$${entry%%:*}; \
 	  echo "== iq $$corner, commit $(COMMIT)"; \
 	  $(SIGNOFF) sim $(SHEET_RECORDS) iqsweep --corner $$corner --at level=0,1,2,3,4 --at vdda=1.8,3.3,3.6 \
-	    --at pd=0 -j $(SHEET_JOBS) --out $(SHEET_OUT)/iq_$$corner > $(SHEET_OUT)/iq_$$corner.log 2>&1 || exit 1; \
-	  $(SIGNOFF) sim $(SHEET_RECORDS) iqsweep --corner $$corner --at level=1 --at vdda=3.3 --at pd=1 \
-	    -j 1 --out $(SHEET_OUT)/iq_pd_$$corner > $(SHEET_OUT)/iq_pd_$$corner.log 2>&1 || exit 1; \
+	    --at pd=0 --at pdat=0 -j $(SHEET_JOBS) --out $(SHEET_OUT)/iq_$$corner > $(SHEET_OUT)/iq_$$corner.log 2>&1 || exit 1; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) iqsweep --corner $$corner --at level=1 --at vdda=3.3 --at pd=1 --at pdat=0,0.003 \
+	    -j $(SHEET_JOBS) --out $(SHEET_OUT)/iq_pd_$$corner > $(SHEET_OUT)/iq_pd_$$corner.log 2>&1 || exit 1; \
 	done
 	$(PYTHON) -m estro.records iq $(SHEET_OUT) --commit $(COMMIT) | tee $(SHEET_OUT)/iq.txt
 
@@ -46,6 +48,7 @@ iq-records: rtl layout
 # ------------------------------------------------------------------------------
 noise-record: layout
 	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/noise.commit
 	@for entry in $(SHEET_CORNERS); do \
 	  corner=$${entry%%:*}; \
 	  echo "== noise $$corner, commit $(COMMIT)"; \
@@ -59,6 +62,7 @@ noise-record: layout
 # ------------------------------------------------------------------------------
 trim-records: rtl layout
 	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/trim.commit
 	@for entry in $(SHEET_CORNERS); do \
 	  corner=$${entry%%:*}; \
 	  echo "== trim $$corner, commit $(COMMIT)"; \
@@ -66,3 +70,20 @@ trim-records: rtl layout
 	    > $(SHEET_OUT)/trim_$$corner.log 2>&1; \
 	  tail -2 $(SHEET_OUT)/trim_$$corner.log; \
 	done
+
+# ------------------------------------------------------------------------------
+# Generated tables and plots
+# ------------------------------------------------------------------------------
+# datasheet-tables reads the whole run that `make signoff` leaves; the records
+# and plots read build/records
+datasheet-tables:
+	$(PYTHON) doc/tables.py results --commit $(COMMIT)
+
+datasheet-records: layout
+	$(PYTHON) doc/tables.py records
+
+MATPLOTLIB := 3.11.2
+
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib==$(MATPLOTLIB)
+	$(PYTHON) doc/plots.py
