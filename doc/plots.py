@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLE = {"tt": ("tab:blue", "o"), "ss_cold": ("tab:green", "s"), "ff_hot": ("tab:red", "^")}
+OTHER_TEMPS = [("tab:cyan", "v"), ("tab:purple", "D"), ("tab:olive", "P")]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
 
 
@@ -97,7 +98,7 @@ def plot_trip(points, caption):
 # ------------------------------------------------------------------------------
 # Detection delay against slew
 # ------------------------------------------------------------------------------
-def plot_delay(rows, caption, model=None):
+def plot_delay(rows, caption, model=None, columns=("slew_v_per_ms", "delay_us"), scale=(1.0, 1.0)):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(4.6, 4.6), dpi=100, sharex=True)
     upper.set_title("Detection, 2.64 V level, falls from 3.3 to 1.0 V", fontsize=9)
     upper.set_ylabel("VDDA at RESETN's fall (V)", fontsize=8)
@@ -109,28 +110,32 @@ def plot_delay(rows, caption, model=None):
         axis.set_xscale("log")
     upper.axhline(2.64, color="0.3", linewidth=0.8)
     upper.axhline(2.49, color="0.3", linewidth=0.8, linestyle="--")
-    for corner in CORNERS:
-        chosen = sorted((float(row["slew_v_per_ms"]), float(row["reset_vdda_v"]), float(row["delay_us"]))
-                        for row in rows if row["corner"] == corner)
-        if chosen:
-            colour, marker = STYLE[corner]
-            temp = next(row["temp"] for row in rows if row["corner"] == corner)
-            slews, volts, delays = zip(*chosen)
+    points = sorted({(row["corner"], float(row["temp"])) for row in rows},
+                    key=lambda point: (CORNERS.index(point[0]), point[1]))
+    others = iter(OTHER_TEMPS)
+    home = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 85.0}
+    for corner, temp in points:
+        chosen = sorted((float(row["slew_v_per_ms"]), float(row["reset_vdda_v"]), float(row["delay_us"]),
+                         float(row["static_trip_v"]))
+                        for row in rows if row["corner"] == corner and float(row["temp"]) == temp)
+        colour, marker = STYLE[corner] if home.get(corner) == temp else next(others)
+        slews, volts, delays, statics = zip(*chosen)
 
-            # the static trip of the same runs, read on the 1 V/s ramp
-            static = next(float(row["static_trip_v"]) for row in rows if row["corner"] == corner)
-            upper.plot((1e-3, *slews), (static, *volts), color=colour, marker=marker, markersize=4, linewidth=0.8,
-                       label=f"{corner}, {float(temp):g} C")
-            lower.plot(slews, delays, color=colour, marker=marker, markersize=4, linewidth=0.8)
+        # the static trip of the same runs, read on the 1 V/s ramp
+        upper.plot((1e-3, *slews), (statics[0], *volts), color=colour, marker=marker, markersize=4,
+                   linewidth=0.8, label=f"{corner}, {temp:g} C")
+        lower.plot(slews, delays, color=colour, marker=marker, markersize=4, linewidth=0.8)
     if model:
         for corner in CORNERS:
-            chosen = sorted((float(row["slew_v_per_ms"]), float(row["delay_us"]))
+            chosen = sorted((scale[0] * float(row[columns[0]]), scale[1] * float(row[columns[1]]))
                             for row in model if row.get("corner") == corner)
             if chosen:
                 lower.plot(*zip(*chosen), color=STYLE[corner][0], linestyle=":", linewidth=1.0,
                            label=f"{corner}, model")
     lower.set_yscale("symlog", linthresh=1.0)
     upper.legend(fontsize=6, title="transistors", title_fontsize=6)
+    if model:
+        lower.legend(fontsize=6)
     save(figure, "plot_delay.png", caption)
 
 
@@ -157,24 +162,32 @@ def main():
     parser.add_argument("--records", type=Path, default=ROOT / "build/records")
     parser.add_argument("--trim", type=Path, nargs="+", help="run folders that hold spec/trim")
     parser.add_argument("--trim-commit", help="commit of the runs given by --trim")
-    parser.add_argument("--model-detect", type=Path, help="the model's delay against slew, as CSV")
+    parser.add_argument("--model-detect", type=Path, help="the model's delay against slew, as CSV with a corner column")
+    parser.add_argument("--model-columns", nargs=2, default=["slew_v_per_ms", "delay_us"], metavar=("SLEW", "DELAY"))
+    parser.add_argument("--model-scale", nargs=2, type=float, default=[1.0, 1.0], metavar=("TO_V_PER_MS", "TO_US"))
     args = parser.parse_args()
     if args.trim and not args.trim_commit:
         sys.exit("error: --trim needs --trim-commit")
 
-    def source(kind):
-        path = args.records / f"{kind}.commit"
-        if not path.exists():
-            raise PlotError(f"{path} is missing: run make {kind}-records")
-        return f"make {kind}-records on commit {path.read_text().strip()}; transistors, core extracted"
+    def source(kind, rows=None):
+        if rows is None:
+            path = args.records / f"{kind}.commit"
+            if not path.exists():
+                raise PlotError(f"{path} is missing: run make {kind}-records")
+            commits = path.read_text().strip()
+        else:
+            commits = " and ".join(sorted({row["commit"] for row in rows}))
+        return f"make {kind}-records on commit {commits}; transistors, core extracted"
 
     try:
         trims = args.trim or [args.records / f"trim_{corner}" for corner in CORNERS]
         plot_trip(trim_points(trims), f"signoff sim trim on commit {args.trim_commit}; transistors, core extracted"
                   if args.trim else source("trim"))
         model = read_csv(args.model_detect) if args.model_detect else None
-        plot_delay(read_csv(args.records / "detect.csv"), source("detect"), model)
-        plot_iq(read_csv(args.records / "iq.csv"), source("iq"))
+        detect, iq = read_csv(args.records / "detect.csv"), read_csv(args.records / "iq.csv")
+        plot_delay(detect, source("detect", detect) + "; model dotted" * bool(model), model,
+                   args.model_columns, args.model_scale)
+        plot_iq(iq, source("iq", iq))
     except (PlotError, OSError, KeyError, ValueError) as error:
         sys.exit(f"error: {error}")
 

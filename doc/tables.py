@@ -291,17 +291,21 @@ def iq_table(rows):
                          and int(row["level"]) == lvl and float(row["vdda"]) == vdda]
                 if len(match) != 1:
                     raise TableError(f"{len(match)} iq records for {corner}, LVL {lvl}, {vdda:g} V")
-                cells.append(number(match[0], "ivdda_ua", 3) + " *" * (match[0]["resetn"] == "low"))
+                cells.append(number(match[0], "ivdda_ua", 3) + " *" * (match[0]["decision"] == "low"))
         lines.append(cells)
     return rst_table(header, lines)
 
 
 def pd_table(rows):
-    lines = [[row["corner"], number(row, "vdda", 1), number(row, "ivdda_ua", 4), row["resetn"]]
-             for row in rows if row["pd"] == "1"]
+    lines = []
+    for row in rows:
+        if row["pd"] != "1":
+            continue
+        start = "power-up" if float(row["pd_at_ms"]) == 0 else f"{float(row['pd_at_ms']):g} ms"
+        lines.append([row["corner"], number(row, "vdda", 1), start, row["cold"], number(row, "ivdda_ua", 4)])
     if not lines:
         raise TableError("no power-down record")
-    return rst_table(["Corner", "VDDA (V)", "Current (uA)", "RESETN"], lines)
+    return rst_table(["Corner", "VDDA (V)", "PD high from", "COLD", "Current (uA)"], lines)
 
 
 def noise_table(records, corners):
@@ -355,11 +359,14 @@ def record_commit(records, kind):
 
 
 def render_records(records, layout=ROOT / "build/layout", root=ROOT):
-    commit = {kind: record_commit(records, kind) for kind in ("trim", "detect", "iq", "noise")}
     drawn = git_commit(root)
     corners, _ = load_rows(root)
     corners = [corner for corner in corners if corner in ("tt", "ss_cold", "ff_hot")]
     iq = read_csv(records / "iq.csv")
+    detect = read_csv(records / "detect.csv")
+    commit = {kind: record_commit(records, kind) for kind in ("trim", "noise")}
+    commit |= {kind: " and ".join(sorted({row["commit"] for row in rows})) for kind, rows in
+               (("detect", detect), ("iq", iq))}
     trims = [run for corner in corners for run in bench_runs(records / f"trim_{corner}", "trim", corners)]
     parts = [
         ".. " + "-" * 78,
@@ -375,14 +382,15 @@ def render_records(records, layout=ROOT / "build/layout", root=ROOT):
             f"{commit['detect']}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",
             "falls from 3.3 to 1.0 V. The delay runs from VDDA crossing 2.64 V to RESETN's fall, and is",
             "negative where RESETN falls first.",
-        ], delay_table(read_csv(records / "detect.csv"))),
+        ], delay_table(detect)),
         *block("iq", [
             "The quiescent VDDA current in uA with PD low, at TRIM 8 and in normal mode, is given in the",
-            f"following table (``make iq-records``, commit {commit['iq']}). A star marks RESETN asserted, because",
-            "VDDA is below the level's rising trip.",
+            f"following table (``make iq-records``, commit {commit['iq']}). A star marks a low decision (RESETN",
+            "asserted), because VDDA is below the level.",
         ], iq_table(iq)),
         *block("pd", [
-            "The current in power-down (PD high, LVL 1) is given in the following table (same run).",
+            "The current in power-down (PD high, LVL 1, read 2 to 3 ms after PD rises or 5 to 6 ms after a",
+            "power-up in power-down) is given in the following table (same run).",
         ], pd_table(iq)),
         *block("noise", [
             f"The noise estimate is given in the following table (``make noise-record``, commit {commit['noise']}).",

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # records.py  Datasheet records read from signoff sim folders
 # ------------------------------------------------------------------------------
-"""Usage: python3 -m estro.records detect|iq FOLDER [--commit HASH]
+"""Usage: python3 -m estro.records detect|iq FOLDER
 
 Reads the run folders that mk/datasheet.mk leaves under FOLDER, prints a
 table and writes it as FOLDER/detect.csv or FOLDER/iq.csv.
@@ -122,20 +122,31 @@ def detect_point(folder, vcore):
 
 
 def detect_records(root):
-    """Rows over every corner folder detect_CORNER under root."""
+    """Rows over every folder detect_CORNER_TEMP under root, at least one at each corner."""
     table = []
     for corner in CORNERS:
-        base = root / f"detect_{corner}" / "spec" / "detect"
-        if not base.is_dir():
-            raise RecordError(f"{base} is missing: run make detect-records")
-        points = sorted(path for path in base.iterdir() if path.is_dir())
-        if not points:
-            raise RecordError(f"{base} holds no run")
-        for point in points:
-            vcore, temp = header_conditions(point / "header.spice")
-            row = {"corner": corner, "temp": temp} | detect_point(point, vcore)
-            table.append(row)
-    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["slew_v_per_ms"]))
+        bases = [base / "spec" / "detect" for base in sorted(root.glob(f"detect_{corner}_*"))
+                 if re.fullmatch(rf"detect_{corner}_-?\d+", base.name)]
+        if not bases:
+            raise RecordError(f"{root} holds no detect_{corner}_TEMP folder: run make detect-records")
+        for base in bases:
+            points = sorted(path for path in base.iterdir() if path.is_dir()) if base.is_dir() else []
+            if not points:
+                raise RecordError(f"{base} holds no run")
+            commit = read_commit(base.parent.parent / "commit")
+            for point in points:
+                vcore, temp = header_conditions(point / "header.spice")
+                table.append({"corner": corner, "temp": temp} | detect_point(point, vcore) | {"commit": commit})
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["temp"], row["slew_v_per_ms"]))
+
+
+def read_commit(path):
+    if not path.exists():
+        raise RecordError(f"{path} is missing")
+    commit = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise RecordError(f"{path}: {commit!r} is not a commit")
+    return commit
 
 
 def header_conditions(header):
@@ -164,6 +175,7 @@ def spice_number():
 
 def iq_records(root):
     table = []
+    commit = read_commit(root / "iq.commit")
     for corner in CORNERS:
         bases = [root / f"iq_{corner}" / "spec" / "iqsweep", root / f"iq_pd_{corner}" / "spec" / "iqsweep"]
         if missing := [base for base in bases if not base.is_dir()]:
@@ -186,7 +198,8 @@ def iq_records(root):
                           "pd": int(params["pd"]), "pd_at_ms": params["pdat"] * 1e3, "ivdda_ua": found["ivdda_ua"],
                           "decision": "high" if found["dec_l_v"] > params["vdd"] / 2 else "low",
                           "cold": "set" if found["cold_v"] > params["vdda"] / 2 else "clear",
-                          "seconds": float(elapsed.group(1)) if elapsed else math.nan})
+                          "seconds": float(elapsed.group(1)) if elapsed else math.nan,
+                          "commit": commit})
     return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["pd"], row["pd_at_ms"], row["level"],
                                           row["vdda"]))
 
@@ -194,9 +207,9 @@ def iq_records(root):
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-def write(rows, path, commit):
+def write(rows, path):
     with open(path, "w", newline="") as stream:
-        stream.write(f"# {path.name}, written by estro/records.py from the runs on commit {commit}\n")
+        stream.write(f"# {path.name}, written by estro/records.py from the runs named in its commit column\n")
         table = csv.DictWriter(stream, fieldnames=list(rows[0]))
         table.writeheader()
         for row in rows:
@@ -208,13 +221,12 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 -m estro.records")
     parser.add_argument("kind", choices=("detect", "iq"))
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--commit", default="unknown")
     args = parser.parse_args()
     try:
         rows = detect_records(args.folder) if args.kind == "detect" else iq_records(args.folder)
     except (RecordError, tester.TesterError, spice.SimulationError, OSError) as error:
         sys.exit(f"error: {error}")
-    write(rows, args.folder / f"{args.kind}.csv", args.commit)
+    write(rows, args.folder / f"{args.kind}.csv")
     names = list(rows[0])
     print("  ".join(f"{name:>14}" for name in names))
     for row in rows:

@@ -4,6 +4,7 @@
 SHEET_OUT     := build/records
 SHEET_JOBS    ?= 3
 SHEET_CORNERS := tt:27 ss_cold:-40 ff_hot:85
+DETECT_POINTS := $(SHEET_CORNERS) tt:-40 tt:85
 DETECT_FALLS  := 10m,1m,100u,23u,10u
 SHEET_RECORDS := records/datasheet.toml
 COMMIT         = $(shell git rev-parse --short HEAD)
@@ -14,18 +15,18 @@ COMMIT         = $(shell git rev-parse --short HEAD)
 # Detection against slew
 # ------------------------------------------------------------------------------
 # The detect rows add their own temperatures to every --at point, so each run
-# is pinned to its corner's temperature.
+# is pinned to one temperature. Each folder keeps the commit it ran on.
 detect-records: rtl layout
 	@mkdir -p $(SHEET_OUT)
-	@echo $(COMMIT) > $(SHEET_OUT)/detect.commit
-	@for entry in $(SHEET_CORNERS); do \
+	@for entry in $(DETECT_POINTS); do \
 	  corner=$${entry%%:*}; temp=$${entry##*:}; \
-	  echo "== detect $$corner, commit $(COMMIT)"; \
+	  echo "== detect $$corner at $$temp C, commit $(COMMIT)"; \
 	  $(SIGNOFF) sim $(CONFIG) detect --corner $$corner --at temp=$$temp --at tfall=$(DETECT_FALLS) \
-	    -j $(SHEET_JOBS) --out $(SHEET_OUT)/detect_$$corner > $(SHEET_OUT)/detect_$$corner.log 2>&1; \
-	  tail -3 $(SHEET_OUT)/detect_$$corner.log; \
+	    -j $(SHEET_JOBS) --out $(SHEET_OUT)/detect_$${corner}_$$temp > $(SHEET_OUT)/detect_$${corner}_$$temp.log 2>&1; \
+	  echo $(COMMIT) > $(SHEET_OUT)/detect_$${corner}_$$temp/commit; \
+	  tail -3 $(SHEET_OUT)/detect_$${corner}_$$temp.log; \
 	done
-	$(PYTHON) -m estro.records detect $(SHEET_OUT) --commit $(COMMIT) | tee $(SHEET_OUT)/detect.txt
+	$(PYTHON) -m estro.records detect $(SHEET_OUT) | tee $(SHEET_OUT)/detect.txt
 
 # ------------------------------------------------------------------------------
 # Quiescent current by level, supply and PD
@@ -41,7 +42,7 @@ iq-records: rtl layout
 	  $(SIGNOFF) sim $(SHEET_RECORDS) iqsweep --corner $$corner --at level=1 --at vdda=3.3 --at pd=1 --at pdat=0,0.003 \
 	    -j $(SHEET_JOBS) --out $(SHEET_OUT)/iq_pd_$$corner > $(SHEET_OUT)/iq_pd_$$corner.log 2>&1 || exit 1; \
 	done
-	$(PYTHON) -m estro.records iq $(SHEET_OUT) --commit $(COMMIT) | tee $(SHEET_OUT)/iq.txt
+	$(PYTHON) -m estro.records iq $(SHEET_OUT) | tee $(SHEET_OUT)/iq.txt
 
 # ------------------------------------------------------------------------------
 # Trip noise, an estimate from .noise

@@ -1,0 +1,383 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  ESTRO brown-out detector datasheet
+.. ------------------------------------------------------------------------------
+
+=====================================
+ESTRO multi-level brown-out detector
+=====================================
+
+1. Description
+==============
+
+ESTRO is a brown-out detector hard macro on SKY130 (sky130A) for an industrial
+microcontroller. It watches the analog rail VDDA (1.8 to 3.6 V) and holds RESETN
+low, on the VCORE domain, while VDDA is below one of five selectable levels:
+2.88, 2.64, 2.40, 2.16 or 1.92 V. The falling trip is trimmed at 27 C in
+production to within 4% over -40 to 85 C, and it holds on fast supply ramps
+because a cold flag engages a capacitive divider below about 0 C.
+
+VDDA is compared with a trimmed two-transistor leakage reference (estro_ref, VREF
+near 0.48 V) through a divider of twelve diode-connected PMOS units (estro_div),
+whose tap is two units up. A weak-inversion comparator with hysteresis
+(estro_comp) decides, a beta-multiplier bias block (estro_bias) starts the
+analog core and sets the cold flag, and level shifters carry the settings up to
+VDDA and the decision down to VCORE. A release counter in SystemVerilog
+(estro_release) releases RESETN 8192 clocks of the 32.768 kHz CLK after VDDA has
+recovered. In test mode RESETN carries the raw decision and the count is 16.
+
+With k of the four top units bypassed (T = 12 - k units in the string), the
+tap is VDDA times 2/T, so the falling trip is VREF times T/2, less half the
+hysteresis referred to VDDA. The levels follow from T as given in the following
+table.
+
+====== ============== ============ ==========================
+LVL    Falling level   Units (T)    Tap at the level
+====== ============== ============ ==========================
+0      2.88 V          12           VDDA / 6
+1      2.64 V          11           VDDA / 5.5
+2      2.40 V          10           VDDA / 5
+3      2.16 V          9            VDDA / 4.5
+4      1.92 V          8            VDDA / 4
+5 to 7 2.88 V          12           reserved, act as LVL 0
+====== ============== ============ ==========================
+
+Below about 0 C the divider's own current falls to picoamperes, and its tap
+would lag a fast fall. The cold flag then connects a feed-forward capacitor
+(Cff, from VDDA) and a bottom capacitor (Cb, to VSS) of MIM units to the tap, in
+the divider's own ratio, so the tap follows VDDA capacitively. The capacitors
+carry no DC current and leave the static trip unchanged. While warm, both are
+disconnected and their plates are held at a copy of the tap. COLD sets at
+-6.5, 8.5 and -22.5 C at tt, ss and ff and clears 3 to 4 K higher (bias bench,
+recorded in the design notes).
+
+The figures in this datasheet come from transistor simulations in ngspice with
+the kit's combined models. In every whole-circuit run estro_comp, estro_ref and
+estro_div are simulated from their extracted layouts (capacitance only), and
+the other blocks from their schematics with estimated wire loads. No figure
+here comes from the Verilog-A model. Each table names the command and the
+commit of its run, and section 10 lists them.
+
+2. Pins
+=======
+
+The pins of the macro are given in the following table. Logic inputs are on
+VCORE. LVL, TRIM and TEST are static settings, which may change only while
+RESETN is held low or VDDA is well above the level.
+
+=========== ============== ========= ==================================================
+Pin         Domain         Direction Function
+=========== ============== ========= ==================================================
+VDDA        1.8 to 3.6 V   supply    Monitored rail, supplies the analog core
+VCORE       1.62 to 1.98 V supply    Logic, decoders and RESETN, present throughout
+VSS         0 V            ground    Common ground of both domains
+CLK         VCORE          input     32.768 kHz clock for the release count
+LVL[2:0]    VCORE          input     Level select, codes 0 to 4 (section 1)
+TRIM[3:0]   VCORE          input     Reference trim, code 8 untrimmed, a higher code
+                                     raises every trip
+PD          VCORE          input     High powers the detector down, and RESETN is
+                                     then high while VDDA is present
+TEST        VCORE          input     When high, RESETN carries the raw decision and
+                                     the release count is 16
+RESETN      VCORE          output    Low while VDDA is below the rising trip, down to
+                                     VDDA = 0
+=========== ============== ========= ==================================================
+
+CLK must run whenever RESETN is to be released and when PD is released.
+
+3. Levels and trip error
+========================
+
+The operating conditions and the three sign-off corners are given in the
+following table. A row is judged at each corner unless it names its own, and
+the trip error also at -40, 27 and 85 C at each of them.
+
+========= ========= ========= ======== ============================ ==========
+Corner    Process   Temp (C)  VCORE    VDDA held at (V)              R and C
+========= ========= ========= ======== ============================ ==========
+tt        tt        27        1.8 V    3.3                           typical
+ss_cold   ss        -40       1.62 V   3.0                           high
+ff_hot    ff        85        1.98 V   3.6                           low
+========= ========= ========= ======== ============================ ==========
+
+The trip is read on a slow ramp of 1 V/s, where RESETN (in test mode) crosses
+VCORE/2, after the 27 C trim of section 9 on the same process sample.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin results
+   :end-before: .. end results
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin trips
+   :end-before: .. end trips
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin trip-records
+   :end-before: .. end trip-records
+
+.. figure:: plot_trip.png
+
+   Falling trip error after the 27 C trim against temperature, five levels at
+   each corner (``make trim-records``; transistors, core extracted).
+
+The trip sigma from mismatch at 2.64 V, before trim, is in the first table
+(row trip_sigma, 30 samples at tt). Trip errors after trim over mismatch are not
+recorded in this datasheet.
+
+4. Hysteresis and trip noise
+============================
+
+The comparator adds a PTAT sink current to the winning side of its input stage,
+so the rising trip lies above the falling one by the input hysteresis times
+T/2. The specification bounds it at the 2.64 V level, where it is judged on slow
+ramps at every corner. At the other levels it scales with T/2, so the 1.92 V
+level has about 8/11 of the 2.64 V figure. Its rising and falling trips at ss
+and -40 C, untrimmed and on a 20 V/s ramp, are 1.917 and 1.891 V, 26 mV apart
+(``make crossings``, low-supply run, commit edf9e62, recorded in the design
+notes). The hysteresis of the other levels is not recorded in this datasheet.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin rows-hysteresis
+   :end-before: .. end rows-hysteresis
+
+The trip's noise is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in transient runs. ``benches/noise.sp`` sets VDDA at
+the operating point where TAP equals VREF on the 2.64 V level (TRIM 8), runs
+``.noise`` on the differential output of the comparator's first stage, and
+refers it to VDDA by the gain at 1 Hz. The output noise is integrated from 1 Hz
+to 10 MHz, so the first stage's own bandwidth limits it. The output holds the
+noise of the reference, the divider, the bias block and the input pair
+together. A second analysis takes TAP less VREF alone, and the comparator's
+share is the difference of the two spot densities at 1 kHz. The runs use the
+sparse solver, because KLU breaks ``.noise``. The kit gives a fully-on
+nfet_g5v0d10v5 negative or nan thermal noise, and the post script lists such
+devices (switches of the divider, the bias block and the down shifter's input).
+Their own channel noise is missing from the estimate, which therefore reads
+somewhat low.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin noise
+   :end-before: .. end noise
+
+The estimated trip noise, 0.67 to 0.84 mV rms referred to VDDA, is small
+against the hysteresis of 37 to 59 mV, so a slow supply does not chatter RESETN
+at the trip.
+
+5. Detection delay
+==================
+
+RESETN asserts asynchronously when the decision falls. The time from VDDA
+crossing the level to RESETN's fall is the divider's lag plus the comparator's
+and shifters' delay. It is read on falls of VDDA from 3.3 to 1.0 V after each
+run's own 27 C trim. The specification's row holds the 100 us fall (23 mV/us)
+at -40 C at every corner, and the project's rows add 27 and 85 C and an early
+trip on falls from 3.6 V.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin rows-detection
+   :end-before: .. end rows-detection
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin detect
+   :end-before: .. end detect
+
+Falls of 10 ms to 10 us (0.23 to 230 V/ms) were recorded at each corner's own
+temperature and at tt at -40 and 85 C. Each run also reads the static trip on a
+1 V/s ramp, which stands for the slowest supply.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin delay
+   :end-before: .. end delay
+
+.. figure:: plot_delay.png
+
+   VDDA at RESETN's fall (the static trip at 0.001 V/ms) and delay from the
+   2.64 V crossing against the slew of VDDA (``make detect-records``;
+   transistors, core extracted).
+
+Up to a few V/ms RESETN falls within about 15 mV of the static trip. On the
+specification's 100 us fall (23 V/ms) it falls 13 to 69 mV below the static
+trip, and the delay from the level is 1.5 to 3.1 us. On faster falls the
+comparator's and shifters' delay of about 2 to 3 us in weak inversion
+dominates, so VDDA at RESETN's fall drops to 2.40 to 2.47 V at 100 V/ms and to
+1.97 to 2.23 V at 230 V/ms, and the stretch row detection_fast (the 10 us fall
+at -40 C) is not met. At -40 C the capacitive divider makes the tap lead
+slightly, so at ss_cold RESETN falls 7 to 8 mV above the static trip on slow
+falls. Where the trimmed static trip lies above 2.64 V (ff_hot at 85 C) the
+delay from the level is negative. The Verilog-A model's curves of delay
+against slew are not shown yet.
+
+6. Quiescent current
+====================
+
+The VDDA current is drawn by the divider string, the reference, the bias block,
+the comparator and the tap follower. The string's current grows with VDDA and
+is largest on the low levels, where fewer units share VDDA. At tt and 3.3 V the
+total rises from 0.95 uA on the 2.88 V level to 2.67 uA on the 1.92 V level. The
+string's current grows 40 to 60 times from tt at 27 C to ff at 85 C, so there
+the total reaches 8.4 uA on the 2.64 V level and misses the stretch row
+quiescent_hot. The string's current at tt is chosen for the warm fast fall at
+ss and 27 C, which needs 150 to 300 nA.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin rows-quiescent
+   :end-before: .. end rows-quiescent
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin iq
+   :end-before: .. end iq
+
+At the skewed corners sf and fs at 27 C, the current on the 2.64 V level at
+3.3 V is 1.74 and 3.72 uA (``make crossings``, commit edf9e62, recorded in the
+design notes). Its cause at fs has not been analysed here.
+
+.. figure:: plot_iq.png
+
+   Quiescent VDDA current against VDDA at each level and corner
+   (``make iq-records``; transistors, core extracted).
+
+At VDDA 1.8 V every level lies above VDDA, so the decision is low and RESETN
+is asserted. That is a valid state, and the current is given as measured.
+
+In power-down the comparator and the bias are unbiased, and the divider string
+opens only while COLD is clear. COLD powers up set and its latch stays closed
+while PD is high, so a part that powers up with PD high keeps its string
+conducting until PD is first released. Both cases are given below: PD raised
+3 ms after a normal power-up, and PD high from the start.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin pd
+   :end-before: .. end pd
+
+7. Power-up and power-down
+==========================
+
+On a VDDA ramp from zero, the bias block's start-up injects current while its
+BIAS_OK flag and PD are both low, and the decision is held low until BIAS_OK.
+The down shifter holds DEC_L low for VDDA below about 1 V, so RESETN is low from
+VDDA = 0 up to the rising trip. After a power-up from zero, BIAS_OK waits a
+further 0.27 to 0.41 ms so that charge left on the cold capacitors has left the
+tap. On the specification's 100 us ramp to 3.3 V in test mode, RESETN therefore
+rises about 0.64 V above the slow-ramp rising trip.
+
+PD high opens the divider (while warm) and unbiases the comparator, the bias
+core and the cold flag, which keeps its state. In the VDDA domain the decision
+is forced high in power-down, so RESETN stays high while VDDA is present and
+falls with the down shifter's default when VDDA is absent. When PD falls, the
+bias restarts and the release logic ignores a low decision for 16 clocks,
+ending early once DEC_L is high at two clock edges in a row. A decision still
+low after 16 clocks asserts RESETN, so a brown-out during power-down is caught
+within 18 clocks of PD's release.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin rows-powerup
+   :end-before: .. end rows-powerup
+
+The rows in the table are: powerup_release, the VDDA at RESETN's first rise
+less the slow-ramp rising trip; powerup_low, the highest RESETN before VDDA
+passes the rising trip; bias_startup, the VDDA at which the bias current reaches
+90% of its settled value; bias_restart, the time from PD's fall to BIAS_OK;
+pd_pulse_high, the lowest RESETN over a PD pulse at 3.3 V and the 16 clocks
+after it; pd_release_low, the clocks from PD's release to RESETN's fall with
+VDDA at 0.9 times the 2.64 V level at -40 C.
+
+8. Area and layout
+==================
+
+estro_comp, estro_ref and estro_div are drawn by ``layout/estro_core.py`` with
+gdstk, and the divider's units are interleaved common-centroid. Each cell
+passed DRC in KLayout and Magic, LVS and the row of its own configuration in
+``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
+``estro_div.toml`` on commit edf9e62. The reference's native grid was reordered
+since (commit e497628), and those runs were not repeated for this datasheet.
+The sizes are the bounding boxes of the drawn GDS in ``build/layout``.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin area
+   :end-before: .. end area
+
+The drawn core exceeds the plan's area goal of 0.02 mm2, and the divider's MIM
+array takes about 60% of its height. The rest of the macro (estro_bias, the
+level shifters, the decoders, the release logic and the wiring between blocks)
+is not drawn yet, so no macro area is given.
+
+.. |comp| image:: estro_comp.png
+   :height: 220px
+.. |ref| image:: estro_ref.png
+   :height: 220px
+.. |div| image:: estro_div.png
+   :height: 220px
+
+The drawn cells are shown below (``make layout-picture``).
+
+=========== =========== ===========
+|comp|      |ref|       |div|
+estro_comp  estro_ref   estro_div
+=========== =========== ===========
+
+9. Production test
+==================
+
+Each part is trimmed at 27 C by a binary search of TRIM on the 2.64 V level in
+test mode, where RESETN carries the raw decision. The same procedure
+(``estro/tester.py``) runs on the transistors in the trim and detect benches
+(``estro/trimbench.py``). Its settings are given in the following table.
+
+====================================== =============================================
+Setting                                Value
+====================================== =============================================
+Temperature                            27 C
+Level                                  LVL 1 (2.64 V)
+Mode                                   TEST high, PD low, CLK held still
+Start of each ramp                     1.03 x 2.64 = 2.719 V, held for 0.1 ms
+End of each ramp                       0.97 x 2.64 = 2.561 V
+Ramp rate                              30 V/s (at most 5.28 ms a ramp)
+Trip read at                           RESETN crossing VCORE/2, ramp stopped there
+Ramps per part                         4, or 5 when the chosen code is 14 or 15
+Ramp time per part                     at most 26.9 ms, settling included
+Residual after trim                    at most half a step (about 0.55%)
+====================================== =============================================
+
+The procedure is as follows.
+
+1. Hold the part at 27 C with VCORE applied, PD low, TEST high, LVL 1 and CLK
+   still.
+2. For the code under test, set TRIM, bring VDDA to 2.719 V and hold it there
+   for 0.1 ms.
+3. Ramp VDDA down at 30 V/s toward 2.561 V and read VDDA where RESETN falls
+   through VCORE/2. A RESETN already low at the start reads as 2.719 V, and one
+   that never falls reads as 2.561 V.
+4. Search the codes in binary order, starting at code 7. Keep the code whose
+   trip is at or above 2.64 V as the upper bound and the other as the lower.
+5. When the bounds are adjacent codes, measure both if not yet measured and keep
+   the one whose trip is nearer 2.64 V, the lower code on an exact tie. A trip
+   that falls from the lower code to the upper one fails the part.
+6. Store the chosen code for TRIM[3:0].
+
+The 30 V/s ramp reads 0.022 to 0.034% below the 1 V/s trip at 27 C
+(``search_lag_pct`` of the trim bench, whole run on commit 8e72fdd), inside the
+0.05% that allows it. The simulated ramps start from VDDA's settled state at
+2.719 V; the settling of the part after the previous ramp is not simulated, and
+the tester should restore 2.719 V before the 0.1 ms hold.
+
+10. Runs behind the figures
+===========================
+
+The runs that give this datasheet's figures are given in the following table.
+Every run is a transistor simulation in ngspice with estro_comp, estro_ref and
+estro_div extracted and the other blocks from their schematics.
+
+=================================== =============================================== ===========
+Figures                             Command                                         Commit
+=================================== =============================================== ===========
+Rows (sections 3 to 7)              ``signoff run signoff/estro.toml``              see table
+Trip by level (section 3)           ``make trim-records``                           c0b4812
+Trip noise (section 4)              ``make noise-record``                           c0b4812
+Detection against slew (section 5)  ``make detect-records``                         c0b4812
+Quiescent and power-down current    ``make iq-records``                             c0b4812
+Area (section 8)                    ``make layout``                                 c0b4812
+Plots                               ``make plots``                                  c0b4812
+=================================== =============================================== ===========
+
+``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run
+and ``make datasheet-records`` writes ``doc/datasheet_records.rst`` from the
+records. Both files are generated and name their run in their first lines.
