@@ -239,10 +239,11 @@ At VDDA 1.8 V every level lies above VDDA, so the decision is low and RESETN
 is asserted. That is a valid state, and the current is given as measured.
 
 In power-down the comparator and the bias are unbiased, and the divider string
-opens only while COLD is clear. COLD powers up set and its latch stays closed
-while PD is high, so a part that powers up with PD high keeps its string
-conducting until PD is first released. Both cases are given below: PD raised
-3 ms after a normal power-up, and PD high from the start.
+opens only while COLD is clear. A part powered down while warm draws 0.2 to
+10 nA at 3.3 V. COLD powers up set, however, and its latch stays closed while
+PD is high, so a part that powers up with PD high keeps its string conducting
+until PD is first released: 0.25 uA at tt and 5.2 uA at ff and 85 C. Both cases
+are given below.
 
 .. include:: datasheet_records.rst
    :start-after: .. begin pd

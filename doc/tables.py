@@ -186,9 +186,9 @@ def results_table(corners, rows, values, statuses):
     return rst_table(["Row", "Limit", *corners, "Status"], lines)
 
 
-def trip_table(runs):
+def trip_table(runs, corners):
     lines = []
-    for corner, temp, found, _ in sorted(runs, key=lambda run: (run[0], run[1])):
+    for corner, temp, found, _ in sorted(runs, key=lambda run: (corners.index(run[0]), run[1])):
         code = found.get("trim_code", [None])[-1]
         cells = []
         for lvl, level in LEVELS.items():
@@ -200,9 +200,9 @@ def trip_table(runs):
     return rst_table(["Corner", "Temp (C)", "TRIM", *[f"{level:.2f} V" for level in LEVELS.values()]], lines)
 
 
-def detect_table(runs):
+def detect_table(runs, corners):
     lines = []
-    for corner, temp, found, folder in sorted(runs, key=lambda run: (run[0], run[1], run[3])):
+    for corner, temp, found, folder in sorted(runs, key=lambda run: (corners.index(run[0]), run[1], run[3])):
         for name in ("trim_code", "static_trip_v", "reset_vdda_v"):
             if name not in found:
                 raise TableError(f"the detect run {folder} printed no {name}")
@@ -237,11 +237,11 @@ def render(run, commit, root=ROOT):
         *block("trips", [
             "The falling trip of each level after the 27 C trim, in volts with its error in percent, is given in",
             f"the following table (slow ramp of 1 V/s, test mode, trim bench of the whole run {source}).",
-        ], trip_table(trims)),
+        ], trip_table(trims, corners)),
         *block("detect", [
             "The static trip and the VDDA at which RESETN falls on the detect bench's falls from 3.3 to 1.0 V",
             f"are given in the following table, each after its own 27 C trim (whole run {source}).",
-        ], detect_table(detects)),
+        ], detect_table(detects, corners)),
     ]
     return "\n".join(parts)
 
@@ -259,9 +259,9 @@ def read_csv(path):
     return rows
 
 
-def number(row, name, digits):
+def number(row, name, digits, scale=1.0):
     try:
-        value = float(row[name])
+        value = scale * float(row[name])
     except (KeyError, TypeError, ValueError):
         raise TableError(f"a record row has no number {name}: {row}") from None
     if not math.isfinite(value):
@@ -281,19 +281,18 @@ def delay_table(rows):
 def iq_table(rows):
     corners = list(dict.fromkeys(row["corner"] for row in rows))
     supplies = sorted({float(row["vdda"]) for row in rows if row["pd"] == "0"})
-    header = ["LVL", "Level (V)"] + [f"{corner} {vdda:g} V" for corner in corners for vdda in supplies]
     lines = []
-    for lvl, level in LEVELS.items():
-        cells = [str(lvl), f"{level:.2f}"]
-        for corner in corners:
+    for corner in corners:
+        for lvl, level in LEVELS.items():
+            cells = [corner, str(lvl), f"{level:.2f}"]
             for vdda in supplies:
                 match = [row for row in rows if row["corner"] == corner and row["pd"] == "0"
                          and int(row["level"]) == lvl and float(row["vdda"]) == vdda]
                 if len(match) != 1:
                     raise TableError(f"{len(match)} iq records for {corner}, LVL {lvl}, {vdda:g} V")
                 cells.append(number(match[0], "ivdda_ua", 3) + " *" * (match[0]["decision"] == "low"))
-        lines.append(cells)
-    return rst_table(header, lines)
+            lines.append(cells)
+    return rst_table(["Corner", "LVL", "Level (V)", *[f"{vdda:g} V" for vdda in supplies]], lines)
 
 
 def pd_table(rows):
@@ -302,10 +301,10 @@ def pd_table(rows):
         if row["pd"] != "1":
             continue
         start = "power-up" if float(row["pd_at_ms"]) == 0 else f"{float(row['pd_at_ms']):g} ms"
-        lines.append([row["corner"], number(row, "vdda", 1), start, row["cold"], number(row, "ivdda_ua", 4)])
+        lines.append([row["corner"], number(row, "vdda", 1), start, row["cold"], number(row, "ivdda_ua", 1, scale=1e3)])
     if not lines:
         raise TableError("no power-down record")
-    return rst_table(["Corner", "VDDA (V)", "PD high from", "COLD", "Current (uA)"], lines)
+    return rst_table(["Corner", "VDDA (V)", "PD high from", "COLD", "Current (nA)"], lines)
 
 
 def noise_table(records, corners):
@@ -376,7 +375,7 @@ def render_records(records, layout=ROOT / "build/layout", root=ROOT):
         *block("trip-records", [
             "The falling trip of each level after the 27 C trim, in volts with its error in percent, is given in",
             f"the following table (``make trim-records``, the trim bench at each corner, commit {commit['trim']}).",
-        ], trip_table(trims)),
+        ], trip_table(trims, corners)),
         *block("delay", [
             "The detection records are given in the following table (``make detect-records``, commit",
             f"{commit['detect']}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",

@@ -72,8 +72,8 @@ def test_unknown_row_in_the_table_fails(tmp_path):
 
 def test_trip_table_needs_every_level(tmp_path):
     found = {"trim_code": [9.0], **{f"trip_lvl{lvl}_v": [level] for lvl, level in tables.LEVELS.items()}}
-    text = tables.trip_table([("tt", 27.0, found, "tt_temp_27")])
+    text = tables.trip_table([("tt", 27.0, found, "tt_temp_27")], ["tt"])
     assert "2.6400 (+0.00)" in text
     del found["trip_lvl3_v"]
     with pytest.raises(tables.TableError):
-        tables.trip_table([("tt", 27.0, found, "tt_temp_27")])
+        tables.trip_table([("tt", 27.0, found, "tt_temp_27")], ["tt"])
