@@ -47,8 +47,8 @@ would lag a fast fall. The cold flag then connects a feed-forward capacitor
 the divider's own ratio, so the tap follows VDDA capacitively. The capacitors
 carry no DC current and leave the static trip unchanged. While warm, both are
 disconnected and their plates are held at a copy of the tap. COLD sets at
--6.5, 8.5 and -22.5 C at tt, ss and ff and clears 3 to 4 K higher (bias bench,
-recorded in the design notes).
+-6.5, 8.5 and -22.5 C at tt, ss and ff and clears 3 to 4 K higher (``make
+bias-bench``, schematics, recorded in the design notes).
 
 The figures in this datasheet come from transistor simulations in ngspice with
 the kit's combined models. In every whole-circuit run estro_comp, estro_ref and
@@ -117,7 +117,8 @@ VCORE/2, after the 27 C trim of section 9 on the same process sample.
 .. figure:: plot_trip.png
 
    Falling trip error after the 27 C trim against temperature, five levels at
-   each corner (``make trim-records``; transistors, core extracted).
+   each corner (``make trim-records``, commit a10d698; transistors, core
+   extracted).
 
 The trip sigma from mismatch at 2.64 V, before trim, is in the first table
 (row trip_sigma, 30 samples at tt). Trip errors after trim over mismatch are not
@@ -132,8 +133,8 @@ T/2. The specification bounds it at the 2.64 V level, where it is judged on slow
 ramps at every corner. At the other levels it scales with T/2, so the 1.92 V
 level has about 8/11 of the 2.64 V figure. Its rising and falling trips at ss
 and -40 C, untrimmed and on a 20 V/s ramp, are 1.917 and 1.891 V, 26 mV apart
-(``make crossings``, low-supply run, commit edf9e62, recorded in the design
-notes). The hysteresis of the other levels is not recorded in this datasheet.
+(``make crossings``, low-supply run, commit edf9e62, transistors with the core
+extracted, recorded in the design notes). The hysteresis of the other levels is not recorded in this datasheet.
 
 .. include:: datasheet_results.rst
    :start-after: .. begin rows-hysteresis
@@ -181,7 +182,7 @@ trip on falls from 3.6 V.
    :end-before: .. end detect
 
 Falls of 10 ms to 10 us (0.23 to 230 V/ms) were recorded at each corner's own
-temperature and at tt at -40 and 85 C. Each run also reads the static trip on a
+temperature, and at tt also at -40 and 85 C. Each run also reads the static trip on a
 1 V/s ramp, which stands for the slowest supply.
 
 .. include:: datasheet_records.rst
@@ -191,20 +192,22 @@ temperature and at tt at -40 and 85 C. Each run also reads the static trip on a
 .. figure:: plot_delay.png
 
    VDDA at RESETN's fall (the static trip at 0.001 V/ms) and delay from the
-   2.64 V crossing against the slew of VDDA (``make detect-records``;
-   transistors, core extracted).
+   2.64 V crossing against the slew of VDDA (``make detect-records``, commits
+   c0b4812 and 9337ca2; transistors, core extracted).
 
 Up to a few V/ms RESETN falls within about 15 mV of the static trip. On the
 specification's 100 us fall (23 V/ms) it falls 13 to 69 mV below the static
 trip, and the delay from the level is 1.5 to 3.1 us. On faster falls the
-comparator's and shifters' delay of about 2 to 3 us in weak inversion
-dominates, so VDDA at RESETN's fall drops to 2.40 to 2.47 V at 100 V/ms and to
+comparator's and shifters' delay of about 1.5 to 3 us in weak inversion
+dominates, so VDDA at RESETN's fall drops to 2.40 to 2.50 V at 100 V/ms and to
 1.97 to 2.23 V at 230 V/ms, and the stretch row detection_fast (the 10 us fall
-at -40 C) is not met. At -40 C the capacitive divider makes the tap lead
-slightly, so at ss_cold RESETN falls 7 to 8 mV above the static trip on slow
-falls. Where the trimmed static trip lies above 2.64 V (ff_hot at 85 C) the
-delay from the level is negative. The Verilog-A model's curves of delay
-against slew are not shown yet.
+at -40 C) is not met. At tt the cold divider makes -40 C the best case on fast
+falls: at 100 V/ms RESETN falls at 2.50 V at -40 C against 2.40 and 2.44 V at
+27 and 85 C. At ss_cold the tap leads slightly, so RESETN falls 7 to 8 mV above
+the static trip on slow falls. Where the trimmed static trip lies above
+2.64 V (tt and ff_hot at 85 C) the delay from the level is negative on the
+slowest fall. The Verilog-A model's curves of delay against slew are not shown
+yet.
 
 6. Quiescent current
 ====================
@@ -227,13 +230,13 @@ ss and 27 C, which needs 150 to 300 nA.
    :end-before: .. end iq
 
 At the skewed corners sf and fs at 27 C, the current on the 2.64 V level at
-3.3 V is 1.74 and 3.72 uA (``make crossings``, commit edf9e62, recorded in the
-design notes). Its cause at fs has not been analysed here.
+3.3 V is 1.74 and 3.72 uA (``make crossings``, commit edf9e62, transistors with
+the core extracted, recorded in the design notes). Its cause at fs has not been analysed here.
 
 .. figure:: plot_iq.png
 
    Quiescent VDDA current against VDDA at each level and corner
-   (``make iq-records``; transistors, core extracted).
+   (``make iq-records``, commit 698ae29; transistors, core extracted).
 
 At VDDA 1.8 V every level lies above VDDA, so the decision is low and RESETN
 is asserted. That is a valid state, and the current is given as measured.
@@ -367,17 +370,22 @@ The runs that give this datasheet's figures are given in the following table.
 Every run is a transistor simulation in ngspice with estro_comp, estro_ref and
 estro_div extracted and the other blocks from their schematics.
 
-=================================== =============================================== ===========
-Figures                             Command                                         Commit
-=================================== =============================================== ===========
-Rows (sections 3 to 7)              ``signoff run signoff/estro.toml``              see table
-Trip by level (section 3)           ``make trim-records``                           c0b4812
-Trip noise (section 4)              ``make noise-record``                           c0b4812
-Detection against slew (section 5)  ``make detect-records``                         c0b4812
-Quiescent and power-down current    ``make iq-records``                             c0b4812
-Area (section 8)                    ``make layout``                                 c0b4812
-Plots                               ``make plots``                                  c0b4812
-=================================== =============================================== ===========
+=================================== ============================== ========================
+Figures                             Command                        Commit
+=================================== ============================== ========================
+Rows (sections 3 to 7)              ``signoff run`` (whole run)    named in each table
+Trip by level (section 3)           ``make trim-records``          a10d698
+Trip noise (section 4)              ``make noise-record``          c0b4812
+Detection against slew (section 5)  ``make detect-records``        c0b4812, 9337ca2 (tt at
+                                                                   -40 and 85 C)
+Quiescent and power-down current    ``make iq-records``            698ae29
+Area (section 8)                    ``make datasheet-records``     named in its table
+Plots                               ``make plots``                 those of their records
+=================================== ============================== ========================
+
+The circuits, layouts and benches that these runs simulate did not change
+between commits c0b4812 and 9337ca2, which added only the datasheet's own
+benches, scripts and documents.
 
 ``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run
 and ``make datasheet-records`` writes ``doc/datasheet_records.rst`` from the

@@ -106,7 +106,7 @@ pd_release_low  at most 18 clocks 15.4    15.6    15.5    met
 .. begin trips
 
 The falling trip of each level at each corner and temperature is not given by level in the project's
-results of that run. The trim records of section 3 give it on the present circuit.
+results of that run. The trim records below give it on the present circuit.
 
 .. end trips
 

@@ -622,7 +622,8 @@ level at VDDA 1.8, 3.3 and 3.6 V, and PD high at 3.3 V, through
 ``records/datasheet.toml``), ``make noise-record`` (the trip-noise estimate of
 ``benches/noise.sp``) and ``make trim-records`` (the trim bench). ``python3
 doc/tables.py records`` writes their tables to ``doc/datasheet_records.rst``,
-with each record's commit. The first records are on commit c0b4812.
+with each record's commit. The records were made on commits c0b4812 to 9337ca2,
+which differ only in these records' own benches, scripts and documents.
 
 Failures met while making them:
 
@@ -640,3 +641,12 @@ Failures met while making them:
   (the divider's PD and plate switches, bias devices, the down shifter's input),
   while the spectra stay finite. The noise post script lists them, and the
   datasheet says the estimate lacks their channel noise.
+
+Seen in the records, not changed:
+
+* A part that powers up with PD high keeps its divider string conducting,
+  because COLD powers up set and its latch stays closed while PD_H is high,
+  and the string opens in power-down only while COLD is clear. At 3.3 V on the
+  2.64 V level it draws 252 nA at tt and 5.19 uA at ff and 85 C, against 0.19
+  and 9.8 nA when PD rises 3 ms after a normal power-up (``make iq-records``,
+  commit 698ae29). The datasheet gives both.

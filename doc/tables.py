@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/estro.limits.toml", "signoff/estro.toml")
 LEVELS = {0: 2.88, 1: 2.64, 2: 2.40, 3: 2.16, 4: 1.92}
+EXTRACTED = "transistors with estro_comp, estro_ref and estro_div extracted"
 SUBSETS = {
     "hysteresis": ("The hysteresis row", ["hysteresis"]),
     "detection": ("The detection rows", ["detection", "detection_warm", "detection_fast", "early_trip"]),
@@ -374,17 +375,18 @@ def render_records(records, layout=ROOT / "build/layout", root=ROOT):
         "",
         *block("trip-records", [
             "The falling trip of each level after the 27 C trim, in volts with its error in percent, is given in",
-            f"the following table (``make trim-records``, the trim bench at each corner, commit {commit['trim']}).",
+            f"the following table (``make trim-records``, the trim bench at each corner, commit {commit['trim']},",
+            f"{EXTRACTED}).",
         ], trip_table(trims, corners)),
         *block("delay", [
             "The detection records are given in the following table (``make detect-records``, commit",
-            f"{commit['detect']}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",
+            f"{commit['detect']}, {EXTRACTED}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",
             "falls from 3.3 to 1.0 V. The delay runs from VDDA crossing 2.64 V to RESETN's fall, and is",
             "negative where RESETN falls first.",
         ], delay_table(detect)),
         *block("iq", [
             "The quiescent VDDA current in uA with PD low, at TRIM 8 and in normal mode, is given in the",
-            f"following table (``make iq-records``, commit {commit['iq']}). A star marks a low decision (RESETN",
+            f"following table (``make iq-records``, commit {commit['iq']}, {EXTRACTED}). A star marks a low decision (RESETN",
             "asserted), because VDDA is below the level.",
         ], iq_table(iq)),
         *block("pd", [
@@ -392,7 +394,8 @@ def render_records(records, layout=ROOT / "build/layout", root=ROOT):
             "power-up in power-down) is given in the following table (same run).",
         ], pd_table(iq)),
         *block("noise", [
-            f"The noise estimate is given in the following table (``make noise-record``, commit {commit['noise']}).",
+            "The noise estimate is given in the following table (``make noise-record``, commit",
+            f"{commit['noise']}, {EXTRACTED}).",
             "Densities are in uV per root hertz referred to VDDA, and the last column counts the devices to",
             "which the kit gives negative or nan noise.",
         ], noise_table(records, corners)),
