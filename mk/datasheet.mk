@@ -9,7 +9,7 @@ DETECT_FALLS  := 10m,1m,100u,23u,10u
 SHEET_RECORDS := records/datasheet.toml
 COMMIT         = $(shell git rev-parse --short HEAD)
 
-.PHONY: detect-records iq-records noise-record trim-records datasheet-records datasheet-tables plots
+.PHONY: detect-records iq-records noise-record trim-records hyst-records datasheet-records datasheet-tables plots
 
 # ------------------------------------------------------------------------------
 # Detection against slew
@@ -88,3 +88,19 @@ MATPLOTLIB := 3.11.2
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib==$(MATPLOTLIB)
 	$(PYTHON) doc/plots.py
+
+# ------------------------------------------------------------------------------
+# Hysteresis at every level
+# ------------------------------------------------------------------------------
+# One run per corner; the three run side by side
+hyst-records: rtl layout
+	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/hyst.commit
+	@for entry in $(SHEET_CORNERS); do \
+	  corner=$${entry%%:*}; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) hystlevels --corner $$corner -j 1 --out $(SHEET_OUT)/hyst_$$corner \
+	    > $(SHEET_OUT)/hyst_$$corner.log 2>&1 & \
+	done; wait
+	@for entry in $(SHEET_CORNERS); do corner=$${entry%%:*}; echo "== hyst $$corner"; \
+	  grep -E "^hystlevels " $(SHEET_OUT)/hyst_$$corner.log || { tail -3 $(SHEET_OUT)/hyst_$$corner.log; exit 1; }; \
+	done | tee $(SHEET_OUT)/hyst.txt
