@@ -131,14 +131,18 @@ The comparator adds a PTAT sink current to the winning side of its input stage,
 so the rising trip lies above the falling one by the input hysteresis times
 T/2. The specification bounds it at the 2.64 V level, where it is judged on slow
 ramps at every corner. At the other levels it scales with T/2, so the 1.92 V
-level has about 8/11 of the 2.64 V figure. Its rising and falling trips at ss
-and -40 C, untrimmed and on a 20 V/s ramp, are 1.917 and 1.891 V, 26 mV apart
-(``make crossings``, low-supply run, commit edf9e62, transistors with the core
-extracted, recorded in the design notes). The hysteresis of the other levels is not recorded in this datasheet.
+level has about 8/11 of the 2.64 V figure.
 
 .. include:: datasheet_results.rst
    :start-after: .. begin rows-hysteresis
    :end-before: .. end rows-hysteresis
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin hyst-levels
+   :end-before: .. end hyst-levels
+
+At ss_cold the 1.92 V level reads 27 mV, under the 30 mV that the specification
+sets for the 2.64 V level alone.
 
 The trip's noise is an estimate, because ngspice has no periodic noise analysis
 and its devices are silent in transient runs. ``benches/noise.sp`` sets VDDA at
@@ -375,6 +379,7 @@ Figures                             Command                        Commit
 =================================== ============================== ========================
 Rows (sections 3 to 7)              ``signoff run`` (whole run)    named in each table
 Trip by level (section 3)           ``make trim-records``          a10d698
+Hysteresis by level (section 4)     ``make hyst-records``          a6b765a
 Trip noise (section 4)              ``make noise-record``          c0b4812
 Detection against slew (section 5)  ``make detect-records``        c0b4812, 9337ca2 (tt at
                                                                    -40 and 85 C)
@@ -384,7 +389,7 @@ Plots                               ``make plots``                 those of thei
 =================================== ============================== ========================
 
 The circuits, layouts and benches that these runs simulate did not change
-between commits c0b4812 and 9337ca2, which added only the datasheet's own
+between commits c0b4812 and a6b765a, which added only the datasheet's own
 benches, scripts and documents.
 
 ``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run

@@ -620,9 +620,10 @@ time at tt, ss_cold and ff_hot, into ``build/records``: ``make detect-records``
 (falls of 10 ms to 10 us after each run's own trim), ``make iq-records`` (every
 level at VDDA 1.8, 3.3 and 3.6 V, and PD high at 3.3 V, through
 ``records/datasheet.toml``), ``make noise-record`` (the trip-noise estimate of
-``benches/noise.sp``) and ``make trim-records`` (the trim bench). ``python3
-doc/tables.py records`` writes their tables to ``doc/datasheet_records.rst``,
-with each record's commit. The records were made on commits c0b4812 to 9337ca2,
+``benches/noise.sp``), ``make trim-records`` (the trim bench) and ``make
+hyst-records`` (falling and rising trips at every level,
+``estro/hystlevels.py``). ``python3 doc/tables.py records`` writes their
+tables to ``doc/datasheet_records.rst``, with each record's commit. The records were made on commits c0b4812 to a6b765a,
 which differ only in these records' own benches, scripts and documents.
 
 Failures met while making them:

@@ -358,13 +358,27 @@ def record_commit(records, kind):
     return commit
 
 
+def hyst_table(runs, corners):
+    lines = []
+    for corner, temp, found, folder in sorted(runs, key=lambda run: (corners.index(run[0]), run[1])):
+        cells = [corner, f"{temp:g}"]
+        for lvl in LEVELS:
+            names = [f"fall_lvl{lvl}_v", f"rise_lvl{lvl}_v", f"hyst_lvl{lvl}_mv"]
+            if missing := [name for name in names if name not in found]:
+                raise TableError(f"the hysteresis run {folder} printed no {missing[0]}")
+            cells.append(f"{found[names[2]][-1]:.1f}")
+        lines.append(cells)
+    return rst_table(["Corner", "Temp (C)", *[f"{level:.2f} V" for level in LEVELS.values()]], lines)
+
+
 def render_records(records, layout=ROOT / "build/layout", root=ROOT):
     drawn = git_commit(root)
     corners, _ = load_rows(root)
     corners = [corner for corner in corners if corner in ("tt", "ss_cold", "ff_hot")]
     iq = read_csv(records / "iq.csv")
     detect = read_csv(records / "detect.csv")
-    commit = {kind: record_commit(records, kind) for kind in ("trim", "noise")}
+    commit = {kind: record_commit(records, kind) for kind in ("trim", "noise", "hyst")}
+    hysts = [run for corner in corners for run in bench_runs(records / f"hyst_{corner}", "hystlevels", corners)]
     commit |= {kind: " and ".join(sorted({row["commit"] for row in rows})) for kind, rows in
                (("detect", detect), ("iq", iq))}
     trims = [run for corner in corners for run in bench_runs(records / f"trim_{corner}", "trim", corners)]
@@ -378,6 +392,10 @@ def render_records(records, layout=ROOT / "build/layout", root=ROOT):
             f"the following table (``make trim-records``, the trim bench at each corner, commit {commit['trim']},",
             f"{EXTRACTED}).",
         ], trip_table(trims, corners)),
+        *block("hyst-levels", [
+            "The hysteresis in mV at every level, untrimmed (TRIM 8) on ramps of 1 V/s down and up, is given in the",
+            f"following table (``make hyst-records``, commit {commit['hyst']}, {EXTRACTED}).",
+        ], hyst_table(hysts, corners)),
         *block("delay", [
             "The detection records are given in the following table (``make detect-records``, commit",
             f"{commit['detect']}, {EXTRACTED}). Each run makes its own 27 C trim search, reads the static trip at 1 V/s and then",
