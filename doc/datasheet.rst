@@ -164,8 +164,8 @@ somewhat low.
    :end-before: .. end noise
 
 The estimated trip noise, 0.67 to 0.84 mV rms referred to VDDA, is small
-against the hysteresis of 37 to 59 mV, so a slow supply does not chatter RESETN
-at the trip.
+against the 37 to 59 mV of hysteresis at the 2.64 V level, so a slow supply does
+not chatter RESETN at the trip.
 
 5. Detection delay
 ==================
@@ -186,8 +186,8 @@ trip on falls from 3.6 V.
    :end-before: .. end detect
 
 Falls of 10 ms to 10 us (0.23 to 230 V/ms) were recorded at each corner's own
-temperature, and at tt also at -40 and 85 C. Each run also reads the static trip on a
-1 V/s ramp, which stands for the slowest supply.
+temperature, and at tt also at -40 and 85 C. Each run also reads the static
+trip on a 1 V/s ramp, which stands for the slowest supply.
 
 .. include:: datasheet_records.rst
    :start-after: .. begin delay
@@ -235,7 +235,8 @@ ss and 27 C, which needs 150 to 300 nA.
 
 At the skewed corners sf and fs at 27 C, the current on the 2.64 V level at
 3.3 V is 1.74 and 3.72 uA (``make crossings``, commit edf9e62, transistors with
-the core extracted, recorded in the design notes). Its cause at fs has not been analysed here.
+the core extracted, recorded in the design notes). The cause of the rise at fs
+has not been analysed.
 
 .. figure:: plot_iq.png
 
@@ -246,11 +247,11 @@ At VDDA 1.8 V every level lies above VDDA, so the decision is low and RESETN
 is asserted. That is a valid state, and the current is given as measured.
 
 In power-down the comparator and the bias are unbiased, and the divider string
-opens only while COLD is clear. A part powered down while warm draws 0.2 to
-10 nA at 3.3 V. COLD powers up set, however, and its latch stays closed while
-PD is high, so a part that powers up with PD high keeps its string conducting
-until PD is first released: 0.25 uA at tt and 5.2 uA at ff and 85 C. Both cases
-are given below.
+opens only while COLD is clear. A settled part that is powered down draws 0.2
+to 10 nA at 3.3 V at the three corners. COLD powers up set, however, and its
+latch stays closed while PD is high, so a part that powers up with PD high keeps
+its string conducting until PD is first released. It then draws 0.25 uA at tt
+and 5.2 uA at ff and 85 C. Both cases are given below.
 
 .. include:: datasheet_records.rst
    :start-after: .. begin pd
@@ -280,13 +281,19 @@ within 18 clocks of PD's release.
    :start-after: .. begin rows-powerup
    :end-before: .. end rows-powerup
 
-The rows in the table are: powerup_release, the VDDA at RESETN's first rise
-less the slow-ramp rising trip; powerup_low, the highest RESETN before VDDA
-passes the rising trip; bias_startup, the VDDA at which the bias current reaches
-90% of its settled value; bias_restart, the time from PD's fall to BIAS_OK;
-pd_pulse_high, the lowest RESETN over a PD pulse at 3.3 V and the 16 clocks
-after it; pd_release_low, the clocks from PD's release to RESETN's fall with
-VDDA at 0.9 times the 2.64 V level at -40 C.
+The figures of these rows are defined in the following table.
+
+=============== ====================================================================
+Row             Figure
+=============== ====================================================================
+powerup_release VDDA at RESETN's first rise less the slow-ramp rising trip
+powerup_low     Highest RESETN before VDDA passes the rising trip
+bias_startup    VDDA at which the bias current reaches 90% of its settled value
+bias_restart    Time from PD's fall to BIAS_OK, at a steady VDDA
+pd_pulse_high   Lowest RESETN over a PD pulse at 3.3 V and the 16 clocks after it
+pd_release_low  Clocks from PD's release to RESETN's fall, VDDA at 0.9 times the
+                2.64 V level, -40 C
+=============== ====================================================================
 
 8. Area and layout
 ==================
@@ -303,8 +310,8 @@ The sizes are the bounding boxes of the drawn GDS in ``build/layout``.
    :start-after: .. begin area
    :end-before: .. end area
 
-The drawn core exceeds the plan's area goal of 0.02 mm2, and the divider's MIM
-array takes about 60% of its height. The rest of the macro (estro_bias, the
+The drawn core takes about 0.026 mm2, over the plan's area goal of 0.02 mm2,
+and the divider's MIM array takes about 60% of the divider's height. The rest of the macro (estro_bias, the
 level shifters, the decoders, the release logic and the wiring between blocks)
 is not drawn yet, so no macro area is given.
 
@@ -364,8 +371,8 @@ The procedure is as follows.
 The 30 V/s ramp reads 0.022 to 0.034% below the 1 V/s trip at 27 C
 (``search_lag_pct`` of the trim bench, whole run on commit 8e72fdd), inside the
 0.05% that allows it. The simulated ramps start from VDDA's settled state at
-2.719 V; the settling of the part after the previous ramp is not simulated, and
-the tester should restore 2.719 V before the 0.1 ms hold.
+2.719 V, so the part's settling after the previous ramp is not simulated. The
+tester should restore 2.719 V before the 0.1 ms hold.
 
 10. Runs behind the figures
 ===========================
@@ -392,6 +399,7 @@ The circuits, layouts and benches that these runs simulate did not change
 between commits c0b4812 and a6b765a, which added only the datasheet's own
 benches, scripts and documents.
 
-``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run
+``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run,
 and ``make datasheet-records`` writes ``doc/datasheet_records.rst`` from the
-records. Both files are generated and name their run in their first lines.
+records. Until the next whole run, ``doc/datasheet_results.rst`` holds figures
+typed in from the whole run on commit 8e72fdd, and says so.

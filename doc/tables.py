@@ -343,7 +343,7 @@ def area_table(layout):
         area = (right - left) * (top - bottom)
         total += area
         lines.append([cell, f"{right - left:.2f} x {top - bottom:.2f}", f"{area:.0f}"])
-    lines.append(["core", "", f"{total:.0f}"])
+    lines.append(["core, the sum", "", f"{total:.0f}"])
     return rst_table(["Cell", "Size (um)", "Area (um2)"], lines)
 
 
