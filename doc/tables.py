@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# tables.py  Datasheet result tables from a whole sign-off run
+# tables.py  Datasheet tables from a whole run and the records
 # ------------------------------------------------------------------------------
 """Usage: python3 doc/tables.py results [--commit HASH] [--run build/signoff/estro] [--out FILE]
        python3 doc/tables.py records [--records build/records] [--out FILE]"""
