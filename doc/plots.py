@@ -2,11 +2,12 @@
 # ------------------------------------------------------------------------------
 # plots.py  Datasheet plots from the records
 # ------------------------------------------------------------------------------
-"""Usage: python3 doc/plots.py [--records build/records] [--trim RUN ... --trim-commit HASH] [--model-detect CSV]"""
+"""Usage: python3 doc/plots.py [--records build/records] [--trim RUN ... --trim-commit HASH] [--model DIR --model-commit HASH]"""
 import argparse
 import csv
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -47,8 +48,9 @@ def axes(title, xlabel, ylabel):
 
 
 def save(figure, name, caption):
-    figure.text(0.01, 0.01, caption, fontsize=5.5, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(caption, 105)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=5.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.02 + 0.025 * len(lines), 1, 1))
     path = ROOT / "doc" / name
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -98,11 +100,11 @@ def plot_trip(points, caption):
 # ------------------------------------------------------------------------------
 # Detection delay against slew
 # ------------------------------------------------------------------------------
-def plot_delay(rows, caption, model=None, columns=("slew_v_per_ms", "delay_us"), scale=(1.0, 1.0)):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(4.6, 4.6), dpi=100, sharex=True)
+def plot_delay(rows, caption, model=None):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(4.6, 4.8), dpi=100, sharex=True)
     upper.set_title("Detection, 2.64 V level, falls from 3.3 to 1.0 V", fontsize=9)
     upper.set_ylabel("VDDA at RESETN's fall (V)", fontsize=8)
-    lower.set_ylabel("Delay from 2.64 V (us)", fontsize=8)
+    lower.set_ylabel("Delay after the static trip (us)", fontsize=8)
     lower.set_xlabel("VDDA slew (V/ms)", fontsize=8)
     for axis in (upper, lower):
         axis.tick_params(labelsize=7)
@@ -115,8 +117,8 @@ def plot_delay(rows, caption, model=None, columns=("slew_v_per_ms", "delay_us"),
     others = iter(OTHER_TEMPS)
     home = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 85.0}
     for corner, temp in points:
-        chosen = sorted((float(row["slew_v_per_ms"]), float(row["reset_vdda_v"]), float(row["delay_us"]),
-                         float(row["static_trip_v"]))
+        chosen = sorted((float(row["slew_v_per_ms"]), float(row["reset_vdda_v"]),
+                         float(row["delay_from_static_us"]), float(row["static_trip_v"]))
                         for row in rows if row["corner"] == corner and float(row["temp"]) == temp)
         colour, marker = STYLE[corner] if home.get(corner) == temp else next(others)
         slews, volts, delays, statics = zip(*chosen)
@@ -125,17 +127,20 @@ def plot_delay(rows, caption, model=None, columns=("slew_v_per_ms", "delay_us"),
         upper.plot((1e-3, *slews), (statics[0], *volts), color=colour, marker=marker, markersize=4,
                    linewidth=0.8, label=f"{corner}, {temp:g} C")
         lower.plot(slews, delays, color=colour, marker=marker, markersize=4, linewidth=0.8)
-    if model:
-        for corner in CORNERS:
-            chosen = sorted((scale[0] * float(row[columns[0]]), scale[1] * float(row[columns[1]]))
-                            for row in model if row.get("corner") == corner)
-            if chosen:
-                lower.plot(*zip(*chosen), color=STYLE[corner][0], linestyle=":", linewidth=1.0,
-                           label=f"{corner}, model")
+
+        # the model fitted at the same corner, at the same temperature
+        if model:
+            curve = sorted((1e-3 * float(row["rate_v_per_s"]), float(row["trip_v"]), float(row["delay_us"]))
+                           for row in model
+                           if row["corner"] == corner and float(row["temp_c"]) == temp)
+            if not curve:
+                raise PlotError(f"the model records hold no {corner} run at {temp:g} C")
+            rates, trips, model_delays = zip(*curve)
+            upper.plot(rates, trips, color=colour, linestyle=":", linewidth=1.0)
+            fast = [(rate, delay) for rate, delay in zip(rates, model_delays) if rate >= 1.0]
+            lower.plot(*zip(*fast), color=colour, linestyle=":", linewidth=1.0)
     lower.set_yscale("symlog", linthresh=1.0)
-    upper.legend(fontsize=6, title="transistors", title_fontsize=6)
-    if model:
-        lower.legend(fontsize=6)
+    upper.legend(fontsize=6, title="transistors; model dotted" if model else "transistors", title_fontsize=6)
     save(figure, "plot_delay.png", caption)
 
 
@@ -162,12 +167,13 @@ def main():
     parser.add_argument("--records", type=Path, default=ROOT / "build/records")
     parser.add_argument("--trim", type=Path, nargs="+", help="run folders that hold spec/trim")
     parser.add_argument("--trim-commit", help="commit of the runs given by --trim")
-    parser.add_argument("--model-detect", type=Path, help="the model's delay against slew, as CSV with a corner column")
-    parser.add_argument("--model-columns", nargs=2, default=["slew_v_per_ms", "delay_us"], metavar=("SLEW", "DELAY"))
-    parser.add_argument("--model-scale", nargs=2, type=float, default=[1.0, 1.0], metavar=("TO_V_PER_MS", "TO_US"))
+    parser.add_argument("--model", type=Path, help="folder of the model records (CORNER_rate.csv)")
+    parser.add_argument("--model-commit", help="commit of the model records")
     args = parser.parse_args()
     if args.trim and not args.trim_commit:
         sys.exit("error: --trim needs --trim-commit")
+    if args.model and not args.model_commit:
+        sys.exit("error: --model needs --model-commit")
 
     def source(kind, rows=None):
         if rows is None:
@@ -183,10 +189,13 @@ def main():
         trims = args.trim or [args.records / f"trim_{corner}" for corner in CORNERS]
         plot_trip(trim_points(trims), f"signoff sim trim on commit {args.trim_commit}; transistors, core extracted"
                   if args.trim else source("trim"))
-        model = read_csv(args.model_detect) if args.model_detect else None
+        model = [row for corner in CORNERS for row in read_csv(args.model / f"{corner}_rate.csv")] \
+            if args.model else None
         detect, iq = read_csv(args.records / "detect.csv"), read_csv(args.records / "iq.csv")
-        plot_delay(detect, source("detect", detect) + "; model dotted" * bool(model), model,
-                   args.model_columns, args.model_scale)
+        caption = source("detect", detect)
+        if model:
+            caption += f"; model: make model-records on commit {args.model_commit}"
+        plot_delay(detect, caption, model)
         plot_iq(iq, source("iq", iq))
     except (PlotError, OSError, KeyError, ValueError) as error:
         sys.exit(f"error: {error}")

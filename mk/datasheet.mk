@@ -87,7 +87,7 @@ MATPLOTLIB := 3.11.2
 
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib==$(MATPLOTLIB)
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(if $(MODEL_COMMIT),--model build/records/model --model-commit $(MODEL_COMMIT))
 
 # ------------------------------------------------------------------------------
 # Hysteresis at every level
