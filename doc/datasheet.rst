@@ -53,9 +53,12 @@ bias-bench``, schematics, recorded in the design notes).
 The figures in this datasheet come from transistor simulations in ngspice with
 the kit's combined models. In every whole-circuit run estro_comp, estro_ref and
 estro_div are simulated from their extracted layouts (capacitance only), and
-the other blocks from their schematics with estimated wire loads. No figure
-here comes from the Verilog-A model. Each table names the command and the
-commit of its run, and section 10 lists them.
+the other blocks from their schematics with estimated wire loads. The dotted
+curves of the detection plot in section 5 and the model columns of section 9
+come from the Verilog-A model (``models/estro.va``), fitted at each corner from
+block simulations of the same netlists. Every other figure is a transistor
+figure. Each table names the command and the commit of its run, and section 10
+lists them.
 
 2. Pins
 =======
@@ -195,9 +198,11 @@ trip on a 1 V/s ramp, which stands for the slowest supply.
 
 .. figure:: plot_delay.png
 
-   VDDA at RESETN's fall (the static trip at 0.001 V/ms) and delay from the
-   2.64 V crossing against the slew of VDDA (``make detect-records``, commits
-   c0b4812 and 9337ca2; transistors, core extracted).
+   VDDA at RESETN's fall (the static trip at 0.001 V/ms) and delay after the
+   static trip against the slew of VDDA. Points: ``make detect-records``,
+   commits c0b4812 and 9337ca2, transistors with the core extracted. Dotted:
+   ``make model-records``, commit b8dc9d4, the Verilog-A model fitted at the
+   same corner and run at the same temperature and trim code.
 
 Up to a few V/ms RESETN falls within about 15 mV of the static trip. On the
 specification's 100 us fall (23 V/ms) it falls 13 to 69 mV below the static
@@ -210,8 +215,15 @@ falls: at 100 V/ms RESETN falls at 2.50 V at -40 C against 2.40 and 2.44 V at
 27 and 85 C. At ss_cold the tap leads slightly, so RESETN falls 7 to 8 mV above
 the static trip on slow falls. Where the trimmed static trip lies above
 2.64 V (tt and ff_hot at 85 C) the delay from the level is negative on the
-slowest fall. The Verilog-A model's curves of delay against slew are not shown
-yet.
+slowest fall.
+
+The Verilog-A model (dotted) gives the same shape. On the 100 us fall
+(23 V/ms) its VDDA at RESETN's fall lies within 6 mV of the transistors' at 27
+and 85 C and 13 to 21 mV above it at -40 C. At 100 V/ms it reads 31 to 61 mV
+below the transistors warm, because its comparator delay is fitted at one input
+slope and does not shorten with overdrive, and between 4 mV below and 38 mV
+above them at -40 C. Below 1 V/ms the model's delay is under its resolution of
+about 0.1 mV of VDDA, so the lower panel shows it from 1 V/ms up.
 
 6. Quiescent current
 ====================
@@ -335,7 +347,9 @@ estro_comp  estro_ref   estro_div
 Each part is trimmed at 27 C by a binary search of TRIM on the 2.64 V level in
 test mode, where RESETN carries the raw decision. The same procedure
 (``estro/tester.py``) runs on the transistors in the trim and detect benches
-(``estro/trimbench.py``). Its settings are given in the following table.
+(``estro/trimbench.py``) and on the Verilog-A model, through one interface that
+gives the falling trip of a code on a ramp. Its settings are given in the
+following table.
 
 ====================================== =============================================
 Setting                                Value
@@ -374,12 +388,32 @@ The 30 V/s ramp reads 0.022 to 0.034% below the 1 V/s trip at 27 C
 2.719 V, so the part's settling after the previous ramp is not simulated. The
 tester should restore 2.719 V before the 0.1 ms hold.
 
+The search was run on both the model fitted at each corner and the
+transistors (``make tester-records``, commit b8dc9d4). The codes and the trips
+at the chosen code are given in the following table.
+
+=========== ============ ============ =================== =================
+Corner       Model code   Transistor   Model trip at the   Transistor trip
+                          code         code (V)            at the code (V)
+=========== ============ ============ =================== =================
+tt           9            9            2.63658             2.63676
+ss_cold      9            9            2.65125             2.65091
+ff_hot       10           10           2.64471             2.64610
+=========== ============ ============ =================== =================
+
+Both searches choose the same code at every corner, and the trips of every
+code that both measured agree within 2.3 mV. The model's trim law has one step
+for every code, while the segments' steps at VREF vary by up to 0.3 mV at ss,
+and the ff model carries its 85 C comparator offset to 27 C, which accounts for
+the largest differences.
+
 10. Runs behind the figures
 ===========================
 
 The runs that give this datasheet's figures are given in the following table.
 Every run is a transistor simulation in ngspice with estro_comp, estro_ref and
-estro_div extracted and the other blocks from their schematics.
+estro_div extracted and the other blocks from their schematics, except the
+model records, which run the Verilog-A model fitted from such simulations.
 
 =================================== ============================== ========================
 Figures                             Command                        Commit
@@ -391,6 +425,8 @@ Trip noise (section 4)              ``make noise-record``          c0b4812
 Detection against slew (section 5)  ``make detect-records``        c0b4812, 9337ca2 (tt at
                                                                    -40 and 85 C)
 Quiescent and power-down current    ``make iq-records``            698ae29
+Model curves (section 5)            ``make model-records``         b8dc9d4
+Tester on both rigs (section 9)     ``make tester-records``        b8dc9d4
 Area (section 8)                    ``make datasheet-records``     named in its table
 Plots                               ``make plots``                 those of their records
 =================================== ============================== ========================
