@@ -43,6 +43,7 @@ Vdec  dec_src  0 pwl(0 0 {t_up} 0 {t_up+edge} {vcore}
 +                    {t_back} 0 {t_back+edge} {vcore}
 +                    {t_bias} {vcore} {t_bias+edge} 0
 +                    {t_ok} 0 {t_ok+edge} {vcore})
+Vok   ok_src   0 pwl(0 0 {t_up} 0 {t_up+edge} {vcore})
 Vtest test_src 0 pwl(0 {vcore} {t_test} {vcore} {t_test+edge} 0)
 Vpd   pd_src   0 pwl(0 {vcore} 20u {vcore} {20u+edge} 0
 +                    {t_pd} 0 {t_pd+edge} {vcore}
@@ -52,6 +53,7 @@ Xclk_drv  clk_src  vss vss vcore vcore clk   sky130_fd_sc_hd__buf_1
 Xdec_drv  dec_src  vss vss vcore vcore dec_l sky130_fd_sc_hd__buf_1
 Xtest_drv test_src vss vss vcore vcore test  sky130_fd_sc_hd__buf_1
 Xpd_drv   pd_src   vss vss vcore vcore pd    sky130_fd_sc_hd__buf_1
+Xok_drv   ok_src   vss vss vcore vcore ok    sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Release logic in Icarus
@@ -59,11 +61,11 @@ Xpd_drv   pd_src   vss vss vcore vcore pd    sky130_fd_sc_hd__buf_1
 
 * A single threshold avoids the bridge's unknown band, which Verilog would
 * take as two rising edges of CLK
-Abridge_in [clk dec_l test pd] [d_clk d_dec_l d_test d_pd] bridge_in
+Abridge_in [clk dec_l test pd ok] [d_clk d_dec_l d_test d_pd d_ok] bridge_in
 .model bridge_in adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 
 * The path is relative to build/work/logic, where the deck is run
-Arelease [d_clk d_dec_l d_test d_pd] [d_resetn] estro_release
+Arelease [d_clk d_dec_l d_test d_pd d_ok] [d_resetn] estro_release
 .model estro_release d_cosim simulation="ivlng" sim_args=["../../rtl/estro_release.vvp"]
 
 Abridge_out [d_resetn] [resetn_drv] bridge_out
@@ -80,6 +82,7 @@ Cw_clk    clk      0 10f
 Cw_dec    dec_l    0 10f
 Cw_test   test     0 10f
 Cw_pd     pd       0 10f
+Cw_ok     ok       0 10f
 Cw_resetn resetn   0 10f
 Cw_load   resetn_y 0 5f
 

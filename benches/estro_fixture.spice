@@ -36,6 +36,6 @@ rpd    pd_src    pd    1k
 rclk   clk_src   clk   1k
 
 * macro, release logic and RESETN load
-xtop  vdda vcore 0 lvl0 lvl1 lvl2 trim0 trim1 trim2 trim3 pd dec_l estro_top
-xrel  clk dec_l test pd resetn vcore 0 estro_release_ng
+xtop  vdda vcore 0 lvl0 lvl1 lvl2 trim0 trim1 trim2 trim3 pd dec_l vdda_ok estro_top
+xrel  clk dec_l test pd vdda_ok resetn vcore 0 estro_release_ng
 xload resetn 0 0 vcore vcore resetn_load sky130_fd_sc_hd__buf_1

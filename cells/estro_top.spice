@@ -4,7 +4,7 @@
 * Included by the benches, never listed as a cell, so that drawn leaves stay
 * visible. The release counter is RTL and sits outside, on DEC_L.
 
-.subckt estro_top VDDA VCORE VSS LVL0 LVL1 LVL2 TRIM0 TRIM1 TRIM2 TRIM3 PD DEC_L
+.subckt estro_top VDDA VCORE VSS LVL0 LVL1 LVL2 TRIM0 TRIM1 TRIM2 TRIM3 PD DEC_L VDDA_OK
 
 * ------------------------------------------------------------------------------
 * VCORE decoders
@@ -33,9 +33,13 @@ xdiv  VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD IBN estro_div
 xcomp VDDA VSS TAP VREF IBN PD_H BIAS_OK DEC_H estro_comp
 
 * ------------------------------------------------------------------------------
-* Down shifter
+* Down shifters
 * ------------------------------------------------------------------------------
 xlsdn VCORE VDDA VSS DEC_H DEC_L estro_lsdn
+* A second shifter with its input on VDDA gives the release logic a VDDA
+* presence flag that is low from VCORE's first moment and draws no static
+* current in either state
+xlsok VCORE VDDA VSS VDDA VDDA_OK estro_lsdn
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -45,6 +49,7 @@ cw_tap     TAP     VSS 6f
 cw_vref    VREF    VSS 6f
 cw_dech    DEC_H   VSS 4f
 cw_decl    DEC_L   VSS 4f
+cw_vddaok  VDDA_OK VSS 4f
 cw_pdh     PD_H    VSS 12f
 cw_ibn     IBN     VSS 4f
 cw_vdrain  VDRAIN  VSS 4f

@@ -7,12 +7,13 @@
 // seconds and its outputs never move.
 `timescale 1ns / 1ns
 
-module estro_release (CLK, DEC_L, TEST, PD, RESETN);
+module estro_release (CLK, DEC_L, TEST, PD, VDDA_OK, RESETN);
 
   input  wire CLK;
   input  wire DEC_L;
   input  wire TEST;
   input  wire PD;
+  input  wire VDDA_OK;
   output wire RESETN;
 
   localparam int COUNT_BITS   = 13;
@@ -24,17 +25,20 @@ module estro_release (CLK, DEC_L, TEST, PD, RESETN);
   // PD release blanking
   // ---------------------------------------------------------------------------
 
-  // The window has no reset of its own. It is a shift register rather than a
-  // counter so that clocking alone flushes an unknown state, which makes the
-  // outputs defined once DEC_L has been low with PD high, or low across the
-  // 16 clocks of one window.
+  // Flops alone cannot tell a VCORE power-up with DEC_L low from the bias
+  // restart after PD, since both show PD low and DEC_L low. VDDA_OK is low at
+  // VCORE's first moment and high during every legitimate window, so it clears
+  // the window and gates blank, and RESETN is low from the start whatever
+  // state the flops power up in.
   logic [BLANK_CLOCKS-1:0] window;
   logic                    dec_first, dec_last, dec_rose;
+  wire                     arm = PD & VDDA_OK;
   wire                     blank;
 
-  always_ff @(posedge CLK or posedge PD)
-    if (PD) window <= '1;
-    else    window <= {window[BLANK_CLOCKS-2:0], 1'b0};
+  always_ff @(posedge CLK or posedge arm or negedge VDDA_OK)
+    if (!VDDA_OK)  window <= '0;
+    else if (arm)  window <= '1;
+    else           window <= {window[BLANK_CLOCKS-2:0], 1'b0};
 
   // The window closes early once DEC_L is seen high at two clock edges in a
   // row, not at its first rise. The comparator restarting after PD can chatter
@@ -53,8 +57,9 @@ module estro_release (CLK, DEC_L, TEST, PD, RESETN);
 
   // window and dec_rose are settled before PD falls, so blank rises cleanly
   // with PD and falls on a single flop edge. PD rising closes an open window,
-  // and a DEC_L that is still low then asserts RESETN.
-  assign blank = ~PD & window[BLANK_CLOCKS-1] & ~dec_rose;
+  // and a DEC_L that is still low then asserts RESETN. VDDA_OK falling closes
+  // it too, so a supply lost during the window asserts RESETN at once.
+  assign blank = ~PD & VDDA_OK & window[BLANK_CLOCKS-1] & ~dec_rose;
 
   // ---------------------------------------------------------------------------
   // Gated asynchronous clear

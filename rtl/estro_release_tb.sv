@@ -12,9 +12,10 @@ module estro_release_tb;
   logic dec_l = 1'b0;
   logic test  = 1'b0;
   logic pd    = 1'b0;
+  logic ok    = 1'b0;
   wire  resetn;
 
-  estro_release dut (.CLK(clk), .DEC_L(dec_l), .TEST(test), .PD(pd), .RESETN(resetn));
+  estro_release dut (.CLK(clk), .DEC_L(dec_l), .TEST(test), .PD(pd), .VDDA_OK(ok), .RESETN(resetn));
 
   int passed = 0;
   int failed = 0;
@@ -26,14 +27,9 @@ module estro_release_tb;
   always #(PERIOD / 2.0) clk = ~clk;
 
   int   edges_since_rise = 0;
-  int   edges_low        = 0;
   real  rise_time        = 0.0;
-  bit   defined          = 1'b0;
 
-  always @(posedge clk) begin
-    edges_since_rise++;
-    edges_low = dec_l ? 0 : edges_low + 1;
-  end
+  always @(posedge clk) edges_since_rise++;
 
   always @(posedge dec_l) begin
     edges_since_rise = 0;
@@ -44,13 +40,14 @@ module estro_release_tb;
   // Unknown output monitor
   // ---------------------------------------------------------------------------
 
-  // Outputs are defined once DEC_L has been low with PD high, or low across
-  // the sixteen edges that flush the blanking window
-  always @(dec_l or pd or edges_low)
-    if (!dec_l && (pd || edges_low > 16)) defined <= #1 1'b1;
+  // VDDA_OK low from the start defines the outputs at once
+  initial #1 if ($isunknown(resetn)) begin
+    failed++;
+    $display("FAIL  RESETN unknown at power-up");
+  end
 
-  always @(resetn or defined)
-    if (defined && $isunknown(resetn)) begin
+  always @(resetn)
+    if ($time > 0 && $isunknown(resetn)) begin
       failed++;
       $display("FAIL  RESETN unknown at %0t ns", $time);
     end
@@ -111,8 +108,12 @@ module estro_release_tb;
       pd = 1'b0;
       #10 check(resetn === 1'b0, "power-up after PD");
     end
-    clocks(17);
+    clocks(3);
     check(resetn === 1'b0, "power-up, VDDA absent");
+    off_edge(0.1);
+    ok = 1'b1;
+    clocks(3);
+    check(resetn === 1'b0, "power-up, VDDA present below the level");
 
     // normal release
     off_edge(0.3);
@@ -231,9 +232,11 @@ module estro_release_tb;
     clocks(2);
     off_edge(0.5);
     dec_l = 1'b0;
+    ok = 1'b0;
     #1 check(resetn === 1'b0, "VDDA lost in PD");
     clocks(3);
     off_edge(0.5);
+    ok = 1'b1;
     dec_l = 1'b1;
     clocks(100);
     off_edge(0.5);
@@ -244,6 +247,15 @@ module estro_release_tb;
     off_edge(0.5);
     dec_l = 1'b1;
     expect_release(8193, "release after PD without VDDA");
+
+    // VDDA lost inside the window
+    clocks(10);
+    pd_pulse_then_dip();
+    clocks(2);
+    #1 check(resetn === 1'b1, "window holds before VDDA is lost");
+    off_edge(0.5);
+    ok = 1'b0;
+    #1 check(resetn === 1'b0, "VDDA lost inside the window");
 
     $display("estro_release_tb: PASS %0d  FAIL %0d", passed, failed);
     $display("logic_failures = %0d", failed);
