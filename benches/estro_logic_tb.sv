@@ -48,7 +48,8 @@ module estro_logic_tb;
   // Written from the rules, not from the RTL: clocks counted while the clear
   // is released, two synchroniser edges ahead of the terminal count, a PD
   // window of sixteen edges that ends after DEC_L is seen high at two edges
-  // in a row, and a window that only a PD pulse with VDDA present can arm.
+  // in a row, and a window that only a PD pulse with VDDA present, or a clock
+  // edge in PD with VDDA present, can arm.
   bit armed     = 1'b0;
   bit blanking  = 1'b0;
   int blank_seen;
@@ -59,8 +60,7 @@ module estro_logic_tb;
   wire clear_free = dec_l | blanking;
   wire expected   = test ? dec_l : (clear_free & released);
 
-  always @(posedge pd) armed = vdda_ok;
-  always @(posedge vdda_ok) if (pd) armed = 1'b1;
+  always @(posedge pd) if (vdda_ok) armed = 1'b1;
   always @(negedge vdda_ok) begin
     armed    = 1'b0;
     blanking = 1'b0;
@@ -77,6 +77,7 @@ module estro_logic_tb;
   always @(posedge pd) blanking = 1'b0;
 
   always @(posedge clk) begin
+    if (pd && vdda_ok) armed = 1'b1;
     if (clear_free) begin
       run++;
       if (run - 2 >= (test ? 16 : 8191)) released = 1'b1;

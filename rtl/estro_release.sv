@@ -27,18 +27,29 @@ module estro_release (CLK, DEC_L, TEST, PD, VDDA_OK, RESETN);
 
   // Flops alone cannot tell a VCORE power-up with DEC_L low from the bias
   // restart after PD, since both show PD low and DEC_L low. VDDA_OK is low at
-  // VCORE's first moment and high during every legitimate window, so it clears
-  // the window and gates blank, and RESETN is low from the start whatever
-  // state the flops power up in.
+  // VCORE's first moment and high during every legitimate window, so it gates
+  // blank and clears the two flags that record a PD with VDDA present. RESETN
+  // is then low from the start whatever state the flops power up in, and a
+  // window left over from before a supply loss never blanks.
   logic [BLANK_CLOCKS-1:0] window;
+  logic                    pd_seen, pd_held;
   logic                    dec_first, dec_last, dec_rose;
-  wire                     arm = PD & VDDA_OK;
   wire                     blank;
 
-  always_ff @(posedge CLK or posedge arm or negedge VDDA_OK)
-    if (!VDDA_OK)  window <= '0;
-    else if (arm)  window <= '1;
-    else           window <= {window[BLANK_CLOCKS-2:0], 1'b0};
+  always_ff @(posedge CLK or posedge PD)
+    if (PD) window <= '1;
+    else    window <= {window[BLANK_CLOCKS-2:0], 1'b0};
+
+  // pd_seen takes a PD pulse of any length that starts with VDDA present.
+  // pd_held takes a VDDA that returns while PD is high, at the next edge; a
+  // PD that ends before that edge leaves no count worth keeping.
+  always_ff @(posedge PD or negedge VDDA_OK)
+    if (!VDDA_OK) pd_seen <= 1'b0;
+    else          pd_seen <= 1'b1;
+
+  always_ff @(posedge CLK or negedge VDDA_OK)
+    if (!VDDA_OK) pd_held <= 1'b0;
+    else if (PD)  pd_held <= 1'b1;
 
   // The window closes early once DEC_L is seen high at two clock edges in a
   // row, not at its first rise. The comparator restarting after PD can chatter
@@ -59,7 +70,7 @@ module estro_release (CLK, DEC_L, TEST, PD, VDDA_OK, RESETN);
   // with PD and falls on a single flop edge. PD rising closes an open window,
   // and a DEC_L that is still low then asserts RESETN. VDDA_OK falling closes
   // it too, so a supply lost during the window asserts RESETN at once.
-  assign blank = ~PD & VDDA_OK & window[BLANK_CLOCKS-1] & ~dec_rose;
+  assign blank = ~PD & VDDA_OK & (pd_seen | pd_held) & window[BLANK_CLOCKS-1] & ~dec_rose;
 
   // ---------------------------------------------------------------------------
   // Gated asynchronous clear

@@ -12,7 +12,7 @@ module estro_release_tb;
   logic dec_l = 1'b0;
   logic test  = 1'b0;
   logic pd    = 1'b0;
-  logic ok    = 1'b0;
+  logic ok;
   wire  resetn;
 
   estro_release dut (.CLK(clk), .DEC_L(dec_l), .TEST(test), .PD(pd), .VDDA_OK(ok), .RESETN(resetn));
@@ -40,14 +40,16 @@ module estro_release_tb;
   // Unknown output monitor
   // ---------------------------------------------------------------------------
 
-  // VDDA_OK low from the start defines the outputs at once
-  initial #1 if ($isunknown(resetn)) begin
+  // VCORE comes up at 1 ns with VDDA absent, which defines the outputs at once
+  initial #1 ok = 1'b0;
+
+  initial #2 if ($isunknown(resetn)) begin
     failed++;
     $display("FAIL  RESETN unknown at power-up");
   end
 
   always @(resetn)
-    if ($time > 0 && $isunknown(resetn)) begin
+    if ($time > 1 && $isunknown(resetn)) begin
       failed++;
       $display("FAIL  RESETN unknown at %0t ns", $time);
     end

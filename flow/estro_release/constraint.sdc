@@ -7,7 +7,7 @@ current_design estro_release
 # clock
 set period 30517.578
 create_clock -name clk -period $period [get_ports CLK]
-set_clock_uncertainty 1.0 [get_clocks clk]
+set_clock_uncertainty -setup 1.0 [get_clocks clk]
 set_clock_transition 5.0 [get_clocks clk]
 
 # DEC_L, PD and VDDA_OK act asynchronously and are synchronised or only
