@@ -358,10 +358,64 @@ Logic and co-simulation
   RTL as two rising CLK edges. The bridges switch at VCORE/2.
 * The first down shifter switched at 0.99 V at tt. The VDDA PMOS was widened
   to 4 um and the VDDA NMOS lengthened to 8 um, giving 1.02 V.
-* The release logic has no reset of its own, and a low DEC_L right after PD
-  falls must not clear it, so its state after a plain power-up is unknown
-  until 16 clocks have flushed the PD window. The system bench holds VDDA at
-  0 V for the first 1 ms with CLK running.
+* The release logic had no reset of its own, so after VCORE came up its
+  flops were unknown until DEC_L had been low for 16 clocks, and the system
+  and pdexit benches held VDDA at 0 V for 1 ms with CLK running to flush them.
+  Flops alone cannot mend this. At a power-up with PD and DEC_L low the pins
+  look exactly as in the bias restart after PD, where RESETN must stay high,
+  and a flop may power up in that state. A second estro_lsdn with its input on
+  VDDA now gives VDDA_OK, which is low whenever VDDA is below the shifter's
+  threshold (about 1 V) and draws no static current. VDDA_OK gates the PD
+  window and asynchronously clears the two flags that let a window blank,
+  pd_seen (a PD rising edge with VDDA present) and pd_held (a clock edge in PD
+  with VDDA present). RESETN is therefore low from VCORE's first moment
+  whenever DEC_L is low, and both benches start their VDDA ramp at 0 s. With
+  estro_comp, estro_ref and estro_div extracted, ``signoff sim`` on commit
+  fa6434b gave release_clocks 8193.2 and pd_resetn_min_v 1.80 V at tt
+  (system), pd_release_clocks 15.16 and 15.19 at tt and ss_cold (pdexit), and
+  the powerup figures of the whole run before the change. The Icarus reset test on the same logic with the VDDA_OK gating removed counted
+  unknown RESETN samples in four of its five power-on sequences.
+* yosys-slang refused the first form of that mend, a window with both an
+  asynchronous set (PD) and an asynchronous clear (VDDA absent), with
+  ``multiple asynchronous loads unsupported``. The window keeps its PD set
+  alone, and the two flags carry the clear.
+* A PD that ends before any clock edge once VDDA has returned inside it
+  leaves no window, because pd_held needs that edge. The count then restarts
+  at the bias restart. RESETN has been low since the supply loss in that case,
+  and at most one clock of count is lost.
+* The behavioural macro first dropped DEC_L at the same instant as PD fell.
+  Icarus then saw clear_n low before blank rose, and every PD release cleared
+  the count. The model now delays DEC_L's fall by 50 ns after PD (PD_H through
+  the up shifter), the order that the RTL relies on in silicon.
+* The first flow run stopped in clock tree synthesis with RSZ-0060 after 102
+  hold buffers, because the 1 ns clock uncertainty of the SDC applied to hold
+  as well. It is now a setup margin only.
+* One case is not covered. If VCORE powers up while VDDA is already above
+  about 1 V, VDDA_OK is high from the first moment, and the flags, the window
+  and done keep whatever state they power up in. With DEC_L low, RESETN can
+  then be high for up to 16 clocks until the window runs out, and with DEC_L
+  high it can rise without the 8192-clock count. The specification keeps
+  VCORE present throughout, so the case is listed rather than mended. Covering
+  it would take a power-on reset on VCORE.
+
+The logic and flow benches gave the figures below on commit fa6434b, from
+``signoff sim signoff/estro.toml logic`` and ``signoff sim
+signoff/estro.toml flow``. The logic bench simulates the RTL inside a
+behavioural macro (``models/estro_behav.sv``, parameters from
+``models/estro_params.vh``). The flow figures come from the routed database
+of the stock OpenROAD flow, read again by OpenSTA with both corners'
+Liberty, the flow's own extraction and the 5% derate.
+
+==========================================  =========  ==========================
+Figure                                      Value      Source
+==========================================  =========  ==========================
+logic.failures                              0          RTL with the model
+logic.x_outputs                             0          RTL, five power-on runs
+flow.violations (routing DRC and antenna)   0          routed layout
+flow.setup_slack_ns                         18306.67   ss, -40 C, 1.60 V
+flow.hold_slack_ns                          0.219      ff, 100 C, 1.95 V
+flow.netlist_failures                       0          gate netlist, unit delays
+==========================================  =========  ==========================
 
 Benches and scripts
 -------------------

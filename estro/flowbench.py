@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -81,7 +82,9 @@ def run_logged(arguments, folder, log, environment=None):
 
 
 def run_flow(folder):
+    # the stock flow skips stages whose results exist, so every run starts empty
     work = folder / "flow"
+    shutil.rmtree(work, ignore_errors=True)
     run_logged(["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={DESIGN / 'config.mk'}", f"WORK_HOME={work}",
                 f"ESTRO_ROOT={ROOT}", f"NUM_CORES={CORES}"], folder, "flow.log")
     return work / "results/sky130hd/estro_release/base", work / "reports/sky130hd/estro_release/base"

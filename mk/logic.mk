@@ -15,7 +15,7 @@ LOGIC_RUN := $(LOGIC_DIR)/run
 LOGIC_DECKS   := ls_up ls_dn dec_walk
 LOGIC_CORNERS := ss ff
 
-.PHONY: rtl rtl-sim logic-bench logic-corners logic-cosim
+.PHONY: rtl rtl-sim logic-bench logic-corners logic-cosim logic-check logic-flow
 
 # ------------------------------------------------------------------------------
 # RTL for Icarus and d_cosim
@@ -91,3 +91,14 @@ logic-cosim: rtl $(LOGIC_RUN)/.spiceinit
 	cd $(LOGIC_RUN) && $(NGSPICE) -b cosim_demo.sp > cosim_demo.log 2>&1
 	@grep -E "^(release_clocks|assert_delay_ns|resetn_min_test|resetn_min_pd|test_follow_ns) = " \
 	  $(LOGIC_RUN)/cosim_demo.log
+
+# ------------------------------------------------------------------------------
+# Self-checking bench, reset test and stock flow
+# ------------------------------------------------------------------------------
+
+# the logic and flow benches of signoff/estro.toml, run into build/logic
+logic-check:
+	$(PYTHON) -m estro.logicbench --folder $(LOGIC_DIR)/check
+
+logic-flow:
+	$(PYTHON) -m estro.flowbench --folder $(LOGIC_DIR)/flow
