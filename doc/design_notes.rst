@@ -358,9 +358,9 @@ Logic and co-simulation
   RTL as two rising CLK edges. The bridges switch at VCORE/2.
 * The first down shifter switched at 0.99 V at tt. The VDDA PMOS was widened
   to 4 um and the VDDA NMOS lengthened to 8 um, giving 1.02 V.
-* The release logic had no reset of its own, so after VCORE came up its
-  flops were unknown until DEC_L had been low for 16 clocks, and the system
-  and pdexit benches held VDDA at 0 V for 1 ms with CLK running to flush them.
+* The release logic had no reset of its own, so after VCORE came up its flops
+  were unknown until DEC_L had been low for 16 clocks, and the system and
+  pdexit benches held VDDA at 0 V for 1 ms with CLK running to flush them.
   Flops alone cannot mend this. At a power-up with PD and DEC_L low the pins
   look exactly as in the bias restart after PD, where RESETN must stay high,
   and a flop may power up in that state. A second estro_lsdn with its input on
@@ -373,8 +373,9 @@ Logic and co-simulation
   estro_comp, estro_ref and estro_div extracted, ``signoff sim`` on commit
   fa6434b gave release_clocks 8193.2 and pd_resetn_min_v 1.80 V at tt
   (system), pd_release_clocks 15.16 and 15.19 at tt and ss_cold (pdexit), and
-  the powerup figures of the whole run before the change. The Icarus reset test on the same logic with the VDDA_OK gating removed counted
-  unknown RESETN samples in four of its five power-on sequences.
+  the powerup figures of the whole run before the change. With blank's former
+  equation, which has neither VDDA_OK nor the flags, the Icarus reset test
+  counted unknown RESETN samples in four of its five power-on sequences.
 * yosys-slang refused the first form of that mend, a window with both an
   asynchronous set (PD) and an asynchronous clear (VDDA absent), with
   ``multiple asynchronous loads unsupported``. The window keeps its PD set
