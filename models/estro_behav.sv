@@ -99,13 +99,14 @@ module estro_behav #(
   assign tau_div = TAU_DIV_27 * 1.0e9 * $exp(TAU_DIV_SLOPE * (TEMP - 27.0));
 
   initial begin : stepper
-    real  now, dt, target, threshold, vdda_last;
+    real  now, last, dt, target, threshold, vdda_last;
     int   steps;
     longint index;
 
     index     = 0;
     vdda_last = VDDA;
     #(START_NS);
+    last = $realtime;
 
     forever begin
       now = $realtime;
@@ -125,7 +126,8 @@ module estro_behav #(
 
       // divider lag and comparator with hysteresis
       target = DIV_GAIN * 2.0 / height(LVL) * VDDA;
-      dt     = STEP_NS;
+      dt     = now > last ? now - last : STEP_NS;
+      last   = now;
       tap    = target + (tap - target) * $exp(-dt / tau_div);
 
       threshold = vref(TRIM) + VOS + (decision ? -0.5 : 0.5) * HYST_IN;
@@ -143,7 +145,7 @@ module estro_behav #(
         steps = SETTLED_STEPS;
       vdda_last = VDDA;
 
-      // DEC_L and VDDA_OK move only here
+      // DEC_L and VDDA_OK move on the grid, and with PD
       update_outputs(now);
 
       index = index + steps;
