@@ -85,3 +85,25 @@ def test_drc_count(tmp_path):
     assert flowbench.drc_count(report) == 2
     with pytest.raises(flowbench.FlowError):
         flowbench.drc_count(tmp_path / "missing.rpt")
+
+
+# ------------------------------------------------------------------------------
+# Tools that fail
+# ------------------------------------------------------------------------------
+def test_missing_tool_fails(tmp_path):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.run_tool(["estro-no-such-simulator"], tmp_path, "missing.log")
+    with pytest.raises(flowbench.FlowError):
+        flowbench.run_logged(["estro-no-such-flow"], tmp_path, "missing.log")
+
+
+def test_failing_tool_fails(tmp_path):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.run_tool(["false"], tmp_path, "false.log")
+    with pytest.raises(flowbench.FlowError):
+        flowbench.run_logged(["false"], tmp_path, "false.log")
+
+
+def test_missing_flow_results_fail(tmp_path):
+    with pytest.raises(flowbench.FlowError):
+        flowbench.run_sta(tmp_path, tmp_path / "results")
