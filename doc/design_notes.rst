@@ -370,12 +370,13 @@ Logic and co-simulation
   pd_seen (a PD rising edge with VDDA present) and pd_held (a clock edge in PD
   with VDDA present). RESETN is therefore low from VCORE's first moment
   whenever DEC_L is low, and both benches start their VDDA ramp at 0 s. With
-  estro_comp, estro_ref and estro_div extracted, ``signoff sim`` on commit
-  fa6434b gave release_clocks 8193.2 and pd_resetn_min_v 1.80 V at tt
-  (system), pd_release_clocks 15.16 and 15.19 at tt and ss_cold (pdexit), and
-  the powerup figures of the whole run before the change. With blank's former
-  equation, which has neither VDDA_OK nor the flags, the Icarus reset test
-  counted unknown RESETN samples in four of its five power-on sequences.
+  estro_comp, estro_ref and estro_div extracted and the release RTL of commit
+  fa6434b, ``signoff sim`` gave release_clocks 8193.2, 8193.3 and 8193.3 and
+  pd_resetn_min_v 1.80, 1.62 and 1.98 V at tt, ss_cold and ff_hot (system),
+  pd_release_clocks 15.16, 15.19 and 15.19 (pdexit), and the powerup figures
+  of the whole run before the change. With blank's former equation, which has
+  neither VDDA_OK nor the flags, the Icarus reset test counted unknown RESETN
+  samples in four of its five power-on sequences.
 * yosys-slang refused the first form of that mend, a window with both an
   asynchronous set (PD) and an asynchronous clear (VDDA absent), with
   ``multiple asynchronous loads unsupported``. The window keeps its PD set
