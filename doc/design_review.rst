@@ -232,8 +232,8 @@ it. Rows are judged at tt, ss_cold and ff_hot by ``signoff run``.
    * - C5
      - The release logic has no power-on state.
      - medium
-     - Not fixed in this cut.
-     - *pending* (``vcore_power_on_state``, ``estro:spec:logic_reset``).
+     - Fixed with W3 (section 4).
+     - Rows logic_reset and logic_bench.
    * - C6
      - Detection at ff_hot was 84 mV past its limit, with Cff segments
        scaled, not simulated.
@@ -286,3 +286,67 @@ it. Rows are judged at tt, ss_cold and ff_hot by ``signoff run``.
      - low
      - A budget for every bench.
      - CPU table in ``README.md``.
+
+4. Findings of the model, logic and datasheet work
+==================================================
+
+The Verilog-A model, the release logic's bench and flow, and the datasheet's
+records brought the following findings. None of them fails a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With COLD set, the drawn divider's tap leads its DC ratio on the
+       23 mV/us fall by 42, 81 and 5.3 mV referred to VDDA (tt, ss, ff),
+       where the schematic led by at most 4.2 mV.
+     - low
+     - None. The lead moves the fast fall's trip up, against the comparator's
+       delay of 2 to 5 us (46 to 115 mV at 23 mV/us).
+     - Row early_trip (at most 0.991 of the level); the model bench fits
+       the lead as TAU_COLD at every corner.
+   * - W2
+     - The comparator's threshold moves with its input slew (-5.47, -4.93 and
+       -4.76 mV at 0.05, 0.01 and 0.002 mV/us, tt), so thresholds read on fast
+       block ramps misplace the slow trip by about 4 mV.
+     - low
+     - The model bench reads the thresholds at the rate that TAP sees on the
+       1 V/s ramp.
+     - Row model_match.
+   * - W3
+     - Flops alone cannot tell a VCORE power-up with DEC_L low from the bias
+       restart after PD, so RESETN was unknown from unknown flops (review
+       finding C5).
+     - medium
+     - VDDA_OK from a second estro_lsdn, low while VDDA is absent, gates the
+       PD blanking and clears the flags that arm it. VCORE rising while VDDA
+       is already present is not covered.
+     - Rows logic_reset (five power-on sequences) and logic_bench; *pending*
+       (``vcore_up_after_vdda``).
+   * - W4
+     - A part that powers up with PD high keeps COLD set, so its string
+       conducts in power-down: 252 nA at tt and 5.19 uA at ff, 85 C, against
+       0.19 nA and 9.8 nA after a settled power-down.
+     - low
+     - None. The datasheet gives both currents.
+     - ``make iq-records``.
+   * - W5
+     - The model's comparator delay is one lag fitted at one input slope, so
+       above about 100 V/ms the model trips 31 to 61 mV below the transistors
+       warm.
+     - low
+     - None. The datasheet plots the model beside the transistor points.
+     - ``make model-records`` and ``make detect-records``.
+   * - W6
+     - The flow's 1 ns clock uncertainty also applied to hold, and hold
+       repair stopped the flow (RSZ-0060).
+     - low
+     - The uncertainty is a setup margin only.
+     - Rows flow_setup and flow_hold.
+
