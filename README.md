@@ -22,11 +22,17 @@ the analog core.
                                         |  estro_ref -VREF (0.48 V)------------------------------------------------>+-> estro_comp -DEC_H-+
                                         |  estro_bias (beta multiplier, start-up, COLD, BIAS_OK, VDRAIN) -> comp, div, ref            |
     RESETN <- estro_release (RTL) <- DEC_L <- estro_lsdn <------------------------------------------------------------------------------+
+                                  <- VDDA_OK <- estro_lsdn <- VDDA
 
 With k top units bypassed (T = 12 - k, T = 12 for LVL 0 and the reserved
 codes), TAP is VDDA x 2/T, so the falling trip is VREF x T/2 less half the
 hysteresis referred to VDDA. The trim segments of the reference take their
 gates from VCORE directly, because their switches sit at VREF.
+
+VDDA_OK, from a second down shifter whose input is VDDA itself, is low while
+VDDA is below about 1 V. It clears the release logic's PD blanking, so RESETN
+is low and known from VCORE's first moment whatever state the flops power up
+in, and a blanking can only follow a PD pulse.
 
 ## 2. Results
 
@@ -73,7 +79,8 @@ to come from another set of mismatch draws.
 ## 3. Use
 
 ESTRO needs `signoff`, the project's sign-off command, together with ngspice
-(with XSPICE and the Icarus co-simulation library), Icarus Verilog, gdstk,
+(with XSPICE and the Icarus co-simulation library), Icarus Verilog, OpenVAF,
+Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, gdstk,
 KLayout, Magic and Netgen, and the sky130A kit under `$PDK_ROOT`. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off.
 
@@ -86,10 +93,21 @@ The tests:
     make test
 
 `make gmid` writes the gm/ID tables that the sizes come from into
-`build/gmid/`, and `make layout` draws the drawn leaf cells into
-`build/layout/`. The block benches are `make ref-bench ref-trim bias-bench
-comp-bench logic-bench logic-cosim rtl-sim`. `make crossings` and `make
-slow-ramp` run the records outside CI (`records/crossings.toml`). CI runs
+`build/gmid/`, `make layout` draws the drawn leaf cells into
+`build/layout/`, and `make model` compiles the Verilog-A model
+(`models/estro.va`) into `build/models/`. `make model-params` refits the
+model's typical parameters (`models/estro_params.vh`, shared with the
+behavioural view `models/estro_behav.sv` of the logic bench). The block
+benches are `make ref-bench ref-trim bias-bench comp-bench logic-bench
+logic-cosim rtl-sim`. `make logic-check` runs the
+release logic's bench and reset test, and `make logic-flow` its OpenROAD flow.
+`make crossings` and `make slow-ramp` run the records outside CI
+(`records/crossings.toml`), `make model-records` and `make tester-records` the
+model's sweeps and the trim search on the model and the transistors
+(`records/model.toml`), and `make detect-records iq-records noise-record
+trim-records hyst-records` the datasheet's records (`records/datasheet.toml`).
+`make datasheet-records`, `make datasheet-tables` (after a whole run) and
+`make plots` write the datasheet's generated tables and plots. CI runs
 `.ci/run`, which builds everything, runs the tests, prints `signoff/pending`
 and runs `signoff run` on each configuration in `signoff/`.
 
@@ -145,6 +163,12 @@ its extracted netlist (`divider_well_junctions` in `signoff/pending`).
 
 ## 6. Documents
 
+The datasheet (`doc/datasheet.rst`) gives the pins, the levels and trip
+error, the hysteresis at every level, the trip noise, the detection against
+slew and temperature, the current by level and supply and in power-down, the
+power-up and PD behaviour, the area and the production test sequence.
+
 The design notes (`doc/design_notes.rst`) keep the reference and divider
-characterisation, each design failure with its cause and fix, and the records
-made outside CI. The review table is `doc/design_review.rst`.
+characterisation, each design failure with its cause and fix, the Verilog-A
+model with its fit and records, and the records made outside CI. The review
+table is `doc/design_review.rst`.
