@@ -382,8 +382,8 @@ The procedure is as follows.
    that falls from the lower code to the upper one fails the part.
 6. Store the chosen code for TRIM[3:0].
 
-The 30 V/s ramp reads 0.022 to 0.034% below the 1 V/s trip at 27 C
-(``search_lag_pct`` of the trim bench, whole run on commit 8e72fdd), inside the
+The 30 V/s ramp reads 0.022 to 0.037% below the 1 V/s trip at 27 C
+(``search_lag_pct`` of the trim bench, whole run on commit bfa855a), inside the
 0.05% that allows it. The simulated ramps start from VDDA's settled state at
 2.719 V, so the part's settling after the previous ramp is not simulated. The
 tester should restore 2.719 V before the 0.1 ms hold.
@@ -437,5 +437,7 @@ benches, scripts and documents.
 
 ``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run,
 and ``make datasheet-records`` writes ``doc/datasheet_records.rst`` from the
-records. Until the next whole run, ``doc/datasheet_results.rst`` holds figures
-typed in from the whole run on commit 8e72fdd, and says so.
+records. ``doc/datasheet_results.rst`` is written from the whole run on commit
+bfa855a, whose verdict is SIGNOFF OPEN only for the planted fault
+pd_gate_cold_swapped, which the extracted divider does not reach (listed in
+``signoff/pending``); every row there is met except the two stretch rows.

@@ -505,9 +505,10 @@ on the schematics of commit 55107ad), well inside the 0.2% that the two must
 agree to. The trim and
 mismatch benches ramp at 30 V/s at 27 C, and every slow ramp stops at RESETN's
 first fall. The trim bench prints the lag of the search ramp against its own
-1 V/s trip at the same code as ``search_lag_pct``, which read -0.0320,
--0.0343 and -0.0218% at tt, ss_cold and ff_hot (``signoff run`` on commit
-8e72fdd, reference and divider extracted), inside the 0.05% that allows the
+1 V/s trip at the same code as ``search_lag_pct``, which read -0.0283,
+-0.0369 and -0.0223% at tt, ss_cold and ff_hot (``signoff run`` on commit
+bfa855a, comparator, reference and divider extracted; -0.0320, -0.0343 and
+-0.0218% on commit 8e72fdd), inside the 0.05% that allows the
 faster ramp. At 10 V/s it read -0.0083 to -0.0134% (commit 55107ad).
 
 Drawn core

@@ -96,7 +96,10 @@ def load_statuses(run, rows):
             raise TableError(f"{path}: {line!r} is not a row of eight cells")
         if cells[0] not in by_about:
             raise TableError(f"{path}: no row of the configuration is about {cells[0]!r}")
-        statuses[by_about[cells[0]]] = cells[7]
+        # signoff adds "on the schematic" to a row whose bench simulates any block from
+        # its schematic (every bench here but the divider-alone ones); the tables'
+        # sentences say which blocks are extracted and which are not
+        statuses[by_about[cells[0]]] = cells[7].replace(" on the schematic", "")
     return statuses
 
 

@@ -33,7 +33,7 @@ def test_results_table_takes_each_corner_apart(tmp_path):
     corners, rows = tables.load_rows()
     text = tables.results_table(corners, rows, tables.load_values(run), tables.load_statuses(run, rows))
     line = next(line for line in text.splitlines() if line.startswith("hysteresis"))
-    assert line.split()[5:] == ["49.1", "37.3", "58", "to", "59.3", "met", "on", "the", "schematic"]
+    assert line.split()[5:] == ["49.1", "37.3", "58", "to", "59.3", "met"]
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
