@@ -8,16 +8,16 @@
 * ------------------------------------------------------------------------------
 * Magic extracts no well junction, so these stand beside the extracted cell.
 * Areas and perimeters are the drawn ones (layout/estro_core.py --wells): the
-* p-well is the inside of the n-well ring, 26.62 x 62.47 um, and the deep n-well
-* 28.72 x 64.57 um. The deep n-well and its ring sit at VDRAIN, never at VDDA,
+* p-well is the inside of the n-well ring, 26.62 x 80.52 um, and the deep n-well
+* 28.72 x 82.62 um. The deep n-well and its ring sit at VDRAIN, never at VDDA,
 * so a fall of VDDA does not pull charge out of VREF.
 * The kit's pw2dn card divides a series resistance of 9e-10 ohm by an area in
 * square micrometres, which leaves picoohms between the p-well and its junction.
 * At 0.48 V a double cannot resolve that drop, and VREF collapses to a few mV.
 * The card below is the same junction without the series resistance, as in the
 * kit's own no-resistor variant of pw2dn.
-xps2dn VSS    VDRAIN sky130_fd_pr__model__parasitic__diode_ps2dn area=1854.5 perim=186.6
-dpw2dn VREF   VDRAIN pw2dn_junction area=1663.0 pj=178.2
+xps2dn VSS    VDRAIN sky130_fd_pr__model__parasitic__diode_ps2dn area=2372.8 perim=222.7
+dpw2dn VREF   VDRAIN pw2dn_junction area=2143.4 pj=214.3
 
 .model pw2dn_junction d level=3 tlevc=1
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758

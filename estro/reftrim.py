@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 """Sizes the fixed part and the fifteen trim segments of the reference native.
 
-Usage: python3 -m estro.reftrim [OUTDIR] [--passes N] [--diode-fingers N] [--switch-ratio X]
+Usage: python3 -m estro.reftrim [OUTDIR] [--passes N] [--diode-fingers N] [--switch-ratio X] [--step V]
 """
 import argparse
 import math
@@ -19,7 +19,7 @@ CODES = 16
 CENTRE_CODE = 8
 CENTRE_V = 0.480
 WIDTH_CODE8 = 10.5         # first guess of the native width at code 8 (um)
-STEP_V = 0.0044
+STEP_V = 0.0056             # at tt, so that the smallest step at ss and ff is 5.1 mV or more
 SLOPE_V = 0.0345           # first guess of dVREF/d ln(W)
 FINGER_TARGET = 0.5        # segment fingers 0.5 to 1 um before correction
 FINGER_MIN = 0.45
@@ -47,9 +47,9 @@ def junction(width, fingers):
             f"pd={2 * (width + 0.29 * fingers):.3f} ps={2 * (width + 0.29 * fingers):.3f}")
 
 
-def first_design(diode_fingers, switch_ratio):
+def first_design(diode_fingers, switch_ratio, step=STEP_V):
     """Geometric widths; finger counts are fixed here, so the corrections stay continuous."""
-    ratio = math.exp(STEP_V / SLOPE_V)
+    ratio = math.exp(step / SLOPE_V)
     cumulative = [WIDTH_CODE8 * ratio ** (code - CENTRE_CODE) for code in range(CODES)]
     counts = [max(1, math.floor(cumulative[0] / FIXED_FINGER))]
     counts += [max(1, math.floor((high - low) / FINGER_TARGET)) for low, high in zip(cumulative, cumulative[1:])]
@@ -122,9 +122,9 @@ def vrefs(process, temp, vcore, design, folder):
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
-def size(design, folder, passes):
+def size(design, folder, passes, step=STEP_V):
     """Scales each cumulative width by the VREF error over the measured slope, at tt and 27 C."""
-    target = [CENTRE_V + STEP_V * (code - CENTRE_CODE) for code in range(CODES)]
+    target = [CENTRE_V + step * (code - CENTRE_CODE) for code in range(CODES)]
     for number in range(passes):
         values = vrefs("tt", 27, CORNERS["tt"][1], design, folder)
         slope = (values[-1] - values[0]) / math.log(design.cumulative[-1] / design.cumulative[0])
@@ -143,10 +143,12 @@ def main():
     parser.add_argument("--passes", type=int, default=5)
     parser.add_argument("--diode-fingers", type=int, default=19)
     parser.add_argument("--switch-ratio", type=float, default=4.0)
+    parser.add_argument("--step", type=float, default=STEP_V, help="VREF step a code at tt, 27 C (V)")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
 
-    design = size(first_design(arguments.diode_fingers, arguments.switch_ratio), folder, arguments.passes)
+    design = size(first_design(arguments.diode_fingers, arguments.switch_ratio, arguments.step), folder,
+                  arguments.passes, arguments.step)
     natives, switches = device_lines(design)
     print("\n".join(natives + switches))
     print(f"native width at code {CENTRE_CODE}: {design.cumulative[CENTRE_CODE]:.3f} um")
