@@ -16,7 +16,7 @@ COMMIT         = $(shell git rev-parse --short HEAD)
 # ------------------------------------------------------------------------------
 # The detect rows add their own temperatures to every --at point, so each run
 # is pinned to one temperature. Each folder keeps the commit it ran on.
-detect-records: rtl layout
+detect-records: $(BUILT) | $(PYENV)
 	@mkdir -p $(SHEET_OUT)
 	@for entry in $(DETECT_POINTS); do \
 	  corner=$${entry%%:*}; temp=$${entry##*:}; \
@@ -31,7 +31,7 @@ detect-records: rtl layout
 # ------------------------------------------------------------------------------
 # Quiescent current by level, supply and PD
 # ------------------------------------------------------------------------------
-iq-records: rtl layout
+iq-records: $(BUILT) | $(PYENV)
 	@mkdir -p $(SHEET_OUT)
 	@echo $(COMMIT) > $(SHEET_OUT)/iq.commit
 	@for entry in $(SHEET_CORNERS); do \
@@ -47,7 +47,7 @@ iq-records: rtl layout
 # ------------------------------------------------------------------------------
 # Trip noise, an estimate from .noise
 # ------------------------------------------------------------------------------
-noise-record: layout
+noise-record: $(BUILT)
 	@mkdir -p $(SHEET_OUT)
 	@echo $(COMMIT) > $(SHEET_OUT)/noise.commit
 	@for entry in $(SHEET_CORNERS); do \
@@ -61,7 +61,7 @@ noise-record: layout
 # ------------------------------------------------------------------------------
 # Level trips after the 27 C trim, every temperature
 # ------------------------------------------------------------------------------
-trim-records: rtl layout
+trim-records: $(BUILT)
 	@mkdir -p $(SHEET_OUT)
 	@echo $(COMMIT) > $(SHEET_OUT)/trim.commit
 	@for entry in $(SHEET_CORNERS); do \
@@ -77,23 +77,20 @@ trim-records: rtl layout
 # ------------------------------------------------------------------------------
 # datasheet-tables reads the whole run that `make signoff` leaves; the records
 # and plots read build/records
-datasheet-tables:
+datasheet-tables: | $(PYENV)
 	$(PYTHON) doc/tables.py results --commit $(COMMIT)
 
-datasheet-records: layout
+datasheet-records: layout | $(PYENV)
 	$(PYTHON) doc/tables.py records
 
-MATPLOTLIB := 3.11.2
-
-plots:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib==$(MATPLOTLIB)
+plots: | $(PYENV)
 	$(PYTHON) doc/plots.py $(if $(MODEL_COMMIT),--model build/records/model --model-commit $(MODEL_COMMIT))
 
 # ------------------------------------------------------------------------------
 # Hysteresis at every level
 # ------------------------------------------------------------------------------
 # One run per corner; the three run side by side
-hyst-records: rtl layout
+hyst-records: $(BUILT)
 	@mkdir -p $(SHEET_OUT)
 	@echo $(COMMIT) > $(SHEET_OUT)/hyst.commit
 	@for entry in $(SHEET_CORNERS); do \

@@ -13,11 +13,11 @@ all: layout
 # the reference and the divider are drawn from their schematics
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/estro_core.py $(LAYOUT_SOURCE)
+$(LAYOUT_GDS) &: layout/estro_core.py $(LAYOUT_SOURCE) | $(PYENV)
 	$(PYTHON) layout/estro_core.py --out $(LAYOUT_DIR) $(LAYOUT_CELLS)
 
 # drawn well areas and perimeters, for the junctions in cells/estro_wells.spice
-layout-wells:
+layout-wells: | $(PYENV)
 	$(PYTHON) layout/estro_core.py --out $(LAYOUT_DIR) --wells $(LAYOUT_CELLS)
 
 # flat netlists with wiring capacitance, written to build/extracted

@@ -97,8 +97,8 @@ logic-cosim: rtl $(LOGIC_RUN)/.spiceinit
 # ------------------------------------------------------------------------------
 
 # the logic and flow benches of signoff/estro.toml, run into build/logic
-logic-check:
+logic-check: | $(PYENV)
 	$(PYTHON) -m estro.logicbench --folder $(LOGIC_DIR)/check
 
-logic-flow:
+logic-flow: | $(PYENV)
 	$(PYTHON) -m estro.flowbench --folder $(LOGIC_DIR)/flow

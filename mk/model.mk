@@ -26,7 +26,7 @@ MODEL_CORNERS := tt ss_cold ff_hot
 .PHONY: model-params model-records tester-records
 
 # the shared header from the tt fit
-model-params: rtl model
+model-params: $(BUILT) | $(PYENV)
 	@mkdir -p $(MODEL_OUT)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_OUT)/params > $(MODEL_OUT)/params.log 2>&1
 	$(PYTHON) -m estro.modelparams $(MODEL_OUT)/params/spec/model/tt/fit.json \
@@ -34,7 +34,7 @@ model-params: rtl model
 	$(MAKE) model
 
 # trip against level, code, temperature and ramp rate, by corner
-model-records: rtl model
+model-records: $(BUILT)
 	@mkdir -p $(MODEL_OUT)
 	@for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(MODEL_RECORDS) modelrecords --corner $$corner --out $(MODEL_OUT)/run_$$corner \
@@ -43,7 +43,7 @@ model-records: rtl model
 	done
 
 # the 27 C trim search on the model and on the transistors, by corner
-tester-records: rtl model
+tester-records: $(BUILT)
 	@mkdir -p $(MODEL_OUT)
 	@for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim $(MODEL_RECORDS) testerrecords --corner $$corner --out $(MODEL_OUT)/tester_$$corner \

@@ -10,7 +10,7 @@ CROSS_SHORT := iq coldset loop pdexit hyst
 .PHONY: crossings slow-ramp
 
 # Each block's shortest bench at each crossing, then the low-supply run
-crossings: rtl
+crossings: $(BUILT)
 	@mkdir -p $(RECORDS_OUT)
 	@for corner in $(CROSS_HIGH); do \
 	  $(SIGNOFF) sim $(RECORDS) $(CROSS_SHORT) --corner $$corner --out $(RECORDS_OUT)/$$corner \
@@ -24,7 +24,7 @@ crossings: rtl
 	done | tee -a $(RECORDS_OUT)/crossings.txt
 
 # The 1 V/s trip against 0.5 V/s at ss, -40 C
-slow-ramp: rtl
+slow-ramp: $(BUILT)
 	@mkdir -p $(RECORDS_OUT)
 	$(SIGNOFF) sim $(RECORDS) ramprate --corner ss_cold --at rate=0.5,1 --out $(RECORDS_OUT)/slow_ramp \
 	  > $(RECORDS_OUT)/slow_ramp.log 2>&1; tail -5 $(RECORDS_OUT)/slow_ramp.log
