@@ -8,7 +8,7 @@ REF_INIT := $(REF_DIR)/.spiceinit
 # corner:vcore:vdda:temperature of the fall
 REF_CORNERS := tt:1.8:3.3:27 ss:1.62:3.0:-40 ff:1.98:3.6:85
 
-.PHONY: ref-v0 ref-diode ref-bench ref-trim
+.PHONY: ref-v0 ref-diode ref-bench ref-trim ref-span
 
 $(REF_INIT):
 	mkdir -p $(REF_DIR)
@@ -46,3 +46,16 @@ ref-bench: $(REF_INIT)
 	  { echo "== $$deck"; grep -E '^[a-z0-9_-]+ [a-z0-9_]* ?= |^[a-z0-9_]+ = ' $$deck.log | awk '!seen[$$0]++'; } >> ref_bench.txt; \
 	done
 	cat $(REF_DIR)/ref_bench.txt
+
+# trim span of the drawn reference at codes 0, 8 and 15, at 27 C at every
+# process (extracted, records/reference.toml)
+SPAN_OUT := build/records
+ref-span: layout
+	@mkdir -p $(SPAN_OUT)
+	@git rev-parse --short HEAD > $(SPAN_OUT)/ref_span.commit
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim records/reference.toml ref_span --corner $$corner --at temp=27 \
+	    --out $(SPAN_OUT)/ref_span_$$corner > $(SPAN_OUT)/ref_span_$$corner.log 2>&1 || { tail -5 $(SPAN_OUT)/ref_span_$$corner.log; exit 1; }; \
+	  grep -E "^ref_span " $(SPAN_OUT)/ref_span_$$corner.log || exit 1; \
+	done > $(SPAN_OUT)/ref_span.txt
+	@cat $(SPAN_OUT)/ref_span.txt
