@@ -350,3 +350,99 @@ records brought the following findings. None of them fails a row.
      - The uncertainty is a setup margin only.
      - Rows flow_setup and flow_hold.
 
+
+5. Review of the drawn core
+===========================
+
+A review of the drawn core ran CI on a clean clone, the trim bench over six
+mismatch samples at two corners and a few whole-circuit cases of its own. It
+found no failing row. The findings below are repairs, records that an
+integrator needs, one gap against the specification's trim span and a README
+command that failed on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The planted fault pd_gate_cold_swapped changes the divider's
+       schematic, but its entry had no build step, so every bench still
+       simulated the old extraction.
+     - low
+     - The entry redraws the layout (``build = "make layout"``), so the
+       patched divider is drawn, matched and extracted.
+     - D1_COVER
+   * - D2
+     - Hysteresis scales with T/2. At 1.92 V, ss, -40 C it is 26 mV, while
+       the specification bounds the 2.64 V level only.
+     - medium
+     - None in the circuit. The datasheet gives the hysteresis at every level
+       and corner.
+     - ``make hyst-records``.
+   * - D3
+     - No row gives the trip after trim over mismatch. Six samples trimmed at
+       27 C read -2.37 to -0.48% at ss, -40 C and +0.11 to +1.27% at ff,
+       85 C, against -0.85 to +1.11% at the corners alone.
+     - medium
+     - None in the circuit. The datasheet gives the trimmed accuracy over ten
+       samples at each of the two cases.
+     - ``make trim-mismatch-records``.
+   * - D4
+     - A LVL change that puts VDDA below the new level asserts after 3 us at
+       tt, 27 C but after 2.47 ms at ss, -40 C, because COLD's capacitive
+       divider holds TAP while the cold string moves it.
+     - low
+     - None. The datasheet gives the settling time of a LVL change at every
+       corner in both directions.
+     - ``make lvl-records``.
+   * - D5
+     - The quiescent current at the skewed processes is 1.74 uA (sf) and
+       3.72 uA (fs) at 27 C, against 1.06 uA at tt.
+     - low
+     - None. The datasheet gives the current at the five processes with what
+       draws it.
+     - ``make iq-process-records``.
+   * - D6
+     - Every whole-circuit row simulates the bias block, the level shifters,
+       the decoders and the reference's wells from schematics with estimated
+       wire loads. The specification asks only the core drawn.
+     - medium
+     - Beyond the specification: draw estro_bias, estro_lsup and estro_lsdn
+       as leaves with rows of their own.
+     - *pending* (``macro_leaves_drawn``).
+   * - D7
+     - The dip bench spent 10.0 minutes against the plan's 5, because each of
+       its runs makes its own 27 C trim search.
+     - low
+     - The plan's budget moved 5 minutes from trim to dip.
+     - CPU table in ``README.md``, from a whole run.
+   * - D8
+     - The trim spanned -7.2 to +6.3% of VREF at tt (4.33 mV a code), short
+       of the specification's steps of about 1% spanning +-7.5%.
+     - medium
+     - The segments were re-sized for 5.6 mV a code at tt (``make
+       ref-trim``), which keeps the smallest step at 27 C at 5.25 mV at every
+       process, and the reference was redrawn.
+     - ``make ref-span`` (codes 0, 8 and 15 at 27 C, tt, ss and ff) and the
+       row trip_error.
+   * - D9
+     - On a fresh clone ``make system`` stopped at the missing drawn leaves,
+       and on a fresh machine ``make all`` and ``make test`` stopped at the
+       missing gdstk and pytest.
+     - high
+     - make installs the pinned packages of ``requirements.txt`` into
+       ``build/venv`` where the machine lacks them, and every target that runs
+       ``signoff`` on the configuration builds what it reads.
+     - D9_COVER
+   * - D10
+     - No figure says how long a supply dip the divider's lag filters when
+       COLD is clear. At tt, 27 C a 1 us dip to 2.0 V left RESETN high and a
+       3 us dip reset.
+     - low
+     - None. The datasheet gives the longest dip that does not reset.
+     - ``make glitch-records``.
