@@ -90,11 +90,17 @@ about 0.64 V.
 
 ESTRO needs `signoff`, the project's sign-off command, together with ngspice
 (with XSPICE and the Icarus co-simulation library), Icarus Verilog, OpenVAF,
-Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, gdstk,
-KLayout, Magic and Netgen, and the sky130A kit under `$PDK_ROOT`. Only a
-`signoff run` whose last line is SIGNOFF PASS is signed off.
+Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout,
+Magic and Netgen, the sky130A kit under `$PDK_ROOT`, and Python 3.11 or later
+with its venv module. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. The Python packages that the project imports (gdstk, matplotlib
+and pytest) are pinned in `requirements.txt`. make installs them into a
+virtual environment in `build/venv`, which also sees the machine's own
+packages, where the machine lacks them.
 
-The main job, the whole circuit with the release RTL at the typical corner:
+The main job, the whole circuit with the release RTL at the typical corner
+(it first draws the leaf cells and compiles the model and the RTL that the
+configuration reads):
 
     make system
 
@@ -111,7 +117,8 @@ behavioural view `models/estro_behav.sv` of the logic bench). The block
 benches are `make ref-bench ref-trim bias-bench comp-bench logic-bench
 logic-cosim rtl-sim`. `make logic-check` runs the
 release logic's bench and reset test, and `make logic-flow` its OpenROAD flow.
-`make crossings` and `make slow-ramp` run the records outside CI
+`make ref-span` records the reference's trim span at codes 0, 8 and 15 at
+27 C (`records/reference.toml`). `make crossings` and `make slow-ramp` run the records outside CI
 (`records/crossings.toml`), `make model-records` and `make tester-records` the
 model's sweeps and the trim search on the model and the transistors
 (`records/model.toml`), and `make detect-records iq-records noise-record
@@ -165,7 +172,7 @@ configuration of kind analog of its own (`signoff/estro_comp.toml`,
 | Cell | Size (um) | Area (um2) | Drawn | Row on the cell alone |
 |---|---|---|---|---|
 | estro_comp | 40.42 x 76.22 | 3081 | yes | comp_hysteresis |
-| estro_ref | 44.94 x 72.97 | 3279 | yes | ref_code8 |
+| estro_ref | 44.94 x 91.02 | 4090 | yes | ref_code8 |
 | estro_div | 77.47 x 250.27 | 19388 | yes | div_tap_ratio |
 
 The three cells pass DRC in KLayout and Magic, LVS and their own rows, and
