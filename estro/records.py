@@ -1,19 +1,20 @@
 # ------------------------------------------------------------------------------
 # records.py  Datasheet records read from signoff sim folders
 # ------------------------------------------------------------------------------
-"""Usage: python3 -m estro.records detect|iq FOLDER
+"""Usage: python3 -m estro.records detect|iq|trim-mismatch FOLDER [--samples N]
 
 Reads the run folders that mk/datasheet.mk leaves under FOLDER, prints a
-table and writes it as FOLDER/detect.csv or FOLDER/iq.csv.
+table and writes it as FOLDER/KIND.csv.
 """
 import argparse
 import csv
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
-from . import spice, tester
+from . import spice, tester, trimbench
 
 LEVEL = 2.64
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -205,6 +206,72 @@ def iq_records(root):
 
 
 # ------------------------------------------------------------------------------
+# Trimmed trip error over mismatch
+# ------------------------------------------------------------------------------
+MISMATCH_CASES = ("ss_cold", "ff_hot")
+
+
+def header_seed(header):
+    """The mismatch seed of a command bench's header, or None for a run without mismatch."""
+    if not header.exists():
+        raise RecordError(f"{header} is missing")
+    text = header.read_text()
+    switch = re.search(r"^\.param MC_MM_SWITCH=(\d)\s*$", text, re.M)
+    seed = re.search(r"^\.option seed=(\d+)\b", text, re.M)
+    if not switch or not seed:
+        raise RecordError(f"{header}: no MC_MM_SWITCH or seed")
+    return int(seed.group(1)) if switch.group(1) == "1" else None
+
+
+def trim_point(folder):
+    """One trim run: seed, temperature, chosen code and the trip error in % at every level."""
+    log = folder / "command.log"
+    if not log.exists():
+        raise RecordError(f"{folder}: no command.log")
+    found = figures(log.read_text())
+    names = ["trim_code", *(f"trip_lvl{lvl}_v" for lvl in trimbench.LEVELS)]
+    if missing := [name for name in names if name not in found]:
+        raise RecordError(f"{folder}: {missing[0]} was not printed")
+    _, temp = header_conditions(folder / "header.spice")
+    return {"seed": header_seed(folder / "header.spice"), "temp": temp, "code": int(found["trim_code"]),
+            "errors": {lvl: tester.trip_error_pct(found[f"trip_lvl{lvl}_v"], level)
+                       for lvl, level in trimbench.LEVELS.items()}}
+
+
+def trim_mismatch_records(root, samples):
+    """Range, sigma and mean of the trimmed trip error over the samples, by case and level.
+
+    Each case folder must hold exactly samples runs with distinct seeds, all at
+    one temperature, and at most one plain run, whose error stands as nominal.
+    Sigma is the sample standard deviation. The codes are listed in seed order.
+    """
+    commit = read_commit(root / "trim_mismatch.commit")
+    table = []
+    for corner in MISMATCH_CASES:
+        base = root / f"trim_mismatch_{corner}" / "spec" / "trim"
+        if not base.is_dir():
+            raise RecordError(f"{base} is missing: run make trim-mismatch-records")
+        runs = [trim_point(path) for path in sorted(base.iterdir()) if path.is_dir()]
+        drawn = sorted((run for run in runs if run["seed"] is not None), key=lambda run: run["seed"])
+        plain = [run for run in runs if run["seed"] is None]
+        if len({run["seed"] for run in drawn}) != samples or len(drawn) != samples:
+            raise RecordError(f"{base}: {len(drawn)} mismatch runs, not {samples} distinct samples")
+        if len(plain) > 1:
+            raise RecordError(f"{base}: {len(plain)} runs without mismatch")
+        if len({run["temp"] for run in runs}) != 1:
+            raise RecordError(f"{base}: the runs are at more than one temperature")
+        codes = " ".join(str(run["code"]) for run in drawn)
+        for lvl, level in trimbench.LEVELS.items():
+            errors = [run["errors"][lvl] for run in drawn]
+            table.append({"corner": corner, "temp": drawn[0]["temp"], "level_v": level, "samples": samples,
+                          "min_pct": min(errors), "max_pct": max(errors), "sigma_pct": statistics.stdev(errors),
+                          "mean_pct": statistics.fmean(errors),
+                          "nominal_pct": plain[0]["errors"][lvl] if plain else math.nan,
+                          "codes": codes, "commit": commit})
+    return table
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 def write(rows, path):
@@ -219,14 +286,19 @@ def write(rows, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m estro.records")
-    parser.add_argument("kind", choices=("detect", "iq"))
+    parser.add_argument("kind", choices=("detect", "iq", "trim-mismatch"))
     parser.add_argument("folder", type=Path)
+    parser.add_argument("--samples", type=int, default=10, help="mismatch samples a trim-mismatch case must hold")
     args = parser.parse_args()
+    if args.samples < 2:
+        parser.error("--samples takes 2 or more")
+    readers = {"detect": lambda: detect_records(args.folder), "iq": lambda: iq_records(args.folder),
+               "trim-mismatch": lambda: trim_mismatch_records(args.folder, args.samples)}
     try:
-        rows = detect_records(args.folder) if args.kind == "detect" else iq_records(args.folder)
+        rows = readers[args.kind]()
     except (RecordError, tester.TesterError, spice.SimulationError, OSError) as error:
         sys.exit(f"error: {error}")
-    write(rows, args.folder / f"{args.kind}.csv")
+    write(rows, args.folder / f"{args.kind.replace('-', '_')}.csv")
     names = list(rows[0])
     print("  ".join(f"{name:>14}" for name in names))
     for row in rows:

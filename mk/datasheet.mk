@@ -9,7 +9,8 @@ DETECT_FALLS  := 10m,1m,100u,23u,10u
 SHEET_RECORDS := records/datasheet.toml
 COMMIT         = $(shell git rev-parse --short HEAD)
 
-.PHONY: detect-records iq-records noise-record trim-records hyst-records datasheet-records datasheet-tables plots
+.PHONY: detect-records iq-records noise-record trim-records hyst-records trim-mismatch-records datasheet-records \
+        datasheet-tables plots
 
 # ------------------------------------------------------------------------------
 # Detection against slew
@@ -101,3 +102,25 @@ hyst-records: $(BUILT)
 	@for entry in $(SHEET_CORNERS); do corner=$${entry%%:*}; echo "== hyst $$corner"; \
 	  grep -E "^hystlevels " $(SHEET_OUT)/hyst_$$corner.log || { tail -3 $(SHEET_OUT)/hyst_$$corner.log; exit 1; }; \
 	done | tee $(SHEET_OUT)/hyst.txt
+
+# ------------------------------------------------------------------------------
+# Trimmed trip error over mismatch
+# ------------------------------------------------------------------------------
+# --samples adds one run a seed beside the plain run of the trip_error row, and
+# every run makes its own 27 C search on its own sample
+TRIM_SAMPLES := 10
+TRIM_CASES   := ss_cold:-40 ff_hot:85
+
+trim-mismatch-records: $(BUILT) | $(PYENV)
+	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/trim_mismatch.commit
+	@for entry in $(TRIM_CASES); do \
+	  corner=$${entry%%:*}; temp=$${entry##*:}; \
+	  echo "== trim mismatch $$corner at $$temp C, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --at temp=$$temp --samples $(TRIM_SAMPLES) -j $(SHEET_JOBS) \
+	    --out $(SHEET_OUT)/trim_mismatch_$$corner > $(SHEET_OUT)/trim_mismatch_$$corner.log 2>&1; \
+	  tail -3 $(SHEET_OUT)/trim_mismatch_$$corner.log; \
+	done
+	$(PYTHON) -m estro.records trim-mismatch $(SHEET_OUT) --samples $(TRIM_SAMPLES) > $(SHEET_OUT)/trim_mismatch.txt \
+	  || { rm -f $(SHEET_OUT)/trim_mismatch.txt; exit 1; }
+	@cat $(SHEET_OUT)/trim_mismatch.txt

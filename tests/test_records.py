@@ -95,3 +95,74 @@ def test_missing_run_folder_fails(tmp_path):
 def test_deck_params_take_plain_numbers_only():
     deck = ".param vdd=1.8\n.param level=3.0\n.param lvl0={level - 2*floor(level/2)}\n.param pd=0\n"
     assert records.deck_params(deck) == {"vdd": 1.8, "level": 3.0, "pd": 0.0}
+
+
+# ------------------------------------------------------------------------------
+# Trimmed trip error over mismatch
+# ------------------------------------------------------------------------------
+def trim_run(root, corner, seed, code, errors, temp=-40):
+    """A trim run folder of one case; errors in % by level, seed None for the plain run."""
+    label = f"{corner}_temp_{temp:.1f}" + (f"_sample_{seed}" if seed else "")
+    folder = root / f"trim_mismatch_{corner}" / "spec" / "trim" / label
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(
+        f"* {corner} temp={temp:.1f}{f' sample {seed}' if seed else ''}\n"
+        f".param MC_MM_SWITCH={1 if seed else 0}\n.option seed={seed or 1} reltol=1e-4\n"
+        f".temp {temp}\n.param vdd=1.62\n")
+    lines = [f"trim_code = {code}"]
+    for lvl, level in records.trimbench.LEVELS.items():
+        lines += [f"trip_lvl{lvl}_v = {level * (1 + errors[lvl] / 100):.6f}", "trip_err_pct = 0"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def trim_cases(root, level_one=(-1.0, 0.0, 2.0), seeds=(2, 10, 3)):
+    root.mkdir(exist_ok=True)
+    (root / "trim_mismatch.commit").write_text("91baec7\n")
+    for corner in records.MISMATCH_CASES:
+        trim_run(root, corner, None, 9, dict.fromkeys(range(5), 0.5))
+        for seed, error, code in zip(seeds, level_one, (8, 10, 9)):
+            trim_run(root, corner, seed, code, {lvl: error if lvl == 1 else 0.1 * lvl for lvl in range(5)})
+
+
+def test_trim_mismatch_gives_range_sigma_and_codes(tmp_path):
+    trim_cases(tmp_path)
+    table = records.trim_mismatch_records(tmp_path, 3)
+    assert len(table) == 2 * 5
+    row = next(row for row in table if row["corner"] == "ss_cold" and row["level_v"] == 2.64)
+    assert row["min_pct"] == pytest.approx(-1.0, abs=1e-3)
+    assert row["max_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert row["sigma_pct"] == pytest.approx(1.5275, abs=1e-3)
+    assert row["mean_pct"] == pytest.approx(1 / 3, abs=1e-3)
+    assert row["nominal_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert row["temp"] == -40
+    assert row["codes"] == "8 9 10"
+
+
+def test_trim_mismatch_range_holds_in_either_order(tmp_path):
+    trim_cases(tmp_path / "one", level_one=(-1.0, 0.0, 2.0))
+    trim_cases(tmp_path / "two", level_one=(2.0, 0.0, -1.0))
+    for root in (tmp_path / "one", tmp_path / "two"):
+        row = records.trim_mismatch_records(root, 3)[1]
+        assert (row["min_pct"], row["max_pct"]) == (pytest.approx(-1.0, abs=1e-3), pytest.approx(2.0, abs=1e-3))
+
+
+@pytest.mark.parametrize("damage", ["missing line", "garbled", "sample short", "no commit", "no seed"])
+def test_trim_mismatch_refuses_damaged_runs(tmp_path, damage):
+    trim_cases(tmp_path)
+    folder = tmp_path / "trim_mismatch_ff_hot" / "spec" / "trim" / "ff_hot_temp_-40.0_sample_3"
+    log, header = folder / "command.log", folder / "header.spice"
+    if damage == "missing line":
+        log.write_text("\n".join(line for line in log.read_text().splitlines() if "lvl3" not in line))
+    elif damage == "garbled":
+        log.write_text(log.read_text().replace("trip_lvl2_v = 2.", "trip_lvl2_v = 2.x"))
+    elif damage == "sample short":
+        for path in folder.iterdir():
+            path.unlink()
+        folder.rmdir()
+    elif damage == "no commit":
+        (tmp_path / "trim_mismatch.commit").unlink()
+    else:
+        header.write_text(header.read_text().replace(".option seed=3", ".option"))
+    with pytest.raises(records.RecordError):
+        records.trim_mismatch_records(tmp_path, 3)
