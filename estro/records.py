@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
 # records.py  Datasheet records read from signoff sim folders
 # ------------------------------------------------------------------------------
-"""Usage: python3 -m estro.records detect|iq|trim-mismatch FOLDER [--samples N]
+"""Usage: python3 -m estro.records detect|iq|trim-mismatch|iq-process FOLDER [--samples N]
 
 Reads the run folders that mk/datasheet.mk leaves under FOLDER, prints a
-table and writes it as FOLDER/KIND.csv.
+table and writes it as FOLDER/KIND.csv (iq-process: two tables, iq_process.csv
+and iq_blocks.csv).
 """
 import argparse
 import csv
@@ -174,6 +175,37 @@ def spice_number():
     return r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def iq_point(point, corner, commit):
+    """One iqsweep run: its conditions, VDDA current, decision and COLD state."""
+    deck, log = point / "run.sp", point / "run.log"
+    if not deck.exists() or not log.exists():
+        raise RecordError(f"{point}: no run.sp or run.log")
+    text = log.read_text()
+    params = deck_params(deck.read_text())
+    found = figures(text)
+    for name in ("level", "vdda", "pd", "pdat", "vdd"):
+        if name not in params:
+            raise RecordError(f"{deck}: no .param {name}")
+    for name in ("ivdda_ua", "dec_l_v", "cold_v"):
+        if name not in found:
+            raise RecordError(f"{log}: {name} was not printed")
+    elapsed = re.search(r"Total elapsed time \(seconds\) = (\S+)", text)
+    return {"corner": corner, "level": int(params["level"]), "vdda": params["vdda"],
+            "pd": int(params["pd"]), "pd_at_ms": params["pdat"] * 1e3, "ivdda_ua": found["ivdda_ua"],
+            "decision": "high" if found["dec_l_v"] > params["vdd"] / 2 else "low",
+            "cold": "set" if found["cold_v"] > params["vdda"] / 2 else "clear",
+            "seconds": float(elapsed.group(1)) if elapsed else math.nan,
+            "commit": commit}
+
+
+def run_folders(base, make):
+    """The run folders under a bench folder, which must exist and hold at least one."""
+    folders = sorted(path for path in base.iterdir() if path.is_dir()) if base.is_dir() else []
+    if not folders:
+        raise RecordError(f"{base} holds no run: run make {make}")
+    return folders
+
+
 def iq_records(root):
     table = []
     commit = read_commit(root / "iq.commit")
@@ -182,27 +214,82 @@ def iq_records(root):
         if missing := [base for base in bases if not base.is_dir()]:
             raise RecordError(f"{missing[0]} is missing: run make iq-records")
         for point in sorted(path for base in bases for path in base.iterdir() if path.is_dir()):
-            deck, log = point / "run.sp", point / "run.log"
-            if not deck.exists() or not log.exists():
-                raise RecordError(f"{point}: no run.sp or run.log")
-            text = log.read_text()
-            params = deck_params(deck.read_text())
-            found = figures(text)
-            for name in ("level", "vdda", "pd", "pdat", "vdd"):
-                if name not in params:
-                    raise RecordError(f"{deck}: no .param {name}")
-            for name in ("ivdda_ua", "dec_l_v", "cold_v"):
-                if name not in found:
-                    raise RecordError(f"{log}: {name} was not printed")
-            elapsed = re.search(r"Total elapsed time \(seconds\) = (\S+)", text)
-            table.append({"corner": corner, "level": int(params["level"]), "vdda": params["vdda"],
-                          "pd": int(params["pd"]), "pd_at_ms": params["pdat"] * 1e3, "ivdda_ua": found["ivdda_ua"],
-                          "decision": "high" if found["dec_l_v"] > params["vdd"] / 2 else "low",
-                          "cold": "set" if found["cold_v"] > params["vdda"] / 2 else "clear",
-                          "seconds": float(elapsed.group(1)) if elapsed else math.nan,
-                          "commit": commit})
+            table.append(iq_point(point, corner, commit))
     return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["pd"], row["pd_at_ms"], row["level"],
                                           row["vdda"]))
+
+
+# ------------------------------------------------------------------------------
+# Quiescent current by process, and by block
+# ------------------------------------------------------------------------------
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+BLOCK_CORNERS = ("tt", "fs")
+BLOCKS = ("string", "hold", "divider_other", "reference", "bias", "cold", "comparator", "shifters")
+CLOSURE_UA = 0.002       # blocks against the total, and the least a block may read below zero
+
+
+def iq_process_records(root):
+    """The quiescent point (LVL 1, VDDA 3.3 V, PD low) at each process, with its ratio to tt."""
+    commit = read_commit(root / "iq_process.commit")
+    table = []
+    for corner in PROCESS_CORNERS:
+        points = run_folders(root / f"iq_process_{corner}" / "spec" / "iqsweep", "iq-process-records")
+        if len(points) != 1:
+            raise RecordError(f"iq_process_{corner} holds {len(points)} runs, not one")
+        row = iq_point(points[0], corner, commit)
+        temp = re.search(r"^\.temp\s+(\S+)", (points[0] / "run.sp").read_text(), re.M)
+        if (row["level"], row["vdda"], row["pd"]) != (1, 3.3, 0) or not temp or float(temp.group(1)) != 27:
+            raise RecordError(f"{points[0]}: LVL {row['level']}, VDDA {row['vdda']:g} V, PD {row['pd']} "
+                              f"at {temp.group(1) if temp else 'no'} C, not the quiescent point")
+        table.append(row)
+    typical = table[0]["ivdda_ua"]
+    if not typical > 0:
+        raise RecordError(f"the tt current is {typical:g} uA")
+    return [row | {"to_tt": row["ivdda_ua"] / typical} for row in table]
+
+
+def iq_block_records(root, sweep):
+    """The current of each block at the block corners, and its share of the run's total.
+
+    The blocks must add up to the total within CLOSURE_UA, none may read
+    further below zero than that, and the total must match the corner's
+    quiescent point in sweep ({corner: uA}) as closely.
+    """
+    commit = read_commit(root / "iq_process.commit")
+    table = []
+    for corner in BLOCK_CORNERS:
+        points = run_folders(root / f"iq_blocks_{corner}" / "spec" / "iqblocks", "iq-process-records")
+        if len(points) != 1:
+            raise RecordError(f"iq_blocks_{corner} holds {len(points)} runs, not one")
+        log = points[0] / "command.log"
+        if not log.exists():
+            raise RecordError(f"{points[0]}: no command.log")
+        found = figures(log.read_text())
+        names = ["ivdda_ua", *(f"{block}_ua" for block in BLOCKS)]
+        if missing := [name for name in names if name not in found]:
+            raise RecordError(f"{log}: {missing[0]} was not printed")
+        total = found["ivdda_ua"]
+        if not total > 0:
+            raise RecordError(f"{log}: the total is {total:g} uA")
+        rest = total - sum(found[f"{block}_ua"] for block in BLOCKS)
+        if abs(rest) > CLOSURE_UA:
+            raise RecordError(f"{log}: the blocks leave {rest:.4f} uA of {total:.4f} uA unaccounted")
+        if corner not in sweep or abs(total - sweep[corner]) > CLOSURE_UA:
+            raise RecordError(f"{log}: the total {total:.4f} uA is not the quiescent point's "
+                              f"{sweep.get(corner, math.nan):.4f} uA")
+        for block in BLOCKS:
+            value = found[f"{block}_ua"]
+            if value < -CLOSURE_UA:
+                raise RecordError(f"{log}: {block} reads {value:.4f} uA")
+            table.append({"corner": corner, "block": block, "ua": value, "share_pct": 100 * value / total,
+                          "total_ua": total, "commit": commit})
+    return table
+
+
+def process_tables(root):
+    process = iq_process_records(root)
+    sweep = {row["corner"]: row["ivdda_ua"] for row in process}
+    return {"iq_process": process, "iq_blocks": iq_block_records(root, sweep)}
 
 
 # ------------------------------------------------------------------------------
@@ -286,24 +373,28 @@ def write(rows, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m estro.records")
-    parser.add_argument("kind", choices=("detect", "iq", "trim-mismatch"))
+    parser.add_argument("kind", choices=("detect", "iq", "trim-mismatch", "iq-process"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--samples", type=int, default=10, help="mismatch samples a trim-mismatch case must hold")
     args = parser.parse_args()
     if args.samples < 2:
         parser.error("--samples takes 2 or more")
-    readers = {"detect": lambda: detect_records(args.folder), "iq": lambda: iq_records(args.folder),
-               "trim-mismatch": lambda: trim_mismatch_records(args.folder, args.samples)}
+    readers = {
+        "detect":        lambda: {"detect": detect_records(args.folder)},
+        "iq":            lambda: {"iq": iq_records(args.folder)},
+        "trim-mismatch": lambda: {"trim_mismatch": trim_mismatch_records(args.folder, args.samples)},
+        "iq-process":    lambda: process_tables(args.folder),
+    }
     try:
-        rows = readers[args.kind]()
+        tables = readers[args.kind]()
     except (RecordError, tester.TesterError, spice.SimulationError, OSError) as error:
         sys.exit(f"error: {error}")
-    write(rows, args.folder / f"{args.kind.replace('-', '_')}.csv")
-    names = list(rows[0])
-    print("  ".join(f"{name:>14}" for name in names))
-    for row in rows:
-        print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{str(value):>14}"
-                        for value in row.values()))
+    for number, (name, rows) in enumerate(tables.items()):
+        write(rows, args.folder / f"{name}.csv")
+        print("\n" * bool(number) + "  ".join(f"{column:>14}" for column in rows[0]))
+        for row in rows:
+            print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{str(value):>14}"
+                            for value in row.values()))
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ DETECT_FALLS  := 10m,1m,100u,23u,10u
 SHEET_RECORDS := records/datasheet.toml
 COMMIT         = $(shell git rev-parse --short HEAD)
 
-.PHONY: detect-records iq-records noise-record trim-records hyst-records trim-mismatch-records datasheet-records \
-        datasheet-tables plots
+.PHONY: detect-records iq-records noise-record trim-records hyst-records trim-mismatch-records iq-process-records \
+        datasheet-records datasheet-tables plots
 
 # ------------------------------------------------------------------------------
 # Detection against slew
@@ -124,3 +124,30 @@ trim-mismatch-records: $(BUILT) | $(PYENV)
 	$(PYTHON) -m estro.records trim-mismatch $(SHEET_OUT) --samples $(TRIM_SAMPLES) > $(SHEET_OUT)/trim_mismatch.txt \
 	  || { rm -f $(SHEET_OUT)/trim_mismatch.txt; exit 1; }
 	@cat $(SHEET_OUT)/trim_mismatch.txt
+
+# ------------------------------------------------------------------------------
+# Quiescent current by process, and by block
+# ------------------------------------------------------------------------------
+# The quiescent point at the five processes, then the same point with each
+# block's current read in one run at IQ_BLOCK_CORNERS
+IQ_PROCESSES     := tt ss ff sf fs
+IQ_BLOCK_CORNERS := tt fs
+
+iq-process-records: $(BUILT) | $(PYENV)
+	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/iq_process.commit
+	@for corner in $(IQ_PROCESSES); do \
+	  echo "== iq $$corner, LVL 1, VDDA 3.3 V, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) iqsweep --corner $$corner --at level=1 --at vdda=3.3 --at pd=0 --at pdat=0 \
+	    --out $(SHEET_OUT)/iq_process_$$corner > $(SHEET_OUT)/iq_process_$$corner.log 2>&1 \
+	    || { tail -3 $(SHEET_OUT)/iq_process_$$corner.log; exit 1; }; \
+	done
+	@for corner in $(IQ_BLOCK_CORNERS); do \
+	  echo "== iq by block $$corner, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) iqblocks --corner $$corner --at vdda=3.3 \
+	    --out $(SHEET_OUT)/iq_blocks_$$corner > $(SHEET_OUT)/iq_blocks_$$corner.log 2>&1 \
+	    || { tail -3 $(SHEET_OUT)/iq_blocks_$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m estro.records iq-process $(SHEET_OUT) > $(SHEET_OUT)/iq_process.txt \
+	  || { rm -f $(SHEET_OUT)/iq_process.txt; exit 1; }
+	@cat $(SHEET_OUT)/iq_process.txt

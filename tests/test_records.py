@@ -166,3 +166,94 @@ def test_trim_mismatch_refuses_damaged_runs(tmp_path, damage):
         header.write_text(header.read_text().replace(".option seed=3", ".option"))
     with pytest.raises(records.RecordError):
         records.trim_mismatch_records(tmp_path, 3)
+
+
+# ------------------------------------------------------------------------------
+# Quiescent current by process and by block
+# ------------------------------------------------------------------------------
+PROCESS_UA = {"tt": 1.0, "ss": 0.8, "ff": 2.0, "sf": 1.5, "fs": 3.72}
+TT_BLOCKS = {"string": 0.25, "hold": 0.06, "divider_other": 0.0, "reference": 0.22, "bias": 0.10, "cold": 0.01,
+             "comparator": 0.36, "shifters": 0.0}
+
+
+def iq_run(root, corner, ivdda, level=1, temp=27):
+    folder = root / f"iq_process_{corner}" / "spec" / "iqsweep" / f"{corner}_level_{level}.0"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f".temp {temp}\n.param vdd=1.8\n.param level={level}.0\n.param vdda=3.3\n"
+                                   ".param pd=0.0\n.param pdat=0.0\n")
+    (folder / "run.log").write_text(f"ivdda_ua = {ivdda}\ndec_l_v = 1.8\ncold_v = 0.0\n")
+    return folder
+
+
+def block_run(root, corner, parts, total):
+    folder = root / f"iq_blocks_{corner}" / "spec" / "iqblocks" / corner
+    folder.mkdir(parents=True)
+    lines = [f"ivdda_ua = {total}", *(f"{block}_ua = {value}" for block, value in parts.items())]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def iq_cases(root):
+    (root / "iq_process.commit").write_text("91baec7\n")
+    for corner, ivdda in PROCESS_UA.items():
+        iq_run(root, corner, ivdda)
+    block_run(root, "tt", TT_BLOCKS, 1.0)
+    block_run(root, "fs", TT_BLOCKS | {"reference": 2.94}, 3.72)
+
+
+def test_iq_process_gives_each_corner_against_tt(tmp_path):
+    iq_cases(tmp_path)
+    table = records.iq_process_records(tmp_path)
+    assert [row["corner"] for row in table] == list(records.PROCESS_CORNERS)
+    fs = table[-1]
+    assert fs["ivdda_ua"] == pytest.approx(3.72)
+    assert fs["to_tt"] == pytest.approx(3.72)
+    assert table[1]["to_tt"] == pytest.approx(0.8)
+
+
+def test_iq_blocks_give_shares_of_the_total(tmp_path):
+    iq_cases(tmp_path)
+    table = records.process_tables(tmp_path)["iq_blocks"]
+    reference = next(row for row in table if row["corner"] == "fs" and row["block"] == "reference")
+    assert reference["ua"] == pytest.approx(2.94)
+    assert reference["share_pct"] == pytest.approx(100 * 2.94 / 3.72)
+    assert sum(row["share_pct"] for row in table if row["corner"] == "tt") == pytest.approx(100)
+
+
+@pytest.mark.parametrize("damage", ["corner missing", "garbled", "wrong level", "wrong temperature", "no commit"])
+def test_iq_process_refuses_damaged_runs(tmp_path, damage):
+    iq_cases(tmp_path)
+    folder = tmp_path / "iq_process_sf" / "spec" / "iqsweep" / "sf_level_1.0"
+    if damage == "corner missing":
+        for path in folder.iterdir():
+            path.unlink()
+        folder.rmdir()
+    elif damage == "garbled":
+        (folder / "run.log").write_text("ivdda_ua = 1.5e\ndec_l_v = 1.8\ncold_v = 0.0\n")
+    elif damage == "wrong level":
+        (folder / "run.sp").write_text((folder / "run.sp").read_text().replace("level=1.0", "level=2.0"))
+    elif damage == "wrong temperature":
+        (folder / "run.sp").write_text((folder / "run.sp").read_text().replace(".temp 27", ".temp 85"))
+    else:
+        (tmp_path / "iq_process.commit").unlink()
+    with pytest.raises(records.RecordError):
+        records.process_tables(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["block missing", "blocks short", "negative block", "total off the sweep"])
+def test_iq_blocks_refuse_runs_that_do_not_add_up(tmp_path, damage):
+    iq_cases(tmp_path)
+    log = tmp_path / "iq_blocks_fs" / "spec" / "iqblocks" / "fs" / "command.log"
+    text = log.read_text()
+    if damage == "block missing":
+        log.write_text(text.replace("cold_ua", "colt_ua"))
+    elif damage == "blocks short":
+        log.write_text(text.replace("reference_ua = 2.94", "reference_ua = 2.90"))
+    elif damage == "negative block":
+        log.write_text(text.replace("reference_ua = 2.94", "reference_ua = 2.99").replace("shifters_ua = 0.0",
+                                                                                         "shifters_ua = -0.05"))
+    else:
+        log.write_text(text.replace("ivdda_ua = 3.72", "ivdda_ua = 3.76").replace("reference_ua = 2.94",
+                                                                                  "reference_ua = 2.98"))
+    with pytest.raises(records.RecordError):
+        records.process_tables(tmp_path)
