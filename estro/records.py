@@ -1,19 +1,21 @@
 # ------------------------------------------------------------------------------
 # records.py  Datasheet records read from signoff sim folders
 # ------------------------------------------------------------------------------
-"""Usage: python3 -m estro.records detect|iq FOLDER
+"""Usage: python3 -m estro.records detect|iq|trim-mismatch|iq-process FOLDER [--samples N]
 
 Reads the run folders that mk/datasheet.mk leaves under FOLDER, prints a
-table and writes it as FOLDER/detect.csv or FOLDER/iq.csv.
+table and writes it as FOLDER/KIND.csv (iq-process: two tables, iq_process.csv
+and iq_blocks.csv).
 """
 import argparse
 import csv
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
-from . import spice, tester
+from . import spice, tester, trimbench
 
 LEVEL = 2.64
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -173,6 +175,37 @@ def spice_number():
     return r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def iq_point(point, corner, commit):
+    """One iqsweep run: its conditions, VDDA current, decision and COLD state."""
+    deck, log = point / "run.sp", point / "run.log"
+    if not deck.exists() or not log.exists():
+        raise RecordError(f"{point}: no run.sp or run.log")
+    text = log.read_text()
+    params = deck_params(deck.read_text())
+    found = figures(text)
+    for name in ("level", "vdda", "pd", "pdat", "vdd"):
+        if name not in params:
+            raise RecordError(f"{deck}: no .param {name}")
+    for name in ("ivdda_ua", "dec_l_v", "cold_v"):
+        if name not in found:
+            raise RecordError(f"{log}: {name} was not printed")
+    elapsed = re.search(r"Total elapsed time \(seconds\) = (\S+)", text)
+    return {"corner": corner, "level": int(params["level"]), "vdda": params["vdda"],
+            "pd": int(params["pd"]), "pd_at_ms": params["pdat"] * 1e3, "ivdda_ua": found["ivdda_ua"],
+            "decision": "high" if found["dec_l_v"] > params["vdd"] / 2 else "low",
+            "cold": "set" if found["cold_v"] > params["vdda"] / 2 else "clear",
+            "seconds": float(elapsed.group(1)) if elapsed else math.nan,
+            "commit": commit}
+
+
+def run_folders(base, make):
+    """The run folders under a bench folder, which must exist and hold at least one."""
+    folders = sorted(path for path in base.iterdir() if path.is_dir()) if base.is_dir() else []
+    if not folders:
+        raise RecordError(f"{base} holds no run: run make {make}")
+    return folders
+
+
 def iq_records(root):
     table = []
     commit = read_commit(root / "iq.commit")
@@ -181,27 +214,148 @@ def iq_records(root):
         if missing := [base for base in bases if not base.is_dir()]:
             raise RecordError(f"{missing[0]} is missing: run make iq-records")
         for point in sorted(path for base in bases for path in base.iterdir() if path.is_dir()):
-            deck, log = point / "run.sp", point / "run.log"
-            if not deck.exists() or not log.exists():
-                raise RecordError(f"{point}: no run.sp or run.log")
-            text = log.read_text()
-            params = deck_params(deck.read_text())
-            found = figures(text)
-            for name in ("level", "vdda", "pd", "pdat", "vdd"):
-                if name not in params:
-                    raise RecordError(f"{deck}: no .param {name}")
-            for name in ("ivdda_ua", "dec_l_v", "cold_v"):
-                if name not in found:
-                    raise RecordError(f"{log}: {name} was not printed")
-            elapsed = re.search(r"Total elapsed time \(seconds\) = (\S+)", text)
-            table.append({"corner": corner, "level": int(params["level"]), "vdda": params["vdda"],
-                          "pd": int(params["pd"]), "pd_at_ms": params["pdat"] * 1e3, "ivdda_ua": found["ivdda_ua"],
-                          "decision": "high" if found["dec_l_v"] > params["vdd"] / 2 else "low",
-                          "cold": "set" if found["cold_v"] > params["vdda"] / 2 else "clear",
-                          "seconds": float(elapsed.group(1)) if elapsed else math.nan,
-                          "commit": commit})
+            table.append(iq_point(point, corner, commit))
     return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["pd"], row["pd_at_ms"], row["level"],
                                           row["vdda"]))
+
+
+# ------------------------------------------------------------------------------
+# Quiescent current by process, and by block
+# ------------------------------------------------------------------------------
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+BLOCK_CORNERS = ("tt", "fs")
+BLOCKS = ("string", "hold", "divider_other", "reference", "bias", "cold", "comparator", "shifters")
+CLOSURE_UA = 0.002       # blocks against the total, and the least a block may read below zero
+
+
+def iq_process_records(root):
+    """The quiescent point (LVL 1, VDDA 3.3 V, PD low) at each process, with its ratio to tt."""
+    commit = read_commit(root / "iq_process.commit")
+    table = []
+    for corner in PROCESS_CORNERS:
+        points = run_folders(root / f"iq_process_{corner}" / "spec" / "iqsweep", "iq-process-records")
+        if len(points) != 1:
+            raise RecordError(f"iq_process_{corner} holds {len(points)} runs, not one")
+        row = iq_point(points[0], corner, commit)
+        temp = re.search(r"^\.temp\s+(\S+)", (points[0] / "run.sp").read_text(), re.M)
+        if (row["level"], row["vdda"], row["pd"]) != (1, 3.3, 0) or not temp or float(temp.group(1)) != 27:
+            raise RecordError(f"{points[0]}: LVL {row['level']}, VDDA {row['vdda']:g} V, PD {row['pd']} "
+                              f"at {temp.group(1) if temp else 'no'} C, not the quiescent point")
+        table.append(row)
+    typical = table[0]["ivdda_ua"]
+    if not typical > 0:
+        raise RecordError(f"the tt current is {typical:g} uA")
+    return [row | {"to_tt": row["ivdda_ua"] / typical} for row in table]
+
+
+def iq_block_records(root, sweep):
+    """The current of each block at the block corners, and its share of the run's total.
+
+    The blocks must add up to the total within CLOSURE_UA, none may read
+    further below zero than that, and the total must match the corner's
+    quiescent point in sweep ({corner: uA}) as closely.
+    """
+    commit = read_commit(root / "iq_process.commit")
+    table = []
+    for corner in BLOCK_CORNERS:
+        points = run_folders(root / f"iq_blocks_{corner}" / "spec" / "iqblocks", "iq-process-records")
+        if len(points) != 1:
+            raise RecordError(f"iq_blocks_{corner} holds {len(points)} runs, not one")
+        log = points[0] / "command.log"
+        if not log.exists():
+            raise RecordError(f"{points[0]}: no command.log")
+        found = figures(log.read_text())
+        names = ["ivdda_ua", *(f"{block}_ua" for block in BLOCKS)]
+        if missing := [name for name in names if name not in found]:
+            raise RecordError(f"{log}: {missing[0]} was not printed")
+        total = found["ivdda_ua"]
+        if not total > 0:
+            raise RecordError(f"{log}: the total is {total:g} uA")
+        rest = total - sum(found[f"{block}_ua"] for block in BLOCKS)
+        if abs(rest) > CLOSURE_UA:
+            raise RecordError(f"{log}: the blocks leave {rest:.4f} uA of {total:.4f} uA unaccounted")
+        if corner not in sweep or abs(total - sweep[corner]) > CLOSURE_UA:
+            raise RecordError(f"{log}: the total {total:.4f} uA is not the quiescent point's "
+                              f"{sweep.get(corner, math.nan):.4f} uA")
+        for block in BLOCKS:
+            value = found[f"{block}_ua"]
+            if value < -CLOSURE_UA:
+                raise RecordError(f"{log}: {block} reads {value:.4f} uA")
+            table.append({"corner": corner, "block": block, "ua": value, "share_pct": 100 * value / total,
+                          "total_ua": total, "commit": commit})
+    return table
+
+
+def process_tables(root):
+    process = iq_process_records(root)
+    sweep = {row["corner"]: row["ivdda_ua"] for row in process}
+    return {"iq_process": process, "iq_blocks": iq_block_records(root, sweep)}
+
+
+# ------------------------------------------------------------------------------
+# Trimmed trip error over mismatch
+# ------------------------------------------------------------------------------
+MISMATCH_CASES = ("ss_cold", "ff_hot")
+
+
+def header_seed(header):
+    """The mismatch seed of a command bench's header, or None for a run without mismatch."""
+    if not header.exists():
+        raise RecordError(f"{header} is missing")
+    text = header.read_text()
+    switch = re.search(r"^\.param MC_MM_SWITCH=(\d)\s*$", text, re.M)
+    seed = re.search(r"^\.option seed=(\d+)\b", text, re.M)
+    if not switch or not seed:
+        raise RecordError(f"{header}: no MC_MM_SWITCH or seed")
+    return int(seed.group(1)) if switch.group(1) == "1" else None
+
+
+def trim_point(folder):
+    """One trim run: seed, temperature, chosen code and the trip error in % at every level."""
+    log = folder / "command.log"
+    if not log.exists():
+        raise RecordError(f"{folder}: no command.log")
+    found = figures(log.read_text())
+    names = ["trim_code", *(f"trip_lvl{lvl}_v" for lvl in trimbench.LEVELS)]
+    if missing := [name for name in names if name not in found]:
+        raise RecordError(f"{folder}: {missing[0]} was not printed")
+    _, temp = header_conditions(folder / "header.spice")
+    return {"seed": header_seed(folder / "header.spice"), "temp": temp, "code": int(found["trim_code"]),
+            "errors": {lvl: tester.trip_error_pct(found[f"trip_lvl{lvl}_v"], level)
+                       for lvl, level in trimbench.LEVELS.items()}}
+
+
+def trim_mismatch_records(root, samples):
+    """Range, sigma and mean of the trimmed trip error over the samples, by case and level.
+
+    Each case folder must hold exactly samples runs with distinct seeds, all at
+    one temperature, and at most one plain run, whose error stands as nominal.
+    Sigma is the sample standard deviation. The codes are listed in seed order.
+    """
+    commit = read_commit(root / "trim_mismatch.commit")
+    table = []
+    for corner in MISMATCH_CASES:
+        base = root / f"trim_mismatch_{corner}" / "spec" / "trim"
+        if not base.is_dir():
+            raise RecordError(f"{base} is missing: run make trim-mismatch-records")
+        runs = [trim_point(path) for path in sorted(base.iterdir()) if path.is_dir()]
+        drawn = sorted((run for run in runs if run["seed"] is not None), key=lambda run: run["seed"])
+        plain = [run for run in runs if run["seed"] is None]
+        if len({run["seed"] for run in drawn}) != samples or len(drawn) != samples:
+            raise RecordError(f"{base}: {len(drawn)} mismatch runs, not {samples} distinct samples")
+        if len(plain) > 1:
+            raise RecordError(f"{base}: {len(plain)} runs without mismatch")
+        if len({run["temp"] for run in runs}) != 1:
+            raise RecordError(f"{base}: the runs are at more than one temperature")
+        codes = " ".join(str(run["code"]) for run in drawn)
+        for lvl, level in trimbench.LEVELS.items():
+            errors = [run["errors"][lvl] for run in drawn]
+            table.append({"corner": corner, "temp": drawn[0]["temp"], "level_v": level, "samples": samples,
+                          "min_pct": min(errors), "max_pct": max(errors), "sigma_pct": statistics.stdev(errors),
+                          "mean_pct": statistics.fmean(errors),
+                          "nominal_pct": plain[0]["errors"][lvl] if plain else math.nan,
+                          "codes": codes, "commit": commit})
+    return table
 
 
 # ------------------------------------------------------------------------------
@@ -219,19 +373,28 @@ def write(rows, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m estro.records")
-    parser.add_argument("kind", choices=("detect", "iq"))
+    parser.add_argument("kind", choices=("detect", "iq", "trim-mismatch", "iq-process"))
     parser.add_argument("folder", type=Path)
+    parser.add_argument("--samples", type=int, default=10, help="mismatch samples a trim-mismatch case must hold")
     args = parser.parse_args()
+    if args.samples < 2:
+        parser.error("--samples takes 2 or more")
+    readers = {
+        "detect":        lambda: {"detect": detect_records(args.folder)},
+        "iq":            lambda: {"iq": iq_records(args.folder)},
+        "trim-mismatch": lambda: {"trim_mismatch": trim_mismatch_records(args.folder, args.samples)},
+        "iq-process":    lambda: process_tables(args.folder),
+    }
     try:
-        rows = detect_records(args.folder) if args.kind == "detect" else iq_records(args.folder)
+        tables = readers[args.kind]()
     except (RecordError, tester.TesterError, spice.SimulationError, OSError) as error:
         sys.exit(f"error: {error}")
-    write(rows, args.folder / f"{args.kind}.csv")
-    names = list(rows[0])
-    print("  ".join(f"{name:>14}" for name in names))
-    for row in rows:
-        print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{str(value):>14}"
-                        for value in row.values()))
+    for number, (name, rows) in enumerate(tables.items()):
+        write(rows, args.folder / f"{name}.csv")
+        print("\n" * bool(number) + "  ".join(f"{column:>14}" for column in rows[0]))
+        for row in rows:
+            print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{str(value):>14}"
+                            for value in row.values()))
 
 
 if __name__ == "__main__":
