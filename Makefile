@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------------------
 # Makefile  ESTRO build, benches and tests
 # ------------------------------------------------------------------------------
+# A record piped through tee must still fail make when its run fails.
+SHELL        := /bin/bash
+.SHELLFLAGS  := -o pipefail -c
+
 SIGNOFF ?= signoff
 CONFIG  := signoff/estro.toml
 JOBS    ?= 2
