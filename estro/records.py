@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
 # records.py  Datasheet records read from signoff sim folders
 # ------------------------------------------------------------------------------
-"""Usage: python3 -m estro.records detect|iq FOLDER
+"""Usage: python3 -m estro.records detect|iq|lvl|glitch FOLDER
 
 Reads the run folders that mk/datasheet.mk leaves under FOLDER, prints a
-table and writes it as FOLDER/detect.csv or FOLDER/iq.csv.
+table and writes it as FOLDER/KIND.csv.
 """
 import argparse
 import csv
@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import spice, tester
+from . import glitch, lvlsettle, spice, tester
 
 LEVEL = 2.64
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -205,6 +205,67 @@ def iq_records(root):
 
 
 # ------------------------------------------------------------------------------
+# LVL changes and VDDA dips
+# ------------------------------------------------------------------------------
+def command_points(root, prefix, bench):
+    """[(corner, temperature, figures, folder)] of every run of a command bench, at least one a corner."""
+    found = []
+    for corner in CORNERS:
+        base = root / f"{prefix}_{corner}" / "spec" / bench
+        points = sorted(path for path in base.iterdir() if path.is_dir()) if base.is_dir() else []
+        if not points:
+            raise RecordError(f"{base} holds no run: run make {prefix}-records")
+        for point in points:
+            log = point / "command.log"
+            if not log.exists():
+                raise RecordError(f"{point}: no command.log")
+            text = log.read_text()
+            if re.search(r"^error:|^Traceback", text, re.M):
+                raise RecordError(f"{log}: the command failed")
+            _, temp = header_conditions(point / "header.spice")
+            found.append((corner, temp, figures(text), point))
+    return found
+
+
+def required(found, names, folder):
+    if missing := [name for name in names if name not in found]:
+        raise RecordError(f"{folder}: {missing[0]} was not printed")
+    return [found[name] for name in names]
+
+
+def lvl_records(root):
+    commit = read_commit(root / "lvl.commit")
+    changes = [f"lvl{before}to{after}" for before, after in lvlsettle.CHANGES]
+    names = ["assert_us", "release_decl_us", "release_resetn_us", *[f"resetn_min_{change}_v" for change in changes]]
+    margins = [f"tap_margin_{change}_mv" for change in changes]
+    table = []
+    for corner, temp, found, folder in command_points(root, "lvl", "lvlsettle"):
+        values = required(found, [*names, *margins, "window_us"], folder)
+        table.append({"corner": corner, "temp": temp, **dict(zip(names, values)),
+                      "tap_margin_mv": min(values[len(names):-1]), "window_us": values[-1],
+                      "seconds": folder_seconds(folder, "command.log"), "commit": commit})
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["temp"]))
+
+
+def glitch_records(root):
+    commit = read_commit(root / "glitch.commit")
+    table = []
+    for corner, temp, found, folder in command_points(root, "glitch", "glitch"):
+        seconds = folder_seconds(folder, "command.log")
+        for name, bottom in glitch.BOTTOMS.items():
+            filtered, reset, late, runs = required(found, [f"{name}_{figure}" for figure in
+                                                           ("filtered", "reset_us", "late_us", "runs")], folder)
+            if filtered not in (0, 1):
+                raise RecordError(f"{folder}: {name}_filtered = {filtered:g} is neither 0 nor 1")
+            passed = required(found, [f"{name}_pass_us"], folder)[0] if filtered else None
+            if passed is not None and not passed < reset:
+                raise RecordError(f"{folder}: {name} passed {passed:g} us but reset at {reset:g} us")
+            table.append({"corner": corner, "temp": temp, "bottom_v": bottom, "pass_us": passed, "reset_us": reset,
+                          "late_us": late, "runs": int(runs), "seconds": seconds, "commit": commit})
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["temp"], row["bottom_v"]))
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 def write(rows, path):
@@ -219,18 +280,19 @@ def write(rows, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m estro.records")
-    parser.add_argument("kind", choices=("detect", "iq"))
+    readers = {"detect": detect_records, "iq": iq_records, "lvl": lvl_records, "glitch": glitch_records}
+    parser.add_argument("kind", choices=list(readers))
     parser.add_argument("folder", type=Path)
     args = parser.parse_args()
     try:
-        rows = detect_records(args.folder) if args.kind == "detect" else iq_records(args.folder)
+        rows = readers[args.kind](args.folder)
     except (RecordError, tester.TesterError, spice.SimulationError, OSError) as error:
         sys.exit(f"error: {error}")
     write(rows, args.folder / f"{args.kind}.csv")
     names = list(rows[0])
     print("  ".join(f"{name:>14}" for name in names))
     for row in rows:
-        print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{str(value):>14}"
+        print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{'none' if value is None else value:>14}"
                         for value in row.values()))
 
 

@@ -95,3 +95,87 @@ def test_missing_run_folder_fails(tmp_path):
 def test_deck_params_take_plain_numbers_only():
     deck = ".param vdd=1.8\n.param level=3.0\n.param lvl0={level - 2*floor(level/2)}\n.param pd=0\n"
     assert records.deck_params(deck) == {"vdd": 1.8, "level": 3.0, "pd": 0.0}
+
+
+# ------------------------------------------------------------------------------
+# LVL change and dip records
+# ------------------------------------------------------------------------------
+LVL_LOG = """assert_us = 3.036
+release_decl_us = 2.487
+release_resetn_us = 2.501
+resetn_min_lvl1to0_v = 1.8
+tap_margin_lvl1to0_mv = 69.72
+resetn_min_lvl0to4_v = 1.8
+tap_margin_lvl0to4_mv = 61.54
+resetn_min_lvl4to0_v = 1.8
+tap_margin_lvl4to0_mv = 69.76
+window_us = 100.0
+"""
+GLITCH_LOG = """to2v0_filtered = 1
+to2v0_pass_us = 2.642
+to2v0_reset_us = 2.738
+to2v0_late_us = 0.290
+to2v0_runs = 9
+to2v376_filtered = 0
+to2v376_reset_us = 0.1
+to2v376_late_us = 0.120
+to2v376_runs = 1
+"""
+
+
+def record_folders(root, prefix, bench, log, temps=None):
+    """Run folders as mk/datasheet.mk leaves them, every corner and temperature with the same log."""
+    (root / f"{prefix}.commit").write_text("91baec7\n")
+    for corner in records.CORNERS:
+        for temp in temps or [27]:
+            name = f"{corner}_temp_{temp:.1f}" if temps else corner
+            point = root / f"{prefix}_{corner}" / "spec" / bench / name
+            point.mkdir(parents=True)
+            (point / "header.spice").write_text(f"* {name}\n.temp {temp}\n.param vdd=1.8\n")
+            (point / "command.log").write_text(log)
+    return root
+
+
+def test_lvl_record_reads_every_corner(tmp_path):
+    rows = records.lvl_records(record_folders(tmp_path, "lvl", "lvlsettle", LVL_LOG))
+    assert [row["corner"] for row in rows] == list(records.CORNERS)
+    assert rows[0]["assert_us"] == 3.036
+    assert rows[0]["release_resetn_us"] == 2.501
+    assert rows[0]["tap_margin_mv"] == 61.54
+    assert rows[0]["commit"] == "91baec7"
+
+
+def test_glitch_record_reads_both_bottoms(tmp_path):
+    rows = records.glitch_records(record_folders(tmp_path, "glitch", "glitch", GLITCH_LOG, [85, 27]))
+    assert len(rows) == 2 * 2 * len(records.CORNERS)
+    assert [(row["temp"], round(row["bottom_v"], 3)) for row in rows[:4]] == [(27, 2.0), (27, 2.376), (85, 2.0),
+                                                                                (85, 2.376)]
+    deep, shallow = rows[0], rows[1]
+    assert deep["bottom_v"] == 2.0 and (deep["pass_us"], deep["reset_us"]) == (2.642, 2.738)
+    assert shallow["bottom_v"] == pytest.approx(2.376) and shallow["pass_us"] is None
+
+
+@pytest.mark.parametrize("kind, bench, log", [("lvl", "lvlsettle", LVL_LOG), ("glitch", "glitch", GLITCH_LOG)])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "cut", "failed", "no commit"])
+def test_missing_or_garbled_log_fails(tmp_path, kind, bench, log, damage):
+    root = record_folders(tmp_path, kind, bench, log)
+    logs = sorted(root.glob(f"{kind}_ss_cold/spec/{bench}/*/command.log"))
+    if damage == "missing":
+        logs[0].unlink()
+    elif damage == "garbled":
+        logs[0].write_text(log.replace("= 2.", "= 2..", 1))
+    elif damage == "cut":
+        logs[0].write_text(log[:len(log) // 2].rsplit("\n", 2)[0] + "\n")
+    elif damage == "failed":
+        logs[0].write_text(log + "error: ngspice failed\n")
+    else:
+        (root / f"{kind}.commit").unlink()
+    with pytest.raises(records.RecordError):
+        (records.lvl_records if kind == "lvl" else records.glitch_records)(root)
+
+
+def test_glitch_pass_above_its_reset_fails(tmp_path):
+    log = GLITCH_LOG.replace("to2v0_pass_us = 2.642", "to2v0_pass_us = 2.8")
+    root = record_folders(tmp_path, "glitch", "glitch", log)
+    with pytest.raises(records.RecordError):
+        records.glitch_records(root)
