@@ -7,9 +7,11 @@ SHEET_CORNERS := tt:27 ss_cold:-40 ff_hot:85
 DETECT_POINTS := $(SHEET_CORNERS) tt:-40 tt:85
 DETECT_FALLS  := 10m,1m,100u,23u,10u
 SHEET_RECORDS := records/datasheet.toml
+GLITCH_POINTS := tt:27,85 ss_cold:-40,27,85 ff_hot:27,85
 COMMIT         = $(shell git rev-parse --short HEAD)
 
-.PHONY: detect-records iq-records noise-record trim-records hyst-records datasheet-records datasheet-tables plots
+.PHONY: detect-records iq-records noise-record trim-records hyst-records lvl-records glitch-records datasheet-records \
+        datasheet-tables plots
 
 # ------------------------------------------------------------------------------
 # Detection against slew
@@ -101,3 +103,35 @@ hyst-records: $(BUILT)
 	@for entry in $(SHEET_CORNERS); do corner=$${entry%%:*}; echo "== hyst $$corner"; \
 	  grep -E "^hystlevels " $(SHEET_OUT)/hyst_$$corner.log || { tail -3 $(SHEET_OUT)/hyst_$$corner.log; exit 1; }; \
 	done | tee $(SHEET_OUT)/hyst.txt
+
+# ------------------------------------------------------------------------------
+# RESETN after a LVL change
+# ------------------------------------------------------------------------------
+# One run per corner; the three run side by side
+lvl-records: $(BUILT) | $(PYENV)
+	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/lvl.commit
+	@for entry in $(SHEET_CORNERS); do \
+	  corner=$${entry%%:*}; rm -rf $(SHEET_OUT)/lvl_$$corner; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) lvlsettle --corner $$corner -j 1 --out $(SHEET_OUT)/lvl_$$corner \
+	    > $(SHEET_OUT)/lvl_$$corner.log 2>&1 & \
+	done; wait
+	@$(PYTHON) -m estro.records lvl $(SHEET_OUT) > $(SHEET_OUT)/lvl.txt || { rm -f $(SHEET_OUT)/lvl.txt; exit 1; }
+	@cat $(SHEET_OUT)/lvl.txt
+
+# ------------------------------------------------------------------------------
+# Longest VDDA dip that RESETN rides through
+# ------------------------------------------------------------------------------
+# One run per corner, its temperatures side by side
+glitch-records: $(BUILT) | $(PYENV)
+	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/glitch.commit
+	@for entry in $(GLITCH_POINTS); do \
+	  corner=$${entry%%:*}; temps=$${entry##*:}; rm -rf $(SHEET_OUT)/glitch_$$corner; \
+	  echo "== glitch $$corner at $$temps C, commit $(COMMIT)"; \
+	  $(SIGNOFF) sim $(SHEET_RECORDS) glitch --corner $$corner --at temp=$$temps -j $(SHEET_JOBS) \
+	    --out $(SHEET_OUT)/glitch_$$corner > $(SHEET_OUT)/glitch_$$corner.log 2>&1; \
+	  grep -E "^glitch " $(SHEET_OUT)/glitch_$$corner.log || tail -n 3 $(SHEET_OUT)/glitch_$$corner.log; \
+	done
+	@$(PYTHON) -m estro.records glitch $(SHEET_OUT) > $(SHEET_OUT)/glitch.txt || { rm -f $(SHEET_OUT)/glitch.txt; exit 1; }
+	@cat $(SHEET_OUT)/glitch.txt
