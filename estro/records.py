@@ -289,11 +289,12 @@ def main():
     except (RecordError, tester.TesterError, spice.SimulationError, OSError) as error:
         sys.exit(f"error: {error}")
     write(rows, args.folder / f"{args.kind}.csv")
-    names = list(rows[0])
-    print("  ".join(f"{name:>14}" for name in names))
+    widths = {name: max(14, len(name)) for name in rows[0]}
+    print("  ".join(f"{name:>{width}}" for name, width in widths.items()))
     for row in rows:
-        print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{'none' if value is None else value:>14}"
-                        for value in row.values()))
+        cells = zip(row.values(), widths.values())
+        print("  ".join(f"{value:>{width}.4g}" if isinstance(value, float) else
+                        f"{'none' if value is None else value:>{width}}" for value, width in cells))
 
 
 if __name__ == "__main__":
