@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # records.py  Datasheet records read from signoff sim folders
 # ------------------------------------------------------------------------------
-"""Usage: python3 -m estro.records detect|iq|trim-mismatch|iq-process FOLDER [--samples N]
+"""Usage: python3 -m estro.records detect|iq|trim-mismatch|iq-process|lvl|glitch FOLDER [--samples N]
 
 Reads the run folders that mk/datasheet.mk leaves under FOLDER, prints a
 table and writes it as FOLDER/KIND.csv (iq-process: two tables, iq_process.csv
@@ -15,7 +15,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import spice, tester, trimbench
+from . import glitch, lvlsettle, spice, tester, trimbench
 
 LEVEL = 2.64
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -357,6 +357,65 @@ def trim_mismatch_records(root, samples):
                           "codes": codes, "commit": commit})
     return table
 
+# LVL changes and VDDA dips
+# ------------------------------------------------------------------------------
+def command_points(root, prefix, bench):
+    """[(corner, temperature, figures, folder)] of every run of a command bench, at least one a corner."""
+    found = []
+    for corner in CORNERS:
+        base = root / f"{prefix}_{corner}" / "spec" / bench
+        points = sorted(path for path in base.iterdir() if path.is_dir()) if base.is_dir() else []
+        if not points:
+            raise RecordError(f"{base} holds no run: run make {prefix}-records")
+        for point in points:
+            log = point / "command.log"
+            if not log.exists():
+                raise RecordError(f"{point}: no command.log")
+            text = log.read_text()
+            if re.search(r"^error:|^Traceback", text, re.M):
+                raise RecordError(f"{log}: the command failed")
+            _, temp = header_conditions(point / "header.spice")
+            found.append((corner, temp, figures(text), point))
+    return found
+
+
+def required(found, names, folder):
+    if missing := [name for name in names if name not in found]:
+        raise RecordError(f"{folder}: {missing[0]} was not printed")
+    return [found[name] for name in names]
+
+
+def lvl_records(root):
+    commit = read_commit(root / "lvl.commit")
+    changes = [f"lvl{before}to{after}" for before, after in lvlsettle.CHANGES]
+    names = ["assert_us", "release_decl_us", "release_resetn_us", *[f"resetn_min_{change}_v" for change in changes]]
+    margins = [f"tap_margin_{change}_mv" for change in changes]
+    table = []
+    for corner, temp, found, folder in command_points(root, "lvl", "lvlsettle"):
+        values = required(found, [*names, *margins, "window_us"], folder)
+        table.append({"corner": corner, "temp": temp, **dict(zip(names, values)),
+                      "tap_margin_mv": min(values[len(names):-1]), "window_us": values[-1],
+                      "seconds": folder_seconds(folder, "command.log"), "commit": commit})
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["temp"]))
+
+
+def glitch_records(root):
+    commit = read_commit(root / "glitch.commit")
+    table = []
+    for corner, temp, found, folder in command_points(root, "glitch", "glitch"):
+        seconds = folder_seconds(folder, "command.log")
+        for name, bottom in glitch.BOTTOMS.items():
+            filtered, reset, late, runs = required(found, [f"{name}_{figure}" for figure in
+                                                           ("filtered", "reset_us", "late_us", "runs")], folder)
+            if filtered not in (0, 1):
+                raise RecordError(f"{folder}: {name}_filtered = {filtered:g} is neither 0 nor 1")
+            passed = required(found, [f"{name}_pass_us"], folder)[0] if filtered else None
+            if passed is not None and not passed < reset:
+                raise RecordError(f"{folder}: {name} passed {passed:g} us but reset at {reset:g} us")
+            table.append({"corner": corner, "temp": temp, "bottom_v": bottom, "pass_us": passed, "reset_us": reset,
+                          "late_us": late, "runs": int(runs), "seconds": seconds, "commit": commit})
+    return sorted(table, key=lambda row: (CORNERS.index(row["corner"]), row["temp"], row["bottom_v"]))
+
 
 # ------------------------------------------------------------------------------
 # Output
@@ -373,7 +432,7 @@ def write(rows, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m estro.records")
-    parser.add_argument("kind", choices=("detect", "iq", "trim-mismatch", "iq-process"))
+    parser.add_argument("kind", choices=("detect", "iq", "trim-mismatch", "iq-process", "lvl", "glitch"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--samples", type=int, default=10, help="mismatch samples a trim-mismatch case must hold")
     args = parser.parse_args()
@@ -384,6 +443,8 @@ def main():
         "iq":            lambda: {"iq": iq_records(args.folder)},
         "trim-mismatch": lambda: {"trim_mismatch": trim_mismatch_records(args.folder, args.samples)},
         "iq-process":    lambda: process_tables(args.folder),
+        "lvl":           lambda: {"lvl": lvl_records(args.folder)},
+        "glitch":        lambda: {"glitch": glitch_records(args.folder)},
     }
     try:
         tables = readers[args.kind]()
@@ -391,10 +452,12 @@ def main():
         sys.exit(f"error: {error}")
     for number, (name, rows) in enumerate(tables.items()):
         write(rows, args.folder / f"{name}.csv")
-        print("\n" * bool(number) + "  ".join(f"{column:>14}" for column in rows[0]))
+        widths = {column: max(14, len(column)) for column in rows[0]}
+        print("\n" * bool(number) + "  ".join(f"{column:>{width}}" for column, width in widths.items()))
         for row in rows:
-            print("  ".join(f"{value:>14.4g}" if isinstance(value, float) else f"{str(value):>14}"
-                            for value in row.values()))
+            cells = zip(row.values(), widths.values())
+            print("  ".join(f"{value:>{width}.4g}" if isinstance(value, float) else
+                            f"{'none' if value is None else value:>{width}}" for value, width in cells))
 
 
 if __name__ == "__main__":
