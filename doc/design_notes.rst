@@ -54,38 +54,44 @@ estro_bias at tt, ss and ff (the native's drain also runs on a fixed 1.2 V copy
 to separate VDRAIN's share), ``benches/ref_fall.sp`` on the 3.3 to 1.0 V fall in
 100 us at each sign-off corner's temperature, and ``benches/ref_mismatch.sp``
 (30 instances, seed 1, tt). The figures below are from that run on the
-schematic of commit cf50ee3, at 27 C and at the code nearest 0.48 V unless the
-row says otherwise.
+schematic of commit 896f9ff, with the segments re-sized for the trim span
+(section 3), at 27 C and at the code nearest 0.48 V unless the row says
+otherwise.
 
 ========================================== =================== =================== ===================
 Figure                                     tt                  ss                  ff
 ========================================== =================== =================== ===================
-VREF at code 0 / 8 / 15 (V)                0.4454 / 0.4800 /   0.4472 / 0.4827 /   0.4432 / 0.4770 /
-                                           0.5103              0.5122              0.5084
-Code nearest 0.48 V                        8                   7                   9
-Step mean / min / max (mV)                 4.33 / 4.33 / 4.33  4.33 / 4.12 / 4.61  4.34 / 4.05 / 4.61
-VREF at -40 / 27 / 85 C (V)                0.4765 / 0.4800 /   0.4734 / 0.4783 /   0.4791 / 0.4812 /
-                                           0.4820              0.4804              0.4832
-Drift at -40 / 85 C from 27 C (%)          -0.71 / +0.43       -1.03 / +0.45       -0.44 / +0.42
-Slope, VDRAIN from bias / fixed (uV/K)     43.9 / 65.2         56.4 / 75.1         33.0 / 55.5
-VDRAIN slope with temperature (mV/K)       -1.25               -1.14               -1.34
-V0, fixed drain / bias drain (V)           0.465 / 0.470       0.461 / 0.465       0.469 / 0.474
-dVREF/dVDRAIN (mV/V)                       17.9                16.6                19.7
+VREF at code 0 / 8 / 15 (V)                0.4359 / 0.4799 /   0.4377 / 0.4825 /   0.4335 / 0.4769 /
+                                           0.5186              0.5199              0.5173
+Code nearest 0.48 V                        8                   8                   9
+Step mean / min / max (mV)                 5.51 / 5.51 / 5.52  5.48 / 5.28 / 5.88  5.59 / 5.16 / 5.83
+VREF at -40 / 27 / 85 C (V)                0.4765 / 0.4799 /   0.4765 / 0.4825 /   0.4801 / 0.4825 /
+                                           0.4820              0.4857              0.4848
+Drift at -40 / 85 C from 27 C (%)          -0.72 / +0.43       -1.25 / +0.67       -0.50 / +0.48
+Slope, VDRAIN from bias / fixed (uV/K)     44.0 / 65.2         73.8 / 92.7         37.7 / 60.2
+VDRAIN slope with temperature (mV/K)       -1.25               -1.16               -1.35
+V0, fixed drain / bias drain (V)           0.464 / 0.469       0.460 / 0.464       0.469 / 0.473
+dVREF/dVDRAIN (mV/V)                       17.9                16.6                19.6
 Line, VDDA 1.8 to 3.6 V, steepest (mV/V)   0.28                0.31                0.28
-Reference current at -40 / 27 / 85 C (nA)  9.9 / 219 / 1170    2.6 / 91 / 497      37 / 523 / 2740
-VREF change on the 100 us fall (mV)        -0.22 (27 C)        -1.50 (-40 C)       -0.23 (85 C)
+Reference current at -40 / 27 / 85 C (nA)  9.9 / 218 / 1170    3.0 / 90 / 566      38 / 523 / 2840
+VREF change on the 100 us fall (mV)        -0.23 (27 C)        -1.77 (-40 C)       -0.23 (85 C)
 ========================================== =================== =================== ===================
 
-The native is 12.0 um wide at code 8 in fingers of at least 0.45 um, a fixed
-3.55 um part and 15 segments of about 1.15 a code. The segment widths come
+The native is 12.05 um wide at code 8 in fingers of at least 0.45 um, a fixed
+2.70 um part and 15 segments of about 1.19 a code. The segment widths come
 from ``make ref-trim`` (``estro/reftrim.py``), corrected by simulation to
-4.40 mV a code at tt with VDRAIN fixed at 1.14 V. The diode is 19 fingers of
+5.60 mV a code at tt with VDRAIN fixed at 1.14 V. The diode is 19 fingers of
 1.0/0.18 um (see the drawn core below for the sweep that chose it). Sitting
-above V0 costs about 4.2 uV/K for each mV, and VDRAIN's own drift takes about
--21 uV/K of the slope away. VREF's mean and sigma over the 30 instances are
-478.4 and 3.30 mV (0.69%), against the 1.2% share of the trip sigma. The
-VDRAIN follower stays at 40/2 um, and VDRAIN moves by 0.011 V per volt of VDDA
-at every corner.
+above V0 costs about 4.1 uV/K for each mV, and VDRAIN's own drift takes about
+-22 uV/K of the slope away, so the end codes drift far more than the middle
+ones (-135 uV/K at code 0 and +202 uV/K at code 15, tt). VREF's mean and sigma
+over the 30 instances are 478.0 and 4.17 mV (0.87%), against the 1.2% share
+of the trip sigma. Before the re-size the same seed gave 3.30 mV (0.69%). The
+finger count changed, so the two runs draw different mismatch, and 30
+instances estimate a sigma to about 13%; the whole run's trip_sigma row is
+the figure that counts.
+The VDRAIN follower stays at 40/2 um, and VDRAIN moves by 0.011 V per volt of
+VDDA at every corner.
 
 COLD sets at -6.5, 8.5 and -22.5 C and clears at -3.5, 12.5 and -19.5 C (tt, ss,
 ff, ``make bias-bench``). It is held by a latch while PD_H is high or BIAS_OK is

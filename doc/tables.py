@@ -350,11 +350,11 @@ def area_table(layout):
     return rst_table(["Cell", "Size (um)", "Area (um2)"], lines)
 
 
-def record_commit(records, kind):
+def record_commit(records, kind, target=None):
     """The commit that a record target wrote beside its runs."""
     path = records / f"{kind}.commit"
     if not path.exists():
-        raise TableError(f"{path} is missing: run make {kind}-records")
+        raise TableError(f"{path} is missing: run make {target or kind + '-records'}")
     commit = path.read_text().strip()
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         raise TableError(f"{path}: {commit!r} is not a commit")
@@ -374,6 +374,99 @@ def hyst_table(runs, corners):
     return rst_table(["Corner", "Temp (C)", *[f"{level:.2f} V" for level in LEVELS.values()]], lines)
 
 
+def commits_of(rows):
+    return " and ".join(sorted({row["commit"] for row in rows}))
+
+
+def trim_mismatch_table(rows):
+    lines = []
+    for row in rows:
+        lines.append([row["corner"], f"{float(row['temp']):g}", number(row, "level_v", 2), row["samples"],
+                      number(row, "min_pct", 2), number(row, "max_pct", 2), number(row, "sigma_pct", 2),
+                      number(row, "nominal_pct", 2), row["codes"]])
+    return rst_table(["Corner", "Temp (C)", "Level (V)", "Samples", "Least (%)", "Greatest (%)", "Sigma (%)",
+                      "No mismatch (%)", "Codes, samples 1 to 10"], lines)
+
+
+def process_table(rows):
+    lines = [[row["corner"], number(row, "ivdda_ua", 3), number(row, "to_tt", 2)] for row in rows]
+    return rst_table(["Process", "Current (uA)", "Against tt"], lines)
+
+
+BLOCK_NAMES = {"string": "Divider string", "hold": "TAP follower", "divider_other": "Divider switches",
+               "reference": "Reference", "bias": "Bias", "cold": "COLD detector", "comparator": "Comparator",
+               "shifters": "Level shifters"}
+
+
+def blocks_table(rows):
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    lines = []
+    for block, name in BLOCK_NAMES.items():
+        cells = [name]
+        for corner in corners:
+            match = [row for row in rows if row["corner"] == corner and row["block"] == block]
+            if len(match) != 1:
+                raise TableError(f"{len(match)} block records for {block} at {corner}")
+            cells.append(f"{number(match[0], 'ua', 3)} ({number(match[0], 'share_pct', 0)}%)")
+        lines.append(cells)
+    totals = []
+    for corner in corners:
+        match = [row for row in rows if row["corner"] == corner]
+        totals.append(number(match[0], "total_ua", 3))
+    lines.append(["Total", *totals])
+    return rst_table(["Block", *[f"{corner} (uA)" for corner in corners]], lines)
+
+
+def lvl_table(rows):
+    lines = []
+    for row in rows:
+        lines.append([row["corner"], f"{float(row['temp']):g}", number(row, "assert_us", 1),
+                      number(row, "release_resetn_us", 1), number(row, "tap_margin_mv", 1),
+                      min(number(row, name, 2) for name in ("resetn_min_lvl1to0_v", "resetn_min_lvl0to4_v",
+                                                             "resetn_min_lvl4to0_v"))])
+    return rst_table(["Corner", "Temp (C)", "LVL 2 to 1, assert (us)", "LVL 1 to 2, release (us)",
+                      "Least TAP less VREF at 3.3 V (mV)", "Lowest RESETN at 3.3 V (V)"], lines)
+
+
+def glitch_table(rows):
+    lines = []
+    keys = list(dict.fromkeys((row["corner"], row["temp"]) for row in rows))
+    for corner, temp in keys:
+        cells = [corner, f"{float(temp):g}"]
+        for bottom in ("2", "2.376"):
+            match = [row for row in rows if (row["corner"], row["temp"]) == (corner, temp)
+                     and abs(float(row["bottom_v"]) - float(bottom)) < 1e-6]
+            if len(match) != 1:
+                raise TableError(f"{len(match)} glitch records for {corner}, {temp} C, {bottom} V")
+            cells.append(f"{number(match[0], 'pass_us', 2)} / {number(match[0], 'reset_us', 2)}")
+        lines.append(cells)
+    return rst_table(["Corner", "Temp (C)", "Dip to 2.0 V (us)", "Dip to 2.376 V (us)"], lines)
+
+
+SPAN = re.compile(r"^ref_span (\S+) temp=([-\d.]+): (.*)$", re.M)
+
+
+def span_table(records, corners):
+    path = records / "ref_span.txt"
+    if not path.exists():
+        raise TableError(f"{path} is missing: run make ref-span")
+    found = {match.group(1): dict(pair.split("=") for pair in match.group(3).split(", "))
+             for match in SPAN.finditer(path.read_text())}
+    lines = []
+    for corner in corners:
+        if corner not in found:
+            raise TableError(f"{path} holds no run at {corner}")
+        value = found[corner]
+        try:
+            lines.append([corner, *(f"{float(value[name]):.1f}" for name in ("vref0_mv", "vref8_mv", "vref15_mv")),
+                          *(f"{float(value[name]):+.2f}" for name in ("span_down_pct", "span_up_pct")),
+                          *(f"{float(value[name]):.2f}" for name in ("step_down_mv", "step_up_mv"))])
+        except (KeyError, ValueError):
+            raise TableError(f"{path}: the run at {corner} lacks a figure") from None
+    return rst_table(["Corner", "Code 0 (mV)", "Code 8 (mV)", "Code 15 (mV)", "Code 0 (%)", "Code 15 (%)",
+                      "Step down (mV)", "Step up (mV)"], lines)
+
+
 def render_records(records, layout=ROOT / "build/layout", root=ROOT):
     drawn = git_commit(root)
     corners, _ = load_rows(root)
@@ -385,6 +478,11 @@ def render_records(records, layout=ROOT / "build/layout", root=ROOT):
     commit |= {kind: " and ".join(sorted({row["commit"] for row in rows})) for kind, rows in
                (("detect", detect), ("iq", iq))}
     trims = [run for corner in corners for run in bench_runs(records / f"trim_{corner}", "trim", corners)]
+    mismatch = read_csv(records / "trim_mismatch.csv")
+    process = read_csv(records / "iq_process.csv")
+    blocks = read_csv(records / "iq_blocks.csv")
+    lvl = read_csv(records / "lvl.csv")
+    glitch = read_csv(records / "glitch.csv")
     parts = [
         ".. " + "-" * 78,
         ".. datasheet_records.rst  Generated by doc/tables.py; do not edit",
@@ -420,6 +518,38 @@ def render_records(records, layout=ROOT / "build/layout", root=ROOT):
             "Densities are in uV per root hertz referred to VDDA, and the last column counts the devices to",
             "which the kit gives negative or nan noise.",
         ], noise_table(records, corners)),
+        *block("trim-mismatch", [
+            "The trip error after each sample's own 27 C trim over ten mismatch samples is given in the following",
+            f"table (``make trim-mismatch-records``, commit {commits_of(mismatch)}, {EXTRACTED}). The column",
+            "without mismatch is the same bench's run on the corner alone.",
+        ], trim_mismatch_table(mismatch)),
+        *block("iq-process", [
+            "The VDDA current at 27 C, 3.3 V, LVL 1 and TRIM 8 at the five processes is given in the following",
+            f"table (``make iq-process-records``, commit {commits_of(process)}, {EXTRACTED}).",
+        ], process_table(process)),
+        *block("iq-blocks", [
+            "The same current split by block at tt and fs is given in the following table (same run, each",
+            "block's VDDA pin through its own 0 V source, and the string, follower and COLD detector from",
+            "their devices' currents).",
+        ], blocks_table(blocks)),
+        *block("lvl", [
+            "The settling of a LVL change in test mode at TRIM 8 is given in the following table (``make",
+            f"lvl-records``, commit {commits_of(lvl)}, {EXTRACTED}). The assert runs from the LVL edge to",
+            "RESETN's fall with VDDA at 2.5 V, and the release from the reverse edge to RESETN's rise. The",
+            "last two columns are the least margin of TAP above VREF and the lowest RESETN over the changes",
+            "LVL 1 to 0, 0 to 4 and 4 to 0 at 3.3 V.",
+        ], lvl_table(lvl)),
+        *block("glitch", [
+            "The longest dip from 3.3 V that leaves RESETN high, and the shortest that resets, are given in",
+            f"the following table as the duration of the dip's flat bottom (``make glitch-records``, commit",
+            f"{commits_of(glitch)}, {EXTRACTED}; 2.64 V level, test mode, TRIM 8, 100 ns edges, eight steps",
+            "of bisection).",
+        ], glitch_table(glitch)),
+        *block("span", [
+            "VREF at codes 0, 8 and 15 at 27 C, where the trim is made, is given in the following table",
+            f"(``make ref-span``, commit {record_commit(records, 'ref_span', 'ref-span')}, estro_ref extracted, VDRAIN from",
+            "1.2 V through 10 kOhm).",
+        ], span_table(records, corners)),
         *block("area", [
             f"The drawn cells measure as given in the following table (``make layout``, commit {drawn}).",
         ], area_table(layout)),

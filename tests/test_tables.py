@@ -77,3 +77,48 @@ def test_trip_table_needs_every_level(tmp_path):
     del found["trip_lvl3_v"]
     with pytest.raises(tables.TableError):
         tables.trip_table([("tt", 27.0, found, "tt_temp_27")], ["tt"])
+
+
+# ------------------------------------------------------------------------------
+# Review records
+# ------------------------------------------------------------------------------
+SPAN_LINE = ("ref_span {corner} temp=27.0: vref0_mv=436.22, vref8_mv=481.03, vref15_mv=520.21, "
+             "span_down_pct=-9.3154, span_up_pct=8.1447, step_down_mv=5.6013, step_up_mv=5.597\n")
+
+
+def test_span_table_reads_each_corner(tmp_path):
+    (tmp_path / "ref_span.txt").write_text(SPAN_LINE.format(corner="ff_hot") + SPAN_LINE.format(corner="tt"))
+    text = tables.span_table(tmp_path, ["tt", "ff_hot"])
+    rows = [line.split() for line in text.splitlines() if line.startswith(("tt", "ff_hot"))]
+    assert rows[0] == ["tt", "436.2", "481.0", "520.2", "-9.32", "+8.14", "5.60", "5.60"]
+    assert rows[1][0] == "ff_hot"
+
+
+def test_span_table_refuses_a_missing_corner_or_figure(tmp_path):
+    (tmp_path / "ref_span.txt").write_text(SPAN_LINE.format(corner="tt"))
+    with pytest.raises(tables.TableError):
+        tables.span_table(tmp_path, ["tt", "ss_cold"])
+    (tmp_path / "ref_span.txt").write_text(SPAN_LINE.format(corner="tt").replace("vref15_mv=520.21, ", ""))
+    with pytest.raises(tables.TableError):
+        tables.span_table(tmp_path, ["tt"])
+
+
+def glitch_row(corner, bottom, passed, reset):
+    return {"corner": corner, "temp": "27", "bottom_v": bottom, "pass_us": passed, "reset_us": reset}
+
+
+def test_glitch_table_keeps_each_bottom_in_its_column():
+    rows = [glitch_row("tt", "2.376", "3.051", "3.162"), glitch_row("tt", "2", "2.642", "2.738")]
+    line = next(line for line in tables.glitch_table(rows).splitlines() if line.startswith("tt"))
+    assert line.split() == ["tt", "27", "2.64", "/", "2.74", "3.05", "/", "3.16"]
+    with pytest.raises(tables.TableError):
+        tables.glitch_table(rows[:1])
+
+
+def test_blocks_table_needs_every_block_at_every_corner():
+    rows = [{"corner": "tt", "block": block, "ua": "0.1", "share_pct": "12.5", "total_ua": "0.8"}
+            for block in tables.BLOCK_NAMES]
+    text = tables.blocks_table(rows)
+    assert "Total" in text and "0.100 (12%)" in text
+    with pytest.raises(tables.TableError):
+        tables.blocks_table(rows[1:])
