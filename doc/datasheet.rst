@@ -124,8 +124,30 @@ VCORE/2, after the 27 C trim of section 9 on the same process sample.
    extracted).
 
 The trip sigma from mismatch at 2.64 V, before trim, is in the first table
-(row trip_sigma, 30 samples at tt). Trip errors after trim over mismatch are not
-recorded in this datasheet.
+(row trip_sigma, 30 samples at tt). After trim, mismatch and process add up at
+the ends of the temperature range, because the trim at 27 C takes out the
+offset but not the drift, and a sample's drift depends on the code it needs.
+The two worst cases, ss at -40 C and ff at 85 C, were run over ten mismatch
+samples, each trimmed at 27 C on its own. Every level stays within -2.6 to
++1.3%.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin trim-mismatch
+   :end-before: .. end trim-mismatch
+
+TRIM[3:0] sets VREF in 16 steps of 1.1 to 1.2% at 27 C. Code 8 is the
+centre, and codes 0 and 15 lie more than 7.5% below and above it at every
+process, so the trim covers a sample 4.5 sigma out (the row trip_sigma) plus
+the process's own shift. The span is given in the following table.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin span
+   :end-before: .. end span
+
+The end codes drift more with temperature than the middle ones (about
+-135 uV/K at code 0 and +200 uV/K at code 15 against 44 uV/K at code 8, tt,
+schematic), so a part trimmed to an end code has a larger trip error at -40
+and 85 C than the table of trips shows.
 
 4. Hysteresis and trip noise
 ============================
@@ -225,6 +247,22 @@ slope and does not shorten with overdrive, and between 4 mV below and 38 mV
 above them at -40 C. Below 1 V/ms the model's delay is under its resolution of
 about 0.1 mV of VDDA, so the lower panel shows it from 1 V/ms up.
 
+Supply glitches
+---------------
+
+A dip of VDDA below the level asserts RESETN only if it outlasts the path
+from the divider through the comparator and shifters. The divider itself
+filters little. Its tap follows the dip within about 0.1 us at every corner,
+warm through the string's own lag and with COLD set through Cb and Cff, which
+pass every dip. The comparator's delay in weak inversion does the filtering,
+so dips of 1.7 to 3.9 us pass without a reset, including 3.3 us at ss and
+-40 C with COLD set. The filter is a by-product of that delay, not a specified
+function, and a system that must catch short dips should not rely on it.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin glitch
+   :end-before: .. end glitch
+
 6. Quiescent current
 ====================
 
@@ -245,10 +283,18 @@ ss and 27 C, which needs 150 to 300 nA.
    :start-after: .. begin iq
    :end-before: .. end iq
 
-At the skewed corners sf and fs at 27 C, the current on the 2.64 V level at
-3.3 V is 1.74 and 3.72 uA (``make crossings``, commit edf9e62, transistors with
-the core extracted, recorded in the design notes). The cause of the rise at fs
-has not been analysed.
+At 27 C the current follows the PMOS corner of the divider string. At fs the
+kit's pfet_01v8_lvt, the string's device, conducts most, so the string carries
+3.1 uA of the 3.72 uA total, against 0.25 uA at tt. The other blocks move by
+little between processes.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin iq-process
+   :end-before: .. end iq-process
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin iq-blocks
+   :end-before: .. end iq-blocks
 
 .. figure:: plot_iq.png
 
@@ -306,6 +352,21 @@ pd_pulse_high   Lowest RESETN over a PD pulse at 3.3 V and the 16 clocks after i
 pd_release_low  Clocks from PD's release to RESETN's fall, VDDA at 0.9 times the
                 2.64 V level, -40 C
 =============== ====================================================================
+
+Changing the level
+------------------
+
+A change of LVL takes effect through the decoder and the divider's bypass
+switches without a reset. Warm, the tap settles in a few microseconds. With
+COLD set, Cb and Cff hold TAP at the old ratio and only the cold string moves
+it, so at ss and -40 C the new level takes about 2.5 ms to hold. A level
+change should therefore be made with PD high or followed by a wait of 5 ms
+before RESETN is taken to reflect the new level. A change between levels that
+all lie below VDDA does not disturb RESETN.
+
+.. include:: datasheet_records.rst
+   :start-after: .. begin lvl
+   :end-before: .. end lvl
 
 8. Area and layout
 ==================

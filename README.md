@@ -122,7 +122,8 @@ release logic's bench and reset test, and `make logic-flow` its OpenROAD flow.
 (`records/crossings.toml`), `make model-records` and `make tester-records` the
 model's sweeps and the trim search on the model and the transistors
 (`records/model.toml`), and `make detect-records iq-records noise-record
-trim-records hyst-records` the datasheet's records (`records/datasheet.toml`).
+trim-records hyst-records trim-mismatch-records iq-process-records lvl-records
+glitch-records` the datasheet's records (`records/datasheet.toml`).
 `make datasheet-records`, `make datasheet-tables` (after a whole run) and
 `make plots` write the datasheet's generated tables and plots. CI runs
 `.ci/run`, which builds everything, runs the tests, prints `signoff/pending`
