@@ -640,7 +640,10 @@ step failed on the extracted divider and were mended (section 2), and the
 planted PD fault in the divider's schematic no longer reaches the simulation,
 because the divider is simulated from its layout. A top-level slip (the PD
 shifter's outputs swapped) now stands as the circuit fault that the whole
-circuit catches, and the first one stays listed in ``signoff/pending``.
+circuit catches, and the first one stays listed in ``signoff/pending``. Its
+entry now redraws the layout before the run, so the patched divider is drawn
+and extracted, and pd_release_low catches it with 29.5 clocks at ss_cold
+(``signoff run --only faults``, commit 91cbeb7).
 
 Layout failures met and fixed while drawing:
 

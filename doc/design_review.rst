@@ -376,7 +376,9 @@ command that failed on a fresh clone.
      - low
      - The entry redraws the layout (``build = "make layout"``), so the
        patched divider is drawn, matched and extracted.
-     - D1_COVER
+     - Row pd_release_low under the fault: 29.5 clocks at ss_cold against
+       at most 18 (``signoff run --only faults``, commit 91cbeb7), so the
+       fault is caught.
    * - D2
      - Hysteresis scales with T/2. At 1.92 V, ss, -40 C it is 26 mV, while
        the specification bounds the 2.64 V level only.
@@ -438,7 +440,9 @@ command that failed on a fresh clone.
      - make installs the pinned packages of ``requirements.txt`` into
        ``build/venv`` where the machine lacks them, and every target that runs
        ``signoff`` on the configuration builds what it reads.
-     - D9_COVER
+     - ``make test`` and ``make system`` on a fresh clone with a Python that
+       lacks gdstk, matplotlib and pytest (commit 91cbeb7): 128 tests passed,
+       and the system bench released after 8193.3 clocks.
    * - D10
      - No figure says how long a supply dip the divider's lag filters when
        COLD is clear. At tt, 27 C a 1 us dip to 2.0 V left RESETN high and a
