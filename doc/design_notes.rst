@@ -640,8 +640,8 @@ step failed on the extracted divider and were mended (section 2), and the
 planted PD fault in the divider's schematic no longer reaches the simulation,
 because the divider is simulated from its layout. A top-level slip (the PD
 shifter's outputs swapped) now stands as the circuit fault that the whole
-circuit catches, and the first one stays listed in ``signoff/pending``. Its
-entry now redraws the layout before the run, so the patched divider is drawn
+circuit catches, and the first one stood in ``signoff/pending`` until its
+entry redrew the layout before the run, so the patched divider is drawn
 and extracted, and pd_release_low catches it with 29.5 clocks at ss_cold
 (``signoff run --only faults``, commit 91cbeb7).
 
