@@ -719,6 +719,66 @@ Seen in the records, not changed:
   commit 698ae29). The datasheet gives both.
 
 
+Review records
+--------------
+
+A review of the drawn core asked for a wider trim and for five records that
+the datasheet gives (section 5 of the review table). Each is a make target
+outside CI that runs one bench at a time through ``signoff sim`` into
+``build/records``, with transistors and estro_comp, estro_ref and estro_div
+extracted. The circuit is the same from commit dc3efeb, which re-sized the
+trim, onwards.
+
+* Trim span (``make ref-span``, the extracted reference alone at 27 C). The
+  segments were re-sized with ``make ref-trim --step`` from 4.40 to 5.60 mV a
+  code at tt, because the smallest step over the processes (4.05 mV at ff)
+  had to reach 5.1 mV for seven steps up to span 7.5%. Codes 0 and 15 lie
+  -9.3 and +8.1% from code 8 at tt, -9.4 and +7.8% at ss and -9.2 and +8.6%
+  at ff. The reference grew from 44.94 x 72.97 to 44.94 x 91.02 um. With the
+  coarser step the 27 C trim picks code 8 at ss_cold and 9 at ff_hot, so the
+  trimmed trip at ss, -40 C moved from -0.84 to -1.53% (row trip_error).
+* Trimmed accuracy over mismatch (``make trim-mismatch-records``, ten samples
+  each trimmed at 27 C on its own, commit 15a5a7b). At ss, -40 C the trip
+  error spans -2.59 to -0.92% over the five levels with a sigma of 0.32 to
+  0.47%, and at ff, 85 C -0.24 to +1.29% with a sigma of 0.36 to 0.47%. The
+  samples chose codes 7 to 10 at ss and 8 to 11 at ff. At ff the samples'
+  mean lies 0.7% above the corner's own run, because a sample that needs
+  another code also drifts at another slope.
+* Hysteresis at every level (``make hyst-records``, commit 7a0c6e8). It
+  scales with T/2, from 53.6 mV at 2.88 V to 35.8 mV at 1.92 V at tt, 27 C,
+  and from 40.5 to 27.1 mV at ss, -40 C, within 0.2 mV of the earlier record.
+* Current at the five processes (``make iq-process-records``, commit
+  7a0c6e8, 27 C, 3.3 V, LVL 1). It reads 1.056, 0.734, 2.377, 1.734 and
+  3.720 uA at tt, ss, ff, sf and fs. The bench ``estro/iqblocks.py`` splits it
+  by block through 0 V sources on each block's VDDA pin and the devices'
+  channel currents. At fs the string carries 3.09 uA (83%), against 0.25 uA
+  at tt, because the kit's fs corner shifts the threshold of pfet_01v8_lvt by
+  more than its ff corner does (0.155 against 0.09 V), and the comparator
+  stays at 0.41 uA.
+* Settling of a LVL change (``make lvl-records``, commit be90055, test mode,
+  TRIM 8). From LVL 2 to 1 at VDDA 2.5 V RESETN falls after 3.0 us at tt,
+  27 C, 2.49 ms at ss, -40 C and 1.9 us at ff, 85 C, and from LVL 1 to 2 it
+  rises after 2.5 us, 1.06 ms and 2.2 us. At ss, -40 C COLD is set, so Cb and
+  Cff hold TAP and only the cold string moves it. Changes between LVL 1, 0
+  and 4 at 3.3 V left RESETN at its rail, with TAP at least 61 mV above VREF.
+* Glitch rejection (``make glitch-records``, commit be90055, 2.64 V level,
+  test mode, TRIM 8, 100 ns edges). The longest dip from 3.3 V to 2.0 V whose
+  flat bottom leaves RESETN high is 2.64 us at tt, 27 C and 1.72 us at ff,
+  85 C, and to 2.376 V 3.05 and 2.13 us. TAP follows the dip within about
+  0.1 us at every corner, so the filter is the comparator's and shifters'
+  delay. With COLD set (ss, -40 C) the capacitive divider passes every dip,
+  and the comparator alone still rides through 3.79 us to 2.0 V and 3.28 us
+  to 2.376 V.
+
+Failures met while making them:
+
+* ``make hyst-records`` and ``make iq-records`` piped their summary through
+  tee, so a failed run did not fail make. The Makefile runs its recipes in
+  bash with pipefail.
+* The whole-circuit operating point needs gmin stepping, about 15 s a run. The
+  glitch bench solves it once a temperature and seeds each dip run with it as
+  a nodeset, and checks that TAP starts within 1 mV of that solution.
+
 4. Verilog-A model
 ==================
 
