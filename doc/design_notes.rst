@@ -742,8 +742,8 @@ trim, onwards.
   error spans -2.59 to -0.92% over the five levels with a sigma of 0.32 to
   0.47%, and at ff, 85 C -0.24 to +1.29% with a sigma of 0.36 to 0.47%. The
   samples chose codes 7 to 10 at ss and 8 to 11 at ff. At ff the samples'
-  mean lies 0.7% above the corner's own run, because a sample that needs
-  another code also drifts at another slope.
+  mean lies 0.7% above the corner's own run. The drift slope changes with
+  the code, which may account for it, but that was not analysed.
 * Hysteresis at every level (``make hyst-records``, commit 7a0c6e8). It
   scales with T/2, from 53.6 mV at 2.88 V to 35.8 mV at 1.92 V at tt, 27 C,
   and from 40.5 to 27.1 mV at ss, -40 C, within 0.2 mV of the earlier record.
