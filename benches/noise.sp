@@ -27,8 +27,9 @@ vtrim3 trim3_src 0 dc {vdd}
 rtrim3 trim3_src trim3 1k
 rpd    low_src   pd    1k
 
-xtop  vdda vcore 0 lvl0 lvl1 lvl2 trim0 trim1 trim2 trim3 pd dec_l estro_top
+xtop  vdda vcore 0 lvl0 lvl1 lvl2 trim0 trim1 trim2 trim3 pd dec_l vdda_ok estro_top
 xload dec_l 0 0 vcore vcore dec_l_load sky130_fd_sc_hd__buf_1
+xokld vdda_ok 0 0 vcore vcore vdda_ok_load sky130_fd_sc_hd__buf_1
 .nodeset v(xtop.bias_ok)=2.7
 
 .control

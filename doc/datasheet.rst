@@ -450,23 +450,26 @@ The 30 V/s ramp reads 0.022 to 0.037% below the 1 V/s trip at 27 C
 tester should restore 2.719 V before the 0.1 ms hold.
 
 The search was run on both the model fitted at each corner and the
-transistors (``make tester-records``, commit b8dc9d4). The codes and the trips
+transistors (``make tester-records``, commit 22bf96f). The codes and the trips
 at the chosen code are given in the following table.
 
 =========== ============ ============ =================== =================
 Corner       Model code   Transistor   Model trip at the   Transistor trip
                           code         code (V)            at the code (V)
 =========== ============ ============ =================== =================
-tt           9            9            2.63658             2.63676
-ss_cold      9            9            2.65125             2.65091
-ff_hot       10           10           2.64471             2.64610
+tt           9            9            2.64348             2.64341
+ss_cold      8            8            2.62697             2.62634
+ff_hot       9            9            2.62729             2.62840
 =========== ============ ============ =================== =================
 
-Both searches choose the same code at every corner, and the trips of every
-code that both measured agree within 2.3 mV. The model's trim law has one step
-for every code, while the segments' steps at VREF vary by up to 0.3 mV at ss,
-and the ff model carries its 85 C comparator offset to 27 C, which accounts for
-the largest differences.
+Both searches choose the same code at every corner. The trips of every code
+below 11 that both measured agree within 2.1 mV, the largest difference being
+code 10 at ff_hot, where the ff model carries its 85 C comparator offset to
+27 C. Code 11's falling trip lies within the hysteresis below 2.719 V, so the
+part's state at the start of its ramp depends on how VDDA reached 2.719 V. The
+transistors start low there and read 2.719 V, while the model starts high and
+reads its trip (2.689 to 2.717 V). Both count as above 2.64 V, so the search
+is the same.
 
 10. Runs behind the figures
 ===========================
