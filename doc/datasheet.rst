@@ -120,7 +120,7 @@ VCORE/2, after the 27 C trim of section 9 on the same process sample.
 .. figure:: plot_trip.png
 
    Falling trip error after the 27 C trim against temperature, five levels at
-   each corner (``make trim-records``, commit a10d698; transistors, core
+   each corner (``make trim-records``, commit 896f9ff; transistors, core
    extracted).
 
 The trip sigma from mismatch at 2.64 V, before trim, is in the first table
@@ -188,7 +188,7 @@ somewhat low.
    :start-after: .. begin noise
    :end-before: .. end noise
 
-The estimated trip noise, 0.67 to 0.84 mV rms referred to VDDA, is small
+The estimated trip noise, 0.67 to 0.87 mV rms referred to VDDA, is small
 against the 37 to 59 mV of hysteresis at the 2.64 V level, so a slow supply does
 not chatter RESETN at the trip.
 
@@ -222,30 +222,30 @@ trip on a 1 V/s ramp, which stands for the slowest supply.
 
    VDDA at RESETN's fall (the static trip at 0.001 V/ms) and delay after the
    static trip against the slew of VDDA. Points: ``make detect-records``,
-   commits c0b4812 and 9337ca2, transistors with the core extracted. Dotted:
-   ``make model-records``, commit b8dc9d4, the Verilog-A model fitted at the
+   commit 22bf96f, transistors with the core extracted. Dotted:
+   ``make model-records``, commit 4c068bd, the Verilog-A model fitted at the
    same corner and run at the same temperature and trim code.
 
-Up to a few V/ms RESETN falls within about 15 mV of the static trip. On the
-specification's 100 us fall (23 V/ms) it falls 13 to 69 mV below the static
-trip, and the delay from the level is 1.5 to 3.1 us. On faster falls the
+Up to a few V/ms RESETN falls within about 16 mV of the static trip. On the
+specification's 100 us fall (23 V/ms) it falls 15 to 66 mV below the static
+trip, and the delay from the level is 2.1 to 2.7 us. On faster falls the
 comparator's and shifters' delay of about 1.5 to 3 us in weak inversion
-dominates, so VDDA at RESETN's fall drops to 2.40 to 2.50 V at 100 V/ms and to
-1.97 to 2.23 V at 230 V/ms, and the stretch row detection_fast (the 10 us fall
+dominates, so VDDA at RESETN's fall drops to 2.39 to 2.48 V at 100 V/ms and to
+1.97 to 2.22 V at 230 V/ms, and the stretch row detection_fast (the 10 us fall
 at -40 C) is not met. At tt the cold divider makes -40 C the best case on fast
-falls: at 100 V/ms RESETN falls at 2.50 V at -40 C against 2.40 and 2.44 V at
-27 and 85 C. At ss_cold the tap leads slightly, so RESETN falls 7 to 8 mV above
+falls: at 100 V/ms RESETN falls at 2.48 V at -40 C against 2.39 and 2.44 V at
+27 and 85 C. At ss_cold the tap leads slightly, so RESETN falls 6 to 8 mV above
 the static trip on slow falls. Where the trimmed static trip lies above
-2.64 V (tt and ff_hot at 85 C) the delay from the level is negative on the
+2.64 V (tt at 27 and 85 C) the delay from the level is negative on the
 slowest fall.
 
 The Verilog-A model (dotted) gives the same shape. On the 100 us fall
-(23 V/ms) its VDDA at RESETN's fall lies within 6 mV of the transistors' at 27
-and 85 C and 13 to 21 mV above it at -40 C. At 100 V/ms it reads 31 to 61 mV
+(23 V/ms) its VDDA at RESETN's fall lies within 5 mV of the transistors' at 27
+and 85 C and 15 to 23 mV above it at -40 C. At 100 V/ms it reads 29 to 62 mV
 below the transistors warm, because its comparator delay is fitted at one input
-slope and does not shorten with overdrive, and between 4 mV below and 38 mV
-above them at -40 C. Below 1 V/ms the model's delay is under its resolution of
-about 0.1 mV of VDDA, so the lower panel shows it from 1 V/ms up.
+slope and does not shorten with overdrive, and 15 to 53 mV above them at
+-40 C. Below 1 V/ms the model's delay is under its resolution of about 0.1 mV
+of VDDA, so the lower panel shows it from 1 V/ms up.
 
 Supply glitches
 ---------------
@@ -299,7 +299,7 @@ little between processes.
 .. figure:: plot_iq.png
 
    Quiescent VDDA current against VDDA at each level and corner
-   (``make iq-records``, commit 698ae29; transistors, core extracted).
+   (``make iq-records``, commit 4c068bd; transistors, core extracted).
 
 At VDDA 1.8 V every level lies above VDDA, so the decision is low and RESETN
 is asserted. That is a valid state, and the current is given as measured.
@@ -375,15 +375,14 @@ estro_comp, estro_ref and estro_div are drawn by ``layout/estro_core.py`` with
 gdstk, and the divider's units are interleaved common-centroid. Each cell
 passed DRC in KLayout and Magic, LVS and the row of its own configuration in
 ``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
-``estro_div.toml`` on commit edf9e62. The reference's native grid was reordered
-since (commit e497628), and those runs were not repeated for this datasheet.
-The sizes are the bounding boxes of the drawn GDS in ``build/layout``.
+``estro_div.toml`` on commit FINALRUN. The sizes are the bounding boxes of the
+drawn GDS in ``build/layout``.
 
 .. include:: datasheet_records.rst
    :start-after: .. begin area
    :end-before: .. end area
 
-The drawn core takes about 0.026 mm2, over the plan's area goal of 0.02 mm2,
+The drawn core takes about 0.027 mm2, over the plan's area goal of 0.02 mm2,
 and the divider's MIM array takes about 60% of the divider's height. The rest of the macro (estro_bias, the
 level shifters, the decoders, the release logic and the wiring between blocks)
 is not drawn yet, so no macro area is given.
@@ -450,7 +449,7 @@ The 30 V/s ramp reads 0.022 to 0.037% below the 1 V/s trip at 27 C
 tester should restore 2.719 V before the 0.1 ms hold.
 
 The search was run on both the model fitted at each corner and the
-transistors (``make tester-records``, commit 22bf96f). The codes and the trips
+transistors (``make tester-records``, commit 4c068bd). The codes and the trips
 at the chosen code are given in the following table.
 
 =========== ============ ============ =================== =================
@@ -482,26 +481,28 @@ model records, which run the Verilog-A model fitted from such simulations.
 =================================== ============================== ========================
 Figures                             Command                        Commit
 =================================== ============================== ========================
-Rows (sections 3 to 7)              ``signoff run`` (whole run)    named in each table
-Trip by level (section 3)           ``make trim-records``          a10d698
-Hysteresis by level (section 4)     ``make hyst-records``          a6b765a
-Trip noise (section 4)              ``make noise-record``          c0b4812
-Detection against slew (section 5)  ``make detect-records``        c0b4812, 9337ca2 (tt at
-                                                                   -40 and 85 C)
-Quiescent and power-down current    ``make iq-records``            698ae29
-Model curves (section 5)            ``make model-records``         b8dc9d4
-Tester on both rigs (section 9)     ``make tester-records``        b8dc9d4
+Rows (sections 3 to 7)              ``signoff run`` (whole run)    FINALRUN
+Trip by level (section 3)           ``make trim-records``          896f9ff
+Trim over mismatch (section 3)      ``make trim-mismatch-records`` 15a5a7b
+Trim span (section 3)               ``make ref-span``              467b8aa
+Hysteresis by level (section 4)     ``make hyst-records``          7a0c6e8
+Trip noise (section 4)              ``make noise-record``          467b8aa
+Detection against slew (section 5)  ``make detect-records``        22bf96f
+Supply glitches (section 5)         ``make glitch-records``        be90055
+Quiescent and power-down current    ``make iq-records``            4c068bd
+Current by process and block        ``make iq-process-records``    7a0c6e8
+LVL settling (section 7)            ``make lvl-records``           be90055
+Model curves (section 5)            ``make model-records``         4c068bd
+Tester on both rigs (section 9)     ``make tester-records``        4c068bd
 Area (section 8)                    ``make datasheet-records``     named in its table
 Plots                               ``make plots``                 those of their records
 =================================== ============================== ========================
 
-The circuits, layouts and benches that these runs simulate did not change
-between commits c0b4812 and a6b765a, which added only the datasheet's own
-benches, scripts and documents.
+The circuits and layouts that these runs simulate are the same from commit
+dc3efeb, which widened the trim, to commit FINALRUN. The commits between them
+changed benches, scripts and documents only, and the noise bench was mended at
+467b8aa to connect the top level's VDDA_OK port.
 
 ``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run,
 and ``make datasheet-records`` writes ``doc/datasheet_records.rst`` from the
-records. ``doc/datasheet_results.rst`` is written from the whole run on commit
-bfa855a, whose verdict is SIGNOFF OPEN only for the planted fault
-pd_gate_cold_swapped, which the extracted divider does not reach (listed in
-``signoff/pending``); every row there is met except the two stretch rows.
+records.

@@ -537,12 +537,15 @@ The sizes and the rows of the three cells are given below.
 Cell        Size (um)       Area (um2)   Row on the cell alone (tt / ss_cold / ff_hot)
 ========== =============== ============ ==========================================
 estro_comp  40.42 x 76.22   3081         comp_hysteresis 9.45 / 7.30 / 11.08 mV
-estro_ref   44.94 x 72.97   3279         ref_code8 481.1 / 482.4 / 479.6 mV
+estro_ref   44.94 x 91.02   4090         ref_code8 481.0 / 482.3 / 479.5 mV
 estro_div   77.47 x 250.27  19388        div_tap_ratio 18.182 / 18.182 / 18.187 %
 ========== =============== ============ ==========================================
 
-The drawn core takes 25748 um2, over the 0.02 mm2 goal of the plan, and the
-divider's MIM array is about 60% of the divider's height.
+The drawn core takes 26559 um2, over the 0.02 mm2 goal of the plan, and the
+divider's MIM array is about 60% of the divider's height. The reference grew
+from 44.94 x 72.97 um (3279 um2) when its trim was widened (section 3), and
+its row reads the figures above in ``signoff run signoff/estro_ref.toml`` on
+the widened reference.
 
 The first whole run with the reference and the divider extracted (``signoff
 run`` of ``signoff/estro.toml`` with their layout keys, on commit 88f03f3
