@@ -778,6 +778,10 @@ Failures met while making them:
 * ``make hyst-records`` and ``make iq-records`` piped their summary through
   tee, so a failed run did not fail make. The Makefile runs its recipes in
   bash with pipefail.
+* ``benches/noise.sp`` stopped at "too few parameters" for estro_top, because
+  it had not been given the VDDA_OK port that the power-on mend added to the
+  top level. The port is connected and loaded by a kit buffer, as the release
+  logic loads it.
 * The whole-circuit operating point needs gmin stepping, about 15 s a run. The
   glitch bench solves it once a temperature and seeds each dip run with it as
   a nodeset, and checks that TAP starts within 1 mV of that solution.
@@ -917,7 +921,7 @@ Both searches pick the same code at every corner, and the trips at every code
 below 11 that both measured agree within 2.1 mV, the largest at ff code 10.
 The ff model is fitted at 85 C and carries its comparator offset and ratio to
 27 C unchanged, and the model's trim law has one step for every code while
-the segments' steps at VREF vary by up to 0.6 mV at ss and ff. Code 11's
+the segments' steps at VREF vary by up to 0.7 mV at ss and ff. Code 11's
 falling trip now lies within the hysteresis below the search's 2.719 V start,
 where the state depends on the way VDDA got there. The transistors start low
 and read 2.719 V, and the model starts high and reads 2.689 to 2.717 V. Both
