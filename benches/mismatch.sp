@@ -16,6 +16,17 @@ vtest test_src 0 dc {vdd}
 vpd   pd_src   0 dc 0
 vclk  clk_src  0 dc 0
 
+* Reference segment sources at TRIM 8. Unseeded, some samples of the widened
+* reference failed gmin and source stepping and fell back to a transient
+* operating point, a minute a run; the eight on segments sit at VREF and the
+* seven off ones near 0.85 V.
+.nodeset v(xtop.xref.src1)=0.476  v(xtop.xref.src2)=0.476  v(xtop.xref.src3)=0.476
+.nodeset v(xtop.xref.src4)=0.476  v(xtop.xref.src5)=0.476  v(xtop.xref.src6)=0.476
+.nodeset v(xtop.xref.src7)=0.476  v(xtop.xref.src8)=0.476
+.nodeset v(xtop.xref.src9)=0.85   v(xtop.xref.src10)=0.85  v(xtop.xref.src11)=0.85
+.nodeset v(xtop.xref.src12)=0.85  v(xtop.xref.src13)=0.85  v(xtop.xref.src14)=0.85
+.nodeset v(xtop.xref.src15)=0.85
+
 .save v(vdda) v(resetn) v(vcore)
 .tran 2u 15.2m 0 20u
 
