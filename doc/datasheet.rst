@@ -375,7 +375,7 @@ estro_comp, estro_ref and estro_div are drawn by ``layout/estro_core.py`` with
 gdstk, and the divider's units are interleaved common-centroid. Each cell
 passed DRC in KLayout and Magic, LVS and the row of its own configuration in
 ``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
-``estro_div.toml`` on commit FINALRUN. The sizes are the bounding boxes of the
+``estro_div.toml`` on commit b88072e. The sizes are the bounding boxes of the
 drawn GDS in ``build/layout``.
 
 .. include:: datasheet_records.rst
@@ -442,8 +442,8 @@ The procedure is as follows.
    that falls from the lower code to the upper one fails the part.
 6. Store the chosen code for TRIM[3:0].
 
-The 30 V/s ramp reads 0.022 to 0.037% below the 1 V/s trip at 27 C
-(``search_lag_pct`` of the trim bench, whole run on commit bfa855a), inside the
+The 30 V/s ramp reads 0.015 to 0.034% below the 1 V/s trip at 27 C
+(``search_lag_pct`` of the trim bench, whole run on commit b88072e), inside the
 0.05% that allows it. The simulated ramps start from VDDA's settled state at
 2.719 V, so the part's settling after the previous ramp is not simulated. The
 tester should restore 2.719 V before the 0.1 ms hold.
@@ -481,7 +481,7 @@ model records, which run the Verilog-A model fitted from such simulations.
 =================================== ============================== ========================
 Figures                             Command                        Commit
 =================================== ============================== ========================
-Rows (sections 3 to 7)              ``signoff run`` (whole run)    FINALRUN
+Rows (sections 3 to 7)              ``signoff run`` (whole run)    b88072e
 Trip by level (section 3)           ``make trim-records``          896f9ff
 Trim over mismatch (section 3)      ``make trim-mismatch-records`` 15a5a7b
 Trim span (section 3)               ``make ref-span``              467b8aa
@@ -499,7 +499,7 @@ Plots                               ``make plots``                 those of thei
 =================================== ============================== ========================
 
 The circuits and layouts that these runs simulate are the same from commit
-dc3efeb, which widened the trim, to commit FINALRUN. The commits between them
+dc3efeb, which widened the trim, to commit b88072e. The commits between them
 changed benches, scripts and documents only, and the noise bench was mended at
 467b8aa to connect the top level's VDDA_OK port.
 

@@ -511,10 +511,10 @@ on the schematics of commit 55107ad), well inside the 0.2% that the two must
 agree to. The trim and
 mismatch benches ramp at 30 V/s at 27 C, and every slow ramp stops at RESETN's
 first fall. The trim bench prints the lag of the search ramp against its own
-1 V/s trip at the same code as ``search_lag_pct``, which read -0.0283,
--0.0369 and -0.0223% at tt, ss_cold and ff_hot (``signoff run`` on commit
-bfa855a, comparator, reference and divider extracted; -0.0320, -0.0343 and
--0.0218% on commit 8e72fdd), inside the 0.05% that allows the
+1 V/s trip at the same code as ``search_lag_pct``, which read -0.0231,
+-0.0337 and -0.0145% at tt, ss_cold and ff_hot (``signoff run`` on commit
+b88072e, comparator, reference and divider extracted; -0.0283, -0.0369 and
+-0.0223% on commit bfa855a, before the trim was widened), inside the 0.05% that allows the
 faster ramp. At 10 V/s it read -0.0083 to -0.0134% (commit 55107ad).
 
 Drawn core
@@ -778,6 +778,13 @@ Failures met while making them:
 * ``make hyst-records`` and ``make iq-records`` piped their summary through
   tee, so a failed run did not fail make. The Makefile runs its recipes in
   bash with pipefail.
+* In the whole run on commit b51cdaf the mismatch bench spent 8.1 minutes
+  against its budget of 8, because three of its 30 samples failed gmin and
+  source stepping on the widened reference and fell back to a transient
+  operating point, 45 to 77 s each. The deck seeds the reference's segment
+  sources (the on segments at VREF, the off ones near 0.85 V), and the same
+  samples converge in 12 to 18 s with trips within 0.15 mV. The next whole run
+  (commit b88072e) spent 6.8 minutes.
 * ``benches/noise.sp`` stopped at "too few parameters" for estro_top, because
   it had not been given the VDDA_OK port that the power-on mend added to the
   top level. The port is connected and loaded by a kit buffer, as the release

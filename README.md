@@ -39,49 +39,51 @@ in, and a blanking can only follow a PD pulse.
 The table gives every row of the specification and the project's own rows at
 the three sign-off corners (tt: 27 C, VCORE 1.8 V; ss_cold: ss, -40 C, VCORE
 1.62 V; ff_hot: ff, 85 C, VCORE 1.98 V). Every figure is from `signoff run
-signoff/estro.toml` on commit bfa855a, 2026-12-25. estro_comp, estro_ref and
-estro_div are simulated from their extracted layouts (capacitance only), and
-the other blocks from their schematics with estimated wire loads between the
-blocks; model_match compares the Verilog-A model with those transistors, and
-the logic and flow rows run the release logic in Icarus and OpenROAD. The run's
-verdict is SIGNOFF OPEN, for the one planted fault that the extracted divider
-does not reach (`pd_gate_cold_swapped`); the other three planted faults are
-caught. Items still open stand in `signoff/pending` with their reasons.
+signoff/estro.toml` on commit b88072e, 2026-12-25, whose last line is SIGNOFF
+PASS (the stretch rows are printed as notes and gate nothing). estro_comp,
+estro_ref and estro_div are simulated from their extracted layouts
+(capacitance only), and the other blocks from their schematics with estimated
+wire loads between the blocks; model_match compares the Verilog-A model with
+those transistors, and the logic and flow rows run the release logic in
+Icarus and OpenROAD. The four planted faults are caught. Items still open
+stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trip_error (-40, 27, 85 C, 5 levels) | -4 to 4 % | -0.85 to 0.36 | -0.84 to 1.11 | -0.24 to 0.70 |
-| trip_sigma (30 samples, TRIM 8) | at most 0.02 V/V | 0.0157 | | |
-| detection (-40 C, 100 us fall) | at least 2.49 V | 2.581 | 2.599 | 2.574 |
-| hysteresis | 30 to 90 mV | 49.2 | 37.2 | 59.3 |
+| trip_error (-40, 27, 85 C, 5 levels) | -4 to 4 % | -0.67 to 0.65 | -1.53 to -0.04 | -0.74 to -0.15 |
+| trip_sigma (30 samples, TRIM 8) | at most 0.02 V/V | 0.0165 | | |
+| detection (-40 C, 100 us fall) | at least 2.49 V | 2.590 | 2.585 | 2.558 |
+| hysteresis | 30 to 90 mV | 49.2 | 37.2 | 59.2 |
 | quiescent | at most 1.5 uA | 1.056 |  |  |
-| powerup_release | at least 0 mV | 636.7 | 662.4 | 642.5 |
+| powerup_release | at least 0 mV | 636.9 | 663.1 | 642.8 |
 | powerup_low | at most 0.15 V | 2.2e-09 | 4.7e-10 | 9.5e-08 |
 | bias_startup | at most 1.8 V | 1.112 | 1.375 | 1.000 |
 | follower_stability | at least 45 deg | 88.7 | 88.9 | 88.7 |
-| function_typ, function | 8192 to 8194 clocks | 8193.2 | 8193.3 | 8193.3 |
-| model_match (2.64 V level, slow ramp) | at most 25 mV | 0.32 | 0.76 | 0.64 |
+| function_typ, function | 8192 to 8194 clocks | 8193.3 | 8193.3 | 8193.3 |
+| model_match (2.64 V level, slow ramp) | at most 25 mV | 0.41 | 0.80 | 0.66 |
 | logic_bench (release logic against the model) | at most 0 checks | 0 | | |
 | logic_reset (Icarus, every flop unknown) | at most 0 outputs | 0 | | |
 | flow_violations (stock OpenROAD flow, sky130hd) | at most 0 | 0 | | |
 | flow_setup (slow and fast, 5% derate) | at least 0 ns | 18307 | | |
 | flow_hold (slow and fast, 5% derate) | at least 0 ns | 0.219 | | |
 | quiescent_hot (stretch) | at most 3 uA |  |  | 8.39, missed |
-| detection_fast (stretch, 10 us fall) | at least 2.49 V | 2.077, missed | 1.974, missed | 2.195, missed |
+| detection_fast (stretch, 10 us fall) | at least 2.49 V | 2.086, missed | 1.966, missed | 2.172, missed |
 | bias_restart (own row) | at most 488 us | 15.0 | 14.2 | 14.7 |
 | cold_engage_step (own row) | at most 5 mV | 3.04 | 3.49 | 3.37 |
 | cold_clear_step (own row) | at most 5 mV | 3.92 | 3.19 | 2.09 |
 | pd_pulse_high (own row) | at least 1.4 V | 1.80 | 1.62 | 1.98 |
-| detection_warm (own row, 27 and 85 C) | at least 2.49 V | 2.569, 2.583 | 2.574, 2.607 | 2.592, 2.599 |
-| early_trip (own row, 5 levels, -40 C) | at most 1.04 | 0.957 to 0.983 | 0.956 to 0.991 | 0.965 to 0.978 |
-| pd_release_low (own row, -40 C) | at most 18 clocks | 15.2 | 15.2 | 15.2 |
+| detection_warm (own row, 27 and 85 C) | at least 2.49 V | 2.578, 2.591 | 2.539, 2.572 | 2.568, 2.582 |
+| early_trip (own row, 5 levels, -40 C) | at most 1.04 | 0.958 to 0.984 | 0.949 to 0.982 | 0.961 to 0.972 |
+| pd_release_low (own row, -40 C) | at most 18 clocks | 15.2 | 15.2 | 15.4 |
 | flow_netlist (own row, logic bench and reset test on the routed netlist) | at most 0 checks | 0 | | |
 
 The logic, flow and flow_netlist rows simulate no corner (the flow times its
 own slow and fast corners in one run), so their figures stand in the tt
-column. The 27 C trim picks code 9 at tt and ss_cold and code 10 at ff_hot.
-The static falling trip at -40 C after trim is 2.618 V at tt and ss_cold and
-2.634 V at ff_hot, and the 30 V/s search ramp reads 0.022 to 0.037% below the
+column. TRIM steps VREF by 1.1 to 1.2% a code, and codes 0 and 15 lie at
+least 7.5% below and above code 8 at 27 C at every process (`make ref-span`).
+The 27 C trim picks code 9 at tt and ff_hot and code 8 at ss_cold. The static
+falling trip at -40 C after trim is 2.623 V at tt, 2.600 V at ss_cold and
+2.621 V at ff_hot, and the 30 V/s search ramp reads 0.015 to 0.034% below the
 1 V/s trip at 27 C (`search_lag_pct`). After a power-up from zero, BIAS_OK and
 so RESETN wait a further 0.27 to 0.41 ms, which is why powerup_release reads
 about 0.64 V.
@@ -140,28 +142,32 @@ another on the same commit.
 
 | Bench | Runs | Minutes over all runs | Longest run (s) | Budget (min) |
 |---|---|---|---|---|
-| system | 3 | 27.4 | 567 | 40 |
-| trim | 9 | 15.2 | 143 | 25 |
-| detect (detection, detection_fast, detection_warm) | 12 | 13.2 | 104 | 25 |
-| dip | 3 | 6.2 | 168 | 10 |
-| powerup | 3 | 5.5 | 112 | 8 |
-| mismatch | 30 | 5.0 | 21 | 8 |
-| hyst | 3 | 3.7 | 75 | 5 |
-| pdexit | 3 | 1.1 | 23 | 3 |
-| iq, coldset | 5 | 0.7 | 19 | 2 |
-| model | 3 | 1.9 | 41 | 8 |
-| logic, flow (with loop, 3 runs of 1 s) | 5 | 2.1 | 100 | 10 |
+| system | 3 | 32.5 | 659 | 40 |
+| trim | 9 | 17.1 | 133 | 25 |
+| detect (detection, detection_fast, detection_warm) | 12 | 16.4 | 110 | 25 |
+| dip | 3 | 6.5 | 153 | 10 |
+| powerup | 3 | 6.7 | 144 | 8 |
+| mismatch | 30 | 6.8 | 36 | 8 |
+| hyst | 3 | 4.8 | 103 | 5 |
+| pdexit | 3 | 1.1 | 22 | 3 |
+| iq, coldset | 5 | 0.8 | 28 | 2 |
+| model | 3 | 2.4 | 48 | 8 |
+| logic, flow (with loop, 3 runs of 1 s) | 5 | 2.0 | 96 | 10 |
 | drawn-block rows (estro_comp, estro_ref, estro_div) | 9 | 0.1 | 2 | 6 |
-| planted faults (pdexit twice, model, logic) | 10 | 5.5 | 71 | |
-| Sum | | 87.7 | | 150 |
+| planted faults (pdexit twice, model, logic) | 10 | 5.0 | 65 | |
+| Sum | | 102.2 | | 150 |
 
-The whole `signoff run signoff/estro.toml` took 14 minutes 49 seconds of wall
-time (its folder's first file to its report), within the plan's 30; its user
-CPU time was not measured in this run. Every bench holds its budget. The
-system bench takes 8.6 to 9.5 minutes a corner (within the plan's 15) because its 32.768 kHz clock is a
-sine through the fixture's 1 kOhm, squared by the kit buffer as a crystal
-oscillator's output is, which puts no breakpoint on every edge (the pulse
-source cost 2019 s at tt in the first cut).
+The whole `signoff run signoff/estro.toml` took 17 minutes 2 seconds of wall
+time (its folder's first file to its report), within the plan's 30, and 101
+minutes of user CPU time. Every bench holds its budget. The run times of the
+same benches moved by up to 40% between whole runs on this machine (the
+system bench took 27.4 minutes over its corners on commit bfa855a and 38.7 on
+commit b51cdaf, whose mismatch bench spent 8.1 minutes before its reference
+nodes were seeded). The system bench takes 10.7 to 11.0 minutes a corner (within
+the plan's 15) because its 32.768 kHz clock is a sine through the fixture's
+1 kOhm, squared by the kit buffer as a crystal oscillator's output is, which
+puts no breakpoint on every edge (the pulse source cost 2019 s at tt in the
+first cut).
 
 ## 5. Layout
 
