@@ -849,37 +849,43 @@ TRIM 8 and the corner's temperature, from 3% above the model's trip. The
 model's ramp is preceded by a short fall from 10% above its start, because its
 operating point has two solutions inside the hysteresis band, as the
 transistors' has. The fitted values below are from ``signoff sim
-signoff/estro.toml model --corner CORNER`` on commit eb2f9f7.
+signoff/estro.toml model --corner CORNER`` in the whole run on commit b88072e,
+with the widened trim.
 
 ============================== ============ ============ ============
 Parameter                       tt           ss_cold      ff_hot
 ============================== ============ ============ ============
-VREF_27 (V)                     0.47992      0.48233      0.47727
-VREF_TC1 (uV/K)                 38.64        66.38        14.00
-VREF_TC2 (nV/K2)                -134.7       -315.6       31.5
+VREF_27 (V)                     0.47990      0.48223      0.47724
+VREF_TC1 (uV/K)                 38.56        66.50        13.78
+VREF_TC2 (nV/K2)                -137.6       -318.4       28.2
 Residual of the law (mV)        0.31         0.24         0.26
-TRIM_STEP (mV)                  4.326        4.339        4.328
+TRIM_STEP (mV)                  5.510        5.476        5.586
 HYST_IN at 27 C (mV)            8.97         8.74         9.06
 VOS (mV)                        -0.23        -0.14        -0.44
 DIV_GAIN                        1.0000       1.0000       1.0002
-TAU_DIV_27 (ns)                 79.7         521.6        15.1
+TAU_DIV_27 (ns)                 79.7         521.5        15.1
 TAU_DIV_SLOPE (1/K)             -0.0351      -0.0421      -0.0267
 TAU_COLD (ns)                   -1832        -3512        -230
-COLD_BELOW (C)                  -7.5         9.5          -21.5
-TAU_COMP (us)                   3.86         4.87         3.02
+COLD_BELOW (C)                  -7.5         10.5         -21.5
+TAU_COMP (us)                   3.90         4.36         3.36
 ============================== ============ ============ ============
 
 The model's trip is compared with the whole circuit's in the following table
-(same run). The CPU time is the user time of the ``signoff sim`` run.
+(same run). The run time is that of the run's folder, from its first file
+to its last log.
 
 ============================== ============ ============ ============
 Figure                          tt           ss_cold      ff_hot
 ============================== ============ ============ ============
-Model trip (V)                  2.6135       2.6010       2.5972
-Transistor trip (V)             2.6138       2.6002       2.5979
-trip_diff_mv (at most 25)       0.32         0.75         0.66
-CPU (s)                         59           50           49
+Model trip (V)                  2.6133       2.6005       2.5969
+Transistor trip (V)             2.6137       2.5997       2.5976
+trip_diff_mv (at most 25)       0.41         0.80         0.66
+Run time (s)                    48           45           48
 ============================== ============ ============ ============
+
+Before the trim was widened (commit eb2f9f7) TRIM_STEP read 4.33 to 4.34 mV
+and trip_diff_mv 0.32, 0.75 and 0.66. TAU_COMP then read 3.86, 4.87 and
+3.02 us, VREF_TC2 at ff_hot 31.5 nV/K2 and COLD_BELOW at ss_cold 9.5 C.
 
 On the cold 23 mV/us fall TAP leads its DC ratio, by 42 mV at tt, 81 mV at
 ss and 5.3 mV at ff, referred to VDDA at 2.64 V (TAU_COLD times the slew).
