@@ -216,11 +216,7 @@ def main():
         top, instances, sources = sensed_top(TOP.read_text(), cells)
         probes = channel_probes(cells, instances)
 
-        folder = bench.next_folder()
-        link = folder / "estro_release.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(bench.vvp)
-        log = spice.run(deck(bench, top, sources, probes), folder, "deck")
+        _, log = bench.run_deck(deck(bench, top, sources, probes))
 
         terms = [f"{group}_{index}" for group, vectors in probes.items() for index in range(len(vectors))]
         found = measured(log, ["ivdda", *(source for source, _, _ in sources), "dec_l_v", "cold_v", *terms])

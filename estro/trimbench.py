@@ -106,12 +106,16 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         return folder
 
-    def simulate(self, title, **settings):
+    def run_deck(self, text):
+        """(folder, log) of a whole-circuit deck run in a new folder beside the release RTL."""
         folder = self.next_folder()
         link = folder / "estro_release.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(self.vvp)
-        spice.run(self.deck(title, **settings), folder, "deck")
+        return folder, spice.run(text, folder, "deck")
+
+    def simulate(self, title, **settings):
+        folder, _ = self.run_deck(self.deck(title, **settings))
         rows = spice.read_columns(folder / "wave.txt")
         return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 

@@ -74,22 +74,13 @@ def deck(bench, title, vdda_points, steps, analysis, control, seeds=None):
     return "\n".join(lines)
 
 
-def run(bench, text):
-    folder = bench.next_folder()
-    link = folder / "estro_release.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(bench.vvp)
-    spice.run(text, folder, "deck")
-    return folder
-
-
 def transient(bench, title, vdda_points, steps, tstop, tmax, halt="", seeds=None):
     """Waves of SIGNALS; halt is a stop command that may end the run early."""
     probes = " ".join(f"v({name})" for name in SIGNALS)
     analysis = [f".save {probes}", f".tran {tmax / 10:.3g} {tstop:.12g} 0 {tmax:.3g}"]
     control = [halt, "run", "set numdgt=15", f"wrdata wave.txt {probes}",
                "rusage time totiter traniter tranpoints accept rejected"]
-    folder = run(bench, deck(bench, title, vdda_points, steps, analysis, control, seeds))
+    folder, _ = bench.run_deck(deck(bench, title, vdda_points, steps, analysis, control, seeds))
     return read_waves(folder / "wave.txt")
 
 
@@ -107,7 +98,7 @@ def operating_point(bench, title, vdda, lvl):
     short run's time; seeded with its own solution it converges at once.
     """
     control = ["op", "set numdgt=15", "print all > op.txt"]
-    folder = run(bench, deck(bench, title, [(0, vdda)], [(0, lvl)], [], control))
+    folder, _ = bench.run_deck(deck(bench, title, [(0, vdda)], [(0, lvl)], [], control))
     try:
         return read_nodes((folder / "op.txt").read_text())
     except OSError as error:
