@@ -316,13 +316,11 @@ def trim_point(folder):
     if not log.exists():
         raise RecordError(f"{folder}: no command.log")
     found = figures(log.read_text())
-    names = ["trim_code", *(f"trip_lvl{lvl}_v" for lvl in trimbench.LEVELS)]
-    if missing := [name for name in names if name not in found]:
-        raise RecordError(f"{folder}: {missing[0]} was not printed")
+    code, *trips = required(found, ["trim_code", *(f"trip_lvl{lvl}_v" for lvl in trimbench.LEVELS)], folder)
     _, temp = header_conditions(folder / "header.spice")
-    return {"seed": header_seed(folder / "header.spice"), "temp": temp, "code": int(found["trim_code"]),
-            "errors": {lvl: tester.trip_error_pct(found[f"trip_lvl{lvl}_v"], level)
-                       for lvl, level in trimbench.LEVELS.items()}}
+    return {"seed": header_seed(folder / "header.spice"), "temp": temp, "code": int(code),
+            "errors": {lvl: tester.trip_error_pct(trip, level)
+                       for (lvl, level), trip in zip(trimbench.LEVELS.items(), trips)}}
 
 
 def trim_mismatch_records(root, samples):
@@ -357,6 +355,8 @@ def trim_mismatch_records(root, samples):
                           "codes": codes, "commit": commit})
     return table
 
+
+# ------------------------------------------------------------------------------
 # LVL changes and VDDA dips
 # ------------------------------------------------------------------------------
 def command_points(root, prefix, bench):
