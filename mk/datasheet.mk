@@ -153,6 +153,7 @@ iq-process-records: $(BUILT) | $(PYENV)
 	  || { rm -f $(SHEET_OUT)/iq_process.txt; exit 1; }
 	@cat $(SHEET_OUT)/iq_process.txt
 
+# ------------------------------------------------------------------------------
 # RESETN after a LVL change
 # ------------------------------------------------------------------------------
 # One run per corner; the three run side by side

@@ -49,13 +49,12 @@ ref-bench: $(REF_INIT)
 
 # trim span of the drawn reference at codes 0, 8 and 15, at 27 C at every
 # process (extracted, records/reference.toml)
-SPAN_OUT := build/records
 ref-span: layout
-	@mkdir -p $(SPAN_OUT)
-	@git rev-parse --short HEAD > $(SPAN_OUT)/ref_span.commit
+	@mkdir -p $(SHEET_OUT)
+	@echo $(COMMIT) > $(SHEET_OUT)/ref_span.commit
 	@for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim records/reference.toml ref_span --corner $$corner --at temp=27 \
-	    --out $(SPAN_OUT)/ref_span_$$corner > $(SPAN_OUT)/ref_span_$$corner.log 2>&1 || { tail -5 $(SPAN_OUT)/ref_span_$$corner.log; exit 1; }; \
-	  grep -E "^ref_span " $(SPAN_OUT)/ref_span_$$corner.log || exit 1; \
-	done > $(SPAN_OUT)/ref_span.txt
-	@cat $(SPAN_OUT)/ref_span.txt
+	    --out $(SHEET_OUT)/ref_span_$$corner > $(SHEET_OUT)/ref_span_$$corner.log 2>&1 || { tail -5 $(SHEET_OUT)/ref_span_$$corner.log; exit 1; }; \
+	  grep -E "^ref_span " $(SHEET_OUT)/ref_span_$$corner.log || exit 1; \
+	done > $(SHEET_OUT)/ref_span.txt
+	@cat $(SHEET_OUT)/ref_span.txt
