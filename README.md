@@ -159,11 +159,14 @@ another on the same commit.
 
 The whole `signoff run signoff/estro.toml` took 17 minutes 2 seconds of wall
 time (its folder's first file to its report), within the plan's 30, and 101
-minutes of user CPU time. Every bench holds its budget. The run times of the
-same benches moved by up to 40% between whole runs on this machine (the
-system bench took 27.4 minutes over its corners on commit bfa855a and 38.7 on
-commit b51cdaf, whose mismatch bench spent 8.1 minutes before its reference
-nodes were seeded). The system bench takes 10.7 to 11.0 minutes a corner (within
+minutes of user CPU time. Every bench holds its budget in that run. The run
+times of the same benches moved by up to 40% between whole runs on this
+machine, with the same Newton iterations. The system bench took 27.4 minutes
+over its corners on commit bfa855a and 38.7 on commit b51cdaf, whose mismatch
+bench spent 8.1 minutes before its reference nodes were seeded. In the CI run
+on a clean clone of commit 9b4204b the system bench took 44.8 minutes (15.2 at
+ff_hot), powerup 9.6 and hyst 6.3, over their budgets, while the sum (135
+minutes) and the wall time (22.7) held (`cpu_by_bench` in `signoff/pending`). The system bench takes 10.7 to 11.0 minutes a corner (within
 the plan's 15) because its 32.768 kHz clock is a sine through the fixture's
 1 kOhm, squared by the kit buffer as a crystal oscillator's output is, which
 puts no breakpoint on every edge (the pulse source cost 2019 s at tt in the
