@@ -775,6 +775,13 @@ trim, onwards.
 
 Failures met while making them:
 
+* On a fresh clone ``make system`` stopped at the missing drawn leaves, since
+  it depended on the RTL alone, and on a machine without gdstk and pytest
+  ``make all`` and ``make test`` stopped at the imports. make now installs the
+  pinned packages of ``requirements.txt`` into ``build/venv`` where the machine
+  lacks them, and every target that runs ``signoff`` on the configuration
+  builds the RTL, the model and the layout first. Both commands then ran on a
+  fresh clone with a Python that lacked all three packages (commit 91cbeb7).
 * ``make hyst-records`` and ``make iq-records`` piped their summary through
   tee, so a failed run did not fail make. The Makefile runs its recipes in
   bash with pipefail.
