@@ -36,16 +36,17 @@ def lvl_sources(steps):
     return lines
 
 
-def deck(bench, title, vdda_points, steps, analysis, control, seeds=None):
-    """The whole circuit in test mode, TRIM 8, settled at the first VDDA point and LVL step.
+def deck(bench, title, vdda_points, steps, analysis, control, seeds=None, test=True):
+    """The whole circuit, TRIM 8, settled at the first VDDA point and LVL step.
 
     seeds, every node's volts from operating_point, replace the divider and
-    comparator nodesets.
+    comparator nodesets; an empty dict leaves the operating point unseeded, as
+    a start from VDDA = 0 needs.
     """
     fixture = "\n".join(line for line in bench.fixture.splitlines() if not line.startswith("vlvl"))
     trim = " ".join(f"trim{bit}={(CODE >> bit) & 1}" for bit in range(4))
     pwl = " ".join(f"{time:.12g} {volts:.6g}" for time, volts in vdda_points)
-    if seeds:
+    if seeds is not None:
         guesses = [f".nodeset v({node})={volts:.15g}" for node, volts in seeds.items()]
     else:
         guesses = nodesets.lines(vdda_points[0][1], steps[0][1], cold=bench.temp < trimbench.COLD_BELOW)
@@ -59,7 +60,7 @@ def deck(bench, title, vdda_points, steps, analysis, control, seeds=None):
         f".param {trim}",
         *lvl_sources(steps),
         f"vvdda vdda_src 0 pwl({pwl})",
-        f"vtest test_src 0 dc {bench.vcore:g}",
+        f"vtest test_src 0 dc {bench.vcore if test else 0:g}",
         "vpd   pd_src   0 dc 0",
         "vclk  clk_src  0 dc 0",
         *guesses,
@@ -74,13 +75,13 @@ def deck(bench, title, vdda_points, steps, analysis, control, seeds=None):
     return "\n".join(lines)
 
 
-def transient(bench, title, vdda_points, steps, tstop, tmax, halt="", seeds=None):
+def transient(bench, title, vdda_points, steps, tstop, tmax, halt="", seeds=None, test=True):
     """Waves of SIGNALS; halt is a stop command that may end the run early."""
     probes = " ".join(f"v({name})" for name in SIGNALS)
     analysis = [f".save {probes}", f".tran {tmax / 10:.3g} {tstop:.12g} 0 {tmax:.3g}"]
     control = [halt, "run", "set numdgt=15", f"wrdata wave.txt {probes}",
                "rusage time totiter traniter tranpoints accept rejected"]
-    folder, _ = bench.run_deck(deck(bench, title, vdda_points, steps, analysis, control, seeds))
+    folder, _ = bench.run_deck(deck(bench, title, vdda_points, steps, analysis, control, seeds, test))
     return read_waves(folder / "wave.txt")
 
 
