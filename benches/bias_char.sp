@@ -24,7 +24,7 @@ rpdh pd_src pd_h 1k
 * ------------------------------------------------------------------------------
 * Device under test and loads
 * ------------------------------------------------------------------------------
-xbias vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
+xbias vdda 0 pd_h ibn cold bias_ok vdrain pwrup estro_bias
 
 * Reference load at code 8, segments from VCORE logic
 vseg  seg_on 0 dc 1.8

@@ -16,8 +16,8 @@
 vdda vdda 0 dc 3.3
 vpd  pd   0 dc 0
 
-xwarm vdda 0 pd ibn_w cold_w ok_w vdrain_w estro_bias
-xcold vdda 0 pd ibn_c cold_c ok_c vdrain_c estro_bias
+xwarm vdda 0 pd ibn_w cold_w ok_w vdrain_w pwrup_w estro_bias
+xcold vdda 0 pd ibn_c cold_c ok_c vdrain_c pwrup_c estro_bias
 
 * Loads: comparator mirror gates, divider gate, reference drain
 cibn_w  ibn_w    0 50f

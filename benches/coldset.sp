@@ -27,7 +27,7 @@ rbyp4 b4 byp_n4 5k
 rcold c1 cold   5k
 rpd   p1 pd_h   5k
 
-xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
+xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn 0 estro_div
 
 * wire and comparator input
 rwire tap tap_in 10

@@ -36,7 +36,7 @@ rinn  inn_src inn 1meg
 * ------------------------------------------------------------------------------
 * Devices under test and loads
 * ------------------------------------------------------------------------------
-xbias vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
+xbias vdda 0 pd_h ibn cold bias_ok vdrain pwrup estro_bias
 xcomp vddc 0 inp inn ibn pd_h bias_ok dec_h estro_comp
 
 * Tap (Cb of the divider) and reference node capacitance, wires, loads

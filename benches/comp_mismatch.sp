@@ -20,7 +20,7 @@ vinn  inn_src 0 dc 0.45
 rinp  inp_src inp 1meg
 rinn  inn_src inn 1meg
 
-xbias vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
+xbias vdda 0 pd_h ibn cold bias_ok vdrain pwrup estro_bias
 xcomp vdda 0 inp inn ibn pd_h bias_ok dec_h estro_comp
 
 cinp  inp     0 1p

@@ -24,7 +24,7 @@ rpd     low     pd_h    5k
 iref    vdda    ibn     25n
 xdio    ibn     ibn     0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xdiv    vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
+xdiv    vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn 0 estro_div
 cwire   tap     0       6f
 
 * ------------------------------------------------------------------------------

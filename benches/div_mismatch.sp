@@ -17,7 +17,7 @@ rbyp4 vdda byp_n4 5k
 rcold 0    cold   5k
 rpd   0    pd_h   5k
 
-xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
+xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn 0 estro_div
 cwire tap 0 6f
 
 .control

@@ -46,7 +46,7 @@ xnb     ibn ibn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 * ------------------------------------------------------------------------------
 * Device under test and its load
 * ------------------------------------------------------------------------------
-xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn estro_div
+xdiv  vdda 0 tap byp_n1 byp_n2 byp_n3 byp_n4 pd_h cold ibn 0 estro_div
 
 * Comparator input stage as the load (native pair, tail, cascodes, diodes). The
 * whole comparator's bistable second stage kept the ss, -40 C operating point

@@ -19,7 +19,7 @@ vcore vcore 0 dc {vdd}
 vpd   pd_src 0 dc 0
 rpd   pd_src pd 1k
 xlspd vcore vdda 0 pd pd_h pd_hn estro_lsup
-xbias vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
+xbias vdda 0 pd_h ibn cold bias_ok vdrain pwrup estro_bias
 vin   vin_src 0 dc 0.48
 rin   vin_src in 100k
 

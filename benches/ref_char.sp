@@ -53,7 +53,7 @@ rs15    s15     seg15   5k
 * ------------------------------------------------------------------------------
 * xref is fed by the bias block. xfix is an equal copy on a drain held at the
 * bias block's 27 C value, to separate VDRAIN's share of the drift.
-xbias   vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
+xbias   vdda 0 pd_h ibn cold bias_ok vdrain pwrup estro_bias
 vimeas  vdrain  vdrain_ref  dc 0
 xref    vdda 0 vref seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
 +       seg14 seg15 vdrain_ref estro_ref

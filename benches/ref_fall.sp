@@ -22,7 +22,7 @@ rseg    seg_src seg     5k
 * ------------------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------------------
-xbias   vdda 0 pd_h ibn cold bias_ok vdrain estro_bias
+xbias   vdda 0 pd_h ibn cold bias_ok vdrain pwrup estro_bias
 xref    vdda 0 vref seg seg seg seg seg seg seg seg 0 0 0 0 0 0 0 vdrain estro_ref
 xwell   0 vref vdrain estro_wells
 cwire   vref    0       50f

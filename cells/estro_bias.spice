@@ -8,7 +8,7 @@
 * Every device is written one finger to an instance, as it will be drawn: the
 * kit's corner shifts follow an instance's width, not its finger's.
 
-.subckt estro_bias VDDA VSS PD_H IBN COLD BIAS_OK VDRAIN
+.subckt estro_bias VDDA VSS PD_H IBN COLD BIAS_OK VDRAIN PWRUP
 
 * ------------------------------------------------------------------------------
 * Power-down inverter
@@ -190,12 +190,11 @@ Xbon2 BIAS_OK held  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=
 * Power-up hold
 * ------------------------------------------------------------------------------
 * After a power-up from zero, BIAS_OK waits a further 0.27 to 0.41 ms (bias
-* alone, ss at -40 C to ff at 85 C). At ss, -40 C the plate switches have no
-* gate drive below VDDA 1.2 V, so the cold plates ride near 0.88 x VDDA and
-* land on TAP with excess charge as the switches close. TAP then reads up to
-* 140 mV high, and the string takes about 0.13 ms to bleed the excess off, so a
-* fast ramp would release early. Only VDDA discharges up, through the drain
-* junction of Xuh2, so PD and a restart leave the hold spent.
+* alone, ss at -40 C to ff at 85 C), and PWRUP, high through the same hold
+* while PD_H is low, has the divider hold TAP at VSS. That removes the charge
+* that the plates bring to TAP when their switches first close. Only VDDA
+* discharges up, through the drain junction of Xuh2, so PD and a restart leave
+* the hold spent.
 
 * a quarter of the Xp6 copy, two L = 16 um in series, charges 0.29 pF
 Xuh1  up_m    vp    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -207,5 +206,12 @@ Xuc   up      VSS   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * threshold at 1.5 V, and BIAS_OK pulsed high at the enable before the hold.
 Xhp   held    up    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xhn   held    up    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* PWRUP = not up and not PD_H, with the inverter's skew. PD_H low keeps the
+* string from running into TAP's discharge through a power-down.
+Xgp1  pw_m    up    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+Xgp2  PWRUP   PD_H  pw_m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+Xgn1  PWRUP   up    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xgn2  PWRUP   PD_H  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends estro_bias

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * estro_div.spice  Twelve-unit PMOS divider with cold capacitive divider
 * ------------------------------------------------------------------------------
-.subckt estro_div VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD IBN
+.subckt estro_div VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD IBN PWRUP
 
 * ------------------------------------------------------------------------------
 * String
@@ -264,6 +264,16 @@ Xh8    p8     en8_n  hold VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  a
 * channel charge that the Cb switch leaves on TAP as COLD clears (9 mV at tt
 * without it). Dummies on the Cff switches too over-cancelled, to 21 mV.
 Xdb    TAP    en_b_n TAP  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
+
+* ------------------------------------------------------------------------------
+* Power-up discharge
+* ------------------------------------------------------------------------------
+* TAP is held at VSS while PWRUP is high after a power-up from zero. Below
+* about 1 V at ss, -40 C no plate switch has gate drive, so the Cff plate rides
+* near 0.88 x VDDA, and when the switches close it leaves TAP several percent
+* above its ratio for tens of ms. Discharged with the plates, TAP rises to its
+* ratio from below once the hold ends. Minimum size: the string gives it nA.
+Xpu    TAP    PWRUP  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1  ad=0.1218   as=0.1218   pd=1.42     ps=1.42
 
 * ------------------------------------------------------------------------------
 * Plate hold

@@ -24,12 +24,12 @@ xlspd    VCORE VDDA VSS PD  PD_H  PD_HN  estro_lsup
 * ------------------------------------------------------------------------------
 * VDDA core
 * ------------------------------------------------------------------------------
-xbias VDDA VSS PD_H IBN COLD BIAS_OK VDRAIN estro_bias
+xbias VDDA VSS PD_H IBN COLD BIAS_OK VDRAIN PWRUP estro_bias
 * The trim segments take the VCORE thermometer directly, since their switches
 * sit at VREF
 xref  VDDA VSS VREF T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDRAIN estro_ref
 xwells VSS VREF VDRAIN estro_wells
-xdiv  VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD IBN estro_div
+xdiv  VDDA VSS TAP BYP_N1 BYP_N2 BYP_N3 BYP_N4 PD_H COLD IBN PWRUP estro_div
 xcomp VDDA VSS TAP VREF IBN PD_H BIAS_OK DEC_H estro_comp
 
 * ------------------------------------------------------------------------------
@@ -55,6 +55,7 @@ cw_ibn     IBN     VSS 4f
 cw_vdrain  VDRAIN  VSS 4f
 cw_cold    COLD    VSS 4f
 cw_biasok  BIAS_OK VSS 4f
+cw_pwrup   PWRUP   VSS 4f
 cw_byp1    BYP_N1  VSS 3f
 cw_byp2    BYP_N2  VSS 3f
 cw_byp3    BYP_N3  VSS 3f

@@ -22,7 +22,8 @@ SUBSETS = {
     "detection": ("The detection rows", ["detection", "detection_warm", "detection_fast", "early_trip"]),
     "quiescent": ("The quiescent current rows", ["quiescent", "quiescent_hot"]),
     "powerup": ("The power-up and power-down rows",
-                ["powerup_release", "powerup_low", "bias_startup", "bias_restart", "pd_pulse_high", "pd_release_low"]),
+                ["powerup_release", "powerup_low", "powerup_ramps", "band_hold", "bias_startup", "bias_restart",
+                 "pd_pulse_high", "pd_release_low"]),
 }
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
 
@@ -216,6 +217,20 @@ def detect_table(runs, corners):
     return rst_table(["Corner", "Temp (C)", "Fall", "TRIM", "Static trip (V)", "VDDA at RESETN's fall (V)"], lines)
 
 
+RAMPS = ("1p5", "3", "10", "30")
+
+
+def rampup_table(runs, corners):
+    lines = []
+    for corner, _, found, folder in sorted(runs, key=lambda run: corners.index(run[0])):
+        names = ["rise_slow_v", *[f"rise_{ramp}ms_v" for ramp in RAMPS], "band_vdda_v", "band_decl_v"]
+        if missing := [name for name in names if name not in found]:
+            raise TableError(f"the rampup run {folder} printed no {missing[0]}")
+        lines.append([corner, *[f"{found[name][-1]:.4f}" for name in names]])
+    return rst_table(["Corner", "Slow rise (V)", *[f"{ramp.replace('p', '.')} ms (V)" for ramp in RAMPS],
+                      "Band (V)", "DEC_L (V)"], lines)
+
+
 def render(run, commit, root=ROOT):
     corners, rows = load_rows(root)
     values = load_values(run)
@@ -223,6 +238,7 @@ def render(run, commit, root=ROOT):
     statuses = load_statuses(run, rows)
     trims = bench_runs(run, "trim", corners)
     detects = bench_runs(run, "detect", corners)
+    ramps = bench_runs(run, "rampup", corners)
     source = f"``signoff run signoff/estro.toml`` on commit {commit}"
     parts = [
         ".. " + "-" * 78,
@@ -246,6 +262,11 @@ def render(run, commit, root=ROOT):
             "The static trip and the VDDA at which RESETN falls on the detect bench's falls from 3.3 to 1.0 V",
             f"are given in the following table, each after its own 27 C trim (whole run {source}).",
         ], detect_table(detects, corners)),
+        *block("rampup", [
+            "The slow-ramp rising trip, the VDDA at RESETN's first rise on each ramp from zero to 3.3 V, and the",
+            "highest DEC_L with VDDA held inside the hysteresis band are given in the following table (LVL 1,",
+            f"TRIM 8, rampup bench of the whole run {source}).",
+        ], rampup_table(ramps, corners)),
     ]
     return "\n".join(parts)
 

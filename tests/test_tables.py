@@ -79,6 +79,16 @@ def test_trip_table_needs_every_level(tmp_path):
         tables.trip_table([("tt", 27.0, found, "tt_temp_27")], ["tt"])
 
 
+def test_rampup_table_needs_every_ramp():
+    found = {"rise_slow_v": [2.6368], "band_vdda_v": [2.6218], "band_decl_v": [0.0],
+             **{f"rise_{ramp}ms_v": [2.7] for ramp in tables.RAMPS}}
+    text = tables.rampup_table([("ss_cold", -40.0, found, "ss_cold")], ["tt", "ss_cold"])
+    assert "2.6368" in text and "1.5 ms (V)" in text
+    del found["rise_10ms_v"]
+    with pytest.raises(tables.TableError):
+        tables.rampup_table([("ss_cold", -40.0, found, "ss_cold")], ["tt", "ss_cold"])
+
+
 # ------------------------------------------------------------------------------
 # Review records
 # ------------------------------------------------------------------------------
