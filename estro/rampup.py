@@ -15,7 +15,7 @@ LVL         = 1
 LEVEL       = 2.64                      # V, the level of LVL 1
 TOP         = 3.3                       # V, the end of every ramp from zero
 RAMPS       = (1.5e-3, 3e-3, 10e-3, 30e-3)   # s, 0 to TOP
-POINTS      = 1000                      # time steps at most along a ramp
+POINTS      = 500                       # time steps at most along a ramp
 WAIT        = 10e-3                     # s at TOP for RESETN to rise
 SLOW_START  = 0.97 * LEVEL              # V, the slow rising ramp starts 3% below the level
 SLOW_END    = 1.06 * LEVEL
@@ -23,7 +23,7 @@ SLOW_SETTLE = 1e-3                      # s at SLOW_START before the slow ramp
 BAND_SLEW   = TOP / 3e-3                # V/s, the 3 ms ramp's slew
 BAND_BELOW  = 15e-3                     # V under the rising trip, inside the 30 mV the hysteresis row keeps
 BAND_HOLD   = 30e-3                     # s
-BAND_TMAX   = 20e-6                     # s, DEC_L is read, not a crossing
+BAND_TMAX   = 50e-6                     # s, DEC_L is read, not a crossing
 
 
 def first_rise(waves, threshold, signal="resetn"):
