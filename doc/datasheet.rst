@@ -320,11 +320,25 @@ and 5.2 uA at ff and 85 C. Both cases are given below.
 
 On a VDDA ramp from zero, the bias block's start-up injects current while its
 BIAS_OK flag and PD are both low, and the decision is held low until BIAS_OK.
-The down shifter holds DEC_L low for VDDA below about 1 V, so RESETN is low from
-VDDA = 0 up to the rising trip. After a power-up from zero, BIAS_OK waits a
-further 0.27 to 0.41 ms so that charge left on the cold capacitors has left the
-tap. On the specification's 100 us ramp to 3.3 V in test mode, RESETN therefore
-rises about 0.64 V above the slow-ramp rising trip.
+The down shifter holds DEC_L low for VDDA below about 1 V. After a power-up
+from zero, BIAS_OK waits a further 0.27 to 0.41 ms, and through that hold the
+divider holds TAP at VSS. Below about 1 V the plate switches have no gate drive
+at -40 C, and the cold capacitors that close onto TAP as VDDA rises are
+discharged with it. TAP then rises to its ratio from below, so RESETN is low
+from VDDA = 0 up to the rising trip on every ramp from zero that the benches
+run (100 us to 30 ms), and a supply brought into the hysteresis band and held
+there leaves the decision low.
+
+The cold string recharges TAP slowly, so at ss and -40 C RESETN rises at
+3.3 V on the 1.5 and 3 ms ramps and 0.17 V above the rising trip on the
+30 ms ramp, and the first release on the specification's 100 us ramp comes
+well after the hold. On that ramp RESETN rises about 0.64 V above the
+slow-ramp rising trip at every corner. The figures of the rampup bench are
+given in the following table.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin rampup
+   :end-before: .. end rampup
 
 PD high opens the divider (while warm) and unbiases the comparator, the bias
 core and the cold flag, which keeps its state. In the VDDA domain the decision
@@ -333,7 +347,10 @@ falls with the down shifter's default when VDDA is absent. When PD falls, the
 bias restarts and the release logic ignores a low decision for 16 clocks,
 ending early once DEC_L is high at two clock edges in a row. A decision still
 low after 16 clocks asserts RESETN, so a brown-out during power-down is caught
-within 18 clocks of PD's release.
+within 18 clocks of PD's release. A part that powers up with PD high runs the
+power-up hold, and so discharges TAP, when PD is first released. At ss and
+-40 C the string then takes longer than the 16 clocks to recharge TAP, and
+RESETN asserts for a full count after that first release.
 
 .. include:: datasheet_results.rst
    :start-after: .. begin rows-powerup
@@ -346,6 +363,10 @@ Row             Figure
 =============== ====================================================================
 powerup_release VDDA at RESETN's first rise less the slow-ramp rising trip
 powerup_low     Highest RESETN before VDDA passes the rising trip
+powerup_ramps   Lowest VDDA at RESETN's first rise on ramps from zero in 1.5, 3, 10
+                and 30 ms, less the slow-ramp rising trip (test mode)
+band_hold       Highest DEC_L with VDDA raised from zero at 1.1 V/ms to 15 mV below
+                the rising trip and held for 30 ms (normal mode)
 bias_startup    VDDA at which the bias current reaches 90% of its settled value
 bias_restart    Time from PD's fall to BIAS_OK, at a steady VDDA
 pd_pulse_high   Lowest RESETN over a PD pulse at 3.3 V and the 16 clocks after it
@@ -375,7 +396,8 @@ estro_comp, estro_ref and estro_div are drawn by ``layout/estro_core.py`` with
 gdstk, and the divider's units are interleaved common-centroid. Each cell
 passed DRC in KLayout and Magic, LVS and the row of its own configuration in
 ``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
-``estro_div.toml`` on commit b88072e. The sizes are the bounding boxes of the
+``estro_div.toml`` on commit b88072e, and of ``estro_div.toml`` again on commit
+3aab66c. The sizes are the bounding boxes of the
 drawn GDS in ``build/layout``.
 
 .. include:: datasheet_records.rst
@@ -442,8 +464,8 @@ The procedure is as follows.
    that falls from the lower code to the upper one fails the part.
 6. Store the chosen code for TRIM[3:0].
 
-The 30 V/s ramp reads 0.015 to 0.034% below the 1 V/s trip at 27 C
-(``search_lag_pct`` of the trim bench, whole run on commit b88072e), inside the
+The 30 V/s ramp reads 0.023 to 0.037% below the 1 V/s trip at 27 C
+(``search_lag_pct`` of the trim bench, whole run on commit 3aab66c), inside the
 0.05% that allows it. The simulated ramps start from VDDA's settled state at
 2.719 V, so the part's settling after the previous ramp is not simulated. The
 tester should restore 2.719 V before the 0.1 ms hold.
@@ -481,7 +503,7 @@ model records, which run the Verilog-A model fitted from such simulations.
 =================================== ============================== ========================
 Figures                             Command                        Commit
 =================================== ============================== ========================
-Rows (sections 3 to 7)              ``signoff run`` (whole run)    b88072e
+Rows (sections 3 to 7)              ``signoff run`` (whole run)    3aab66c
 Trip by level (section 3)           ``make trim-records``          896f9ff
 Trim over mismatch (section 3)      ``make trim-mismatch-records`` 15a5a7b
 Trim span (section 3)               ``make ref-span``              467b8aa
@@ -498,10 +520,16 @@ Area (section 8)                    ``make datasheet-records``     named in its 
 Plots                               ``make plots``                 those of their records
 =================================== ============================== ========================
 
-The circuits and layouts that these runs simulate are the same from commit
+The circuits and layouts that the records simulate are the same from commit
 dc3efeb, which widened the trim, to commit b88072e. The commits between them
 changed benches, scripts and documents only, and the noise bench was mended at
-467b8aa to connect the top level's VDDA_OK port.
+467b8aa to connect the top level's VDDA_OK port. Commit dd89474 added the
+divider's TAP discharge through the power-up hold (section 7), and the records
+were not run again on it. The discharge acts only in the hold after a power-up
+from zero. Every record starts from a settled operating point except the
+current records, which power up from zero in 100 us and read the current from
+5 to 6 ms, and the whole run's quiescent row reads 1.056 uA at tt on both
+circuits.
 
 ``make datasheet-tables`` writes ``doc/datasheet_results.rst`` from a whole run,
 and ``make datasheet-records`` writes ``doc/datasheet_records.rst`` from the

@@ -349,8 +349,39 @@ Bias and comparator
   timer, so PD and a bias restart leave it spent (bias_restart and
   pd_release_low are unchanged). The first attempt, with an inverter of equal
   halves, let BIAS_OK pulse high at the enable when VDDA returned 0.2 ms after
-  a collapse, because the timer node stays near 0.64 V. The plates still float
-  below 1.2 V; the hold covers that, it does not remove it.
+  a collapse, because the timer node stays near 0.64 V.
+* The hold covered the 100 us ramp only. At ss_cold (LVL 1, TRIM 8) RESETN
+  rose at VDDA 2.541, 2.542, 2.564 and 2.610 V on ramps from zero of 1.5, 3,
+  10 and 30 ms, against the slow-ramp rising trip of 2.637 V, and VDDA raised
+  at 1.1 V/ms to 15 mV below that trip and held there set DEC_L (rampup
+  bench of commit 211514b, ``signoff sim`` at ss_cold on the circuit of
+  commit b5db976). In ngspice runs of the whole circuit built by hand from
+  the bench's netlists (decks not kept), the hold ended at a fixed time, at
+  VDDA 1.07 to 1.46 V on those ramps, while the Cff plate's charge kept TAP
+  about 4.5% above its ratio for tens of ms. The drawn divider's capacitive
+  ratio at ss_cold is also above 2/T (19.05% at T = 11 for a 0.1 V step at
+  2.6 V), but from a settled 1.6 V a 1.1 V/ms ramp released 2.5 mV above the
+  rising trip, so the charge from the power-up is what failed.
+  The divider now holds TAP at VSS through a minimum NMOS while PWRUP is high,
+  and the bias block drives PWRUP through the hold while PD_H is low. The
+  plates that have closed onto TAP are discharged with it, and TAP rises to its
+  ratio from below once the hold ends. In the whole run on commit 3aab66c
+  RESETN rises at 3.3, 3.3, 3.026 and 2.807 V on the four ramps at ss_cold,
+  and DEC_L stays at 0 V in the band at every corner. At tt and ff_hot COLD
+  clears early in the power-up, and the margin shrinks with the ramp's slew,
+  to 2.24 and 1.28 mV on the 30 ms ramp.
+  At ss_cold the first release on the 100 us ramp now comes 1.2 ms after the
+  start (the same hand-built runs), so the system and pdexit benches leave
+  test mode at 2.5 and 2.0 ms. With TEST falling at 1.5 and 1.4 ms as before,
+  test mode ended before the first release's 16 clocks, and pd_pulse_high
+  failed at ss_cold (``signoff sim`` of the system bench before the PD_H gate
+  below was added) and pd_release_low read 29.49 clocks (whole run on commit
+  dd89474).
+  PWRUP needs PD_H low, so that a part powered up in power-down does not run
+  its string into TAP's discharge. Such a part runs the hold when PD is first
+  released, and at ss, -40 C DEC_L then rose 1.17 ms after PD's release, after
+  the 16-clock blanking, so in normal mode RESETN asserts for a full count (0.38
+  ms at tt, -40 C, the same hand-built runs).
 
 Logic and co-simulation
 -----------------------
@@ -523,7 +554,8 @@ Drawn core
 ``layout/estro_core.py`` draws estro_comp, estro_ref and estro_div with gdstk.
 Each passes KLayout and Magic DRC, LVS and the row of its own configuration
 (``signoff run`` of ``signoff/estro_comp.toml``, ``estro_ref.toml`` and
-``estro_div.toml`` on commit edf9e62). The reference's well junctions stand in
+``estro_div.toml`` on commit edf9e62, and of ``estro_div.toml`` again on commit
+3aab66c with the divider's TAP discharge). The reference's well junctions stand in
 estro_wells, at the areas that ``make layout-wells`` prints, beside the
 extracted reference. LVS of the divider compares against
 ``build/layout/estro_div.lvs.spice``, which the script writes from the
@@ -538,10 +570,10 @@ Cell        Size (um)       Area (um2)   Row on the cell alone (tt / ss_cold / f
 ========== =============== ============ ==========================================
 estro_comp  40.42 x 76.22   3081         comp_hysteresis 9.45 / 7.30 / 11.08 mV
 estro_ref   44.94 x 91.02   4090         ref_code8 481.0 / 482.3 / 479.5 mV
-estro_div   77.47 x 250.27  19388        div_tap_ratio 18.182 / 18.182 / 18.187 %
+estro_div   77.89 x 250.75  19531        div_tap_ratio 18.182 / 18.182 / 18.187 %
 ========== =============== ============ ==========================================
 
-The drawn core takes 26559 um2, over the 0.02 mm2 goal of the plan, and the
+The drawn core takes 26702 um2, over the 0.02 mm2 goal of the plan, and the
 divider's MIM array is about 60% of the divider's height. The reference grew
 from 44.94 x 72.97 um (3279 um2) when its trim was widened (section 3), and
 its row reads the figures above in ``signoff run signoff/estro_ref.toml`` on

@@ -450,3 +450,25 @@ command that failed on a fresh clone.
      - low
      - None. The datasheet gives the longest dip that does not reset.
      - ``make glitch-records``.
+
+6. Power-up on slow ramps
+=========================
+
+One finding was raised against the released circuit after the drawn-core
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss, -40 C RESETN rose up to 96 mV below the rising trip on 1.5 to
+       30 ms power-up ramps.
+     - high
+     - TAP is held at VSS through the power-up hold.
+     - Rows powerup_ramps and band_hold.

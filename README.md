@@ -39,7 +39,7 @@ in, and a blanking can only follow a PD pulse.
 The table gives every row of the specification and the project's own rows at
 the three sign-off corners (tt: 27 C, VCORE 1.8 V; ss_cold: ss, -40 C, VCORE
 1.62 V; ff_hot: ff, 85 C, VCORE 1.98 V). Every figure is from `signoff run
-signoff/estro.toml` on commit b88072e, 2026-12-25, whose last line is SIGNOFF
+signoff/estro.toml` on commit 3aab66c, 2026-12-25, whose last line is SIGNOFF
 PASS (the stretch rows are printed as notes and gate nothing). estro_comp,
 estro_ref and estro_div are simulated from their extracted layouts
 (capacitance only), and the other blocks from their schematics with estimated
@@ -50,31 +50,33 @@ stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trip_error (-40, 27, 85 C, 5 levels) | -4 to 4 % | -0.67 to 0.65 | -1.53 to -0.04 | -0.74 to -0.15 |
-| trip_sigma (30 samples, TRIM 8) | at most 0.02 V/V | 0.0165 | | |
-| detection (-40 C, 100 us fall) | at least 2.49 V | 2.590 | 2.585 | 2.558 |
+| trip_error (-40, 27, 85 C, 5 levels) | -4 to 4 % | -0.67 to 0.65 | -1.53 to -0.04 | -0.74 to -0.14 |
+| trip_sigma (30 samples, TRIM 8) | at most 0.02 V/V | 0.0122 | | |
+| detection (-40 C, 100 us fall) | at least 2.49 V | 2.590 | 2.582 | 2.560 |
 | hysteresis | 30 to 90 mV | 49.2 | 37.2 | 59.2 |
 | quiescent | at most 1.5 uA | 1.056 |  |  |
-| powerup_release | at least 0 mV | 636.9 | 663.1 | 642.8 |
+| powerup_release | at least 0 mV | 637.0 | 663.2 | 643.0 |
 | powerup_low | at most 0.15 V | 2.2e-09 | 4.7e-10 | 9.5e-08 |
-| bias_startup | at most 1.8 V | 1.112 | 1.375 | 1.000 |
+| bias_startup | at most 1.8 V | 1.112 | 1.374 | 1.001 |
 | follower_stability | at least 45 deg | 88.7 | 88.9 | 88.7 |
 | function_typ, function | 8192 to 8194 clocks | 8193.3 | 8193.3 | 8193.3 |
-| model_match (2.64 V level, slow ramp) | at most 25 mV | 0.41 | 0.80 | 0.66 |
+| model_match (2.64 V level, slow ramp) | at most 25 mV | 0.41 | 0.81 | 0.76 |
 | logic_bench (release logic against the model) | at most 0 checks | 0 | | |
 | logic_reset (Icarus, every flop unknown) | at most 0 outputs | 0 | | |
 | flow_violations (stock OpenROAD flow, sky130hd) | at most 0 | 0 | | |
 | flow_setup (slow and fast, 5% derate) | at least 0 ns | 18307 | | |
 | flow_hold (slow and fast, 5% derate) | at least 0 ns | 0.219 | | |
 | quiescent_hot (stretch) | at most 3 uA |  |  | 8.39, missed |
-| detection_fast (stretch, 10 us fall) | at least 2.49 V | 2.086, missed | 1.966, missed | 2.172, missed |
+| detection_fast (stretch, 10 us fall) | at least 2.49 V | 2.081, missed | 1.963, missed | 2.170, missed |
 | bias_restart (own row) | at most 488 us | 15.0 | 14.2 | 14.7 |
-| cold_engage_step (own row) | at most 5 mV | 3.04 | 3.49 | 3.37 |
-| cold_clear_step (own row) | at most 5 mV | 3.92 | 3.19 | 2.09 |
+| powerup_ramps (own row, 1.5 to 30 ms from zero) | at least 0 mV | 2.24 | 170.4 | 1.28 |
+| band_hold (own row) | at most 0.15 V | 0 | 0 | 0 |
+| cold_engage_step (own row) | at most 5 mV | 3.00 | 3.46 | 3.22 |
+| cold_clear_step (own row) | at most 5 mV | 3.88 | 3.16 | 2.02 |
 | pd_pulse_high (own row) | at least 1.4 V | 1.80 | 1.62 | 1.98 |
-| detection_warm (own row, 27 and 85 C) | at least 2.49 V | 2.578, 2.591 | 2.539, 2.572 | 2.568, 2.582 |
-| early_trip (own row, 5 levels, -40 C) | at most 1.04 | 0.958 to 0.984 | 0.949 to 0.982 | 0.961 to 0.972 |
-| pd_release_low (own row, -40 C) | at most 18 clocks | 15.2 | 15.2 | 15.4 |
+| detection_warm (own row, 27 and 85 C) | at least 2.49 V | 2.578, 2.596 | 2.539, 2.572 | 2.571, 2.576 |
+| early_trip (own row, 5 levels, -40 C) | at most 1.04 | 0.956 to 0.984 | 0.949 to 0.982 | 0.959 to 0.973 |
+| pd_release_low (own row, -40 C) | at most 18 clocks | 15.5 | 15.7 | 15.5 |
 | flow_netlist (own row, logic bench and reset test on the routed netlist) | at most 0 checks | 0 | | |
 
 The logic, flow and flow_netlist rows simulate no corner (the flow times its
@@ -83,10 +85,11 @@ column. TRIM steps VREF by 1.1 to 1.2% a code, and codes 0 and 15 lie at
 least 7.5% below and above code 8 at 27 C at every process (`make ref-span`).
 The 27 C trim picks code 9 at tt and ff_hot and code 8 at ss_cold. The static
 falling trip at -40 C after trim is 2.623 V at tt, 2.600 V at ss_cold and
-2.621 V at ff_hot, and the 30 V/s search ramp reads 0.015 to 0.034% below the
+2.621 V at ff_hot, and the 30 V/s search ramp reads 0.023 to 0.037% below the
 1 V/s trip at 27 C (`search_lag_pct`). After a power-up from zero, BIAS_OK and
 so RESETN wait a further 0.27 to 0.41 ms, which is why powerup_release reads
-about 0.64 V.
+about 0.64 V. Through that hold the divider holds TAP at VSS, so that on slower
+ramps TAP rises to its ratio from below (powerup_ramps and band_hold).
 
 ## 3. Use
 
@@ -135,39 +138,43 @@ and runs `signoff run` on each configuration in `signoff/`.
 
 The table gives each bench's time over the three corners in the whole run
 named in section 2, read from the times of its run folders (first file
-written to last log written), against the budgets of the plan's section 5.
-The run used the eight cores of the machine, with every bench in parallel.
-The drawn-block rows are the three configurations of section 5, run one after
-another on the same commit.
+written to last log written), against the budgets of the plan's section 5,
+with the same figures of the whole run on commit b88072e beside them. Both
+runs used the eight cores of their machine, with every bench in parallel. The
+drawn-block rows are the three configurations of section 5, run one after
+another, and were not timed on commit 3aab66c.
 
-| Bench | Runs | Minutes over all runs | Longest run (s) | Budget (min) |
-|---|---|---|---|---|
-| system | 3 | 32.5 | 659 | 40 |
-| trim | 9 | 17.1 | 133 | 25 |
-| detect (detection, detection_fast, detection_warm) | 12 | 16.4 | 110 | 25 |
-| dip | 3 | 6.5 | 153 | 10 |
-| powerup | 3 | 6.7 | 144 | 8 |
-| mismatch | 30 | 6.8 | 36 | 8 |
-| hyst | 3 | 4.8 | 103 | 5 |
-| pdexit | 3 | 1.1 | 22 | 3 |
-| iq, coldset | 5 | 0.8 | 28 | 2 |
-| model | 3 | 2.4 | 48 | 8 |
-| logic, flow (with loop, 3 runs of 1 s) | 5 | 2.0 | 96 | 10 |
-| drawn-block rows (estro_comp, estro_ref, estro_div) | 9 | 0.1 | 2 | 6 |
-| planted faults (pdexit twice, model, logic) | 10 | 5.0 | 65 | |
-| Sum | | 102.2 | | 150 |
+| Bench | Runs | Minutes, 3aab66c | Longest run (s), 3aab66c | Minutes, b88072e | Budget (min) |
+|---|---|---|---|---|---|
+| system | 3 | 66.8 | 1385 | 32.5 | 40 |
+| trim | 9 | 48.1 | 404 | 17.1 | 25 |
+| detect (detection, detection_fast, detection_warm) | 12 | 42.4 | 319 | 16.4 | 25 |
+| dip | 3 | 15.6 | 489 | 6.5 | 10 |
+| powerup | 3 | 15.6 | 326 | 6.7 | 8 |
+| rampup (powerup_ramps, band_hold) | 3 | 9.2 | 208 | | |
+| mismatch | 30 | 18.2 | 283 | 6.8 | 8 |
+| hyst | 3 | 11.1 | 235 | 4.8 | 5 |
+| pdexit | 3 | 2.1 | 48 | 1.1 | 3 |
+| iq, coldset | 5 | 1.9 | 54 | 0.8 | 2 |
+| model | 3 | 5.0 | 114 | 2.4 | 8 |
+| logic, flow (with loop, 3 runs of 1 to 3 s) | 5 | 4.1 | 197 | 2.0 | 10 |
+| drawn-block rows (estro_comp, estro_ref, estro_div) | 9 | | | 0.1 | 6 |
+| planted faults (pdexit twice, model, logic) | 4 | 9.0 | 252 | 5.0 | |
+| Sum | | 249.1 | | 102.2 | 150 |
 
-The whole `signoff run signoff/estro.toml` took 17 minutes 2 seconds of wall
-time (its folder's first file to its report), within the plan's 30, and 101
-minutes of user CPU time. Every bench holds its budget in that run. The run
-times of the same benches moved by up to 40% between whole runs on this
-machine, with the same Newton iterations. The system bench took 27.4 minutes
-over its corners on commit bfa855a and 38.7 on commit b51cdaf, whose mismatch
-bench spent 8.1 minutes before its reference nodes were seeded. In the CI run
-on a clean clone of commit 9b4204b the system bench took 44.8 minutes (15.2 at
-ff_hot), powerup 9.6 and hyst 6.3, over their budgets, while the sum (135
-minutes) and the wall time (22.7) held (`cpu_by_bench` in `signoff/pending`). The system bench takes 10.7 to 11.0 minutes a corner (within
-the plan's 15) because its 32.768 kHz clock is a sine through the fixture's
+The whole `signoff run signoff/estro.toml` on commit 3aab66c took 39 minutes
+16 seconds of wall time and 250 minutes of user CPU time, over the plan's 30
+and 150. System, trim, detect, dip, powerup, mismatch and hyst went over their
+budgets, while pdexit, iq with coldset, model, and logic with flow held theirs
+(`cpu_by_bench` in `signoff/pending`). Trim, detect, dip, mismatch, hyst,
+model, iq with coldset, and logic with flow took 2.0 to 2.8 times their
+minutes of commit b88072e, on this machine, whose cores run at 2.0 GHz. The powerup bench alone at ss_cold,
+with no other run beside it, took 221 s on the circuit of commit b5db976
+against 144 s at its longest corner in the run on commit b88072e. The rampup
+bench, added with the power-up change, has no budget in the plan. The run
+times of the same benches moved by up to 40% between whole runs on the
+machine of commit b88072e, with the same Newton iterations. The system bench
+takes its time because its 32.768 kHz clock is a sine through the fixture's
 1 kOhm, squared by the kit buffer as a crystal oscillator's output is, which
 puts no breakpoint on every edge (the pulse source cost 2019 s at tt in the
 first cut).
@@ -183,7 +190,7 @@ configuration of kind analog of its own (`signoff/estro_comp.toml`,
 |---|---|---|---|---|
 | estro_comp | 40.42 x 76.22 | 3081 | yes | comp_hysteresis |
 | estro_ref | 44.94 x 91.02 | 4090 | yes | ref_code8 |
-| estro_div | 77.47 x 250.27 | 19388 | yes | div_tap_ratio |
+| estro_div | 77.89 x 250.75 | 19531 | yes | div_tap_ratio |
 
 The three cells pass DRC in KLayout and Magic, LVS and their own rows, and
 every bench of `signoff/estro.toml` simulates their extracted netlists. The
