@@ -34,30 +34,33 @@ def node(index):
     return "TAP" if index == TAP_NODE else f"n{index}"
 
 
-def lines(vdda, lvl, divider="xtop.xdiv", tap="xtop.tap", decision="xtop.dec_h", comparator="xtop.xcomp",
-          reference="xtop.vref", cold=False):
+def values(vdda, lvl, divider="xtop.xdiv", tap="xtop.tap", decision="xtop.dec_h", comparator="xtop.xcomp",
+           reference="xtop.vref", cold=False):
+    """{node: volts} of the guesses, in the order that lines writes them."""
     units = UNITS - lvl if 1 <= lvl <= 4 else UNITS
-    found = []
+    found = {}
     for index in range(1, UNITS):
-        volts = vdda * min(index, units) / units
         path = tap if index == TAP_NODE else f"{divider}.{node(index)}"
-        found.append(f".nodeset v({path})={volts:.6g}")
-    found.append(f".nodeset v({divider}.hold)={vdda * TAP_NODE / units:.6g}")
+        found[path] = vdda * min(index, units) / units
+    found[f"{divider}.hold"] = vdda * TAP_NODE / units
     if decision:
-        found.append(f".nodeset v({decision})={vdda:.6g}")
+        found[decision] = vdda
     if comparator:
-        found += [f".nodeset v({comparator}.{name})={volts:.6g}" for name, volts in COMPARATOR_FIXED.items()]
-        found += [f".nodeset v({comparator}.{name})={vdda - below:.6g}"
-                  for name, below in COMPARATOR_BELOW_VDDA.items()]
+        found |= {f"{comparator}.{name}": volts for name, volts in COMPARATOR_FIXED.items()}
+        found |= {f"{comparator}.{name}": vdda - below for name, below in COMPARATOR_BELOW_VDDA.items()}
 
         # Cb's plate and the selected Cff plate sit at TAP whether engaged or held
-        found += [f".nodeset v({divider}.{plate})={vdda * TAP_NODE / units:.6g}" for plate in ("pb", f"p{units}")]
-        found += [f".nodeset v({divider}.n0)=0", f".nodeset v({divider}.pd_on)={vdda:.6g}"]
+        found |= {f"{divider}.{plate}": vdda * TAP_NODE / units for plate in ("pb", f"p{units}")}
+        found |= {f"{divider}.n0": 0, f"{divider}.pd_on": vdda}
         if not cold:
-            found.append(f".nodeset v({divider}.en_b)=0")
+            found[f"{divider}.en_b"] = 0
     if reference:
-        found.append(f".nodeset v({reference})={VREF_GUESS:.6g}")
+        found[reference] = VREF_GUESS
     return found
+
+
+def lines(vdda, lvl, **places):
+    return [f".nodeset v({path})={volts:.6g}" for path, volts in values(vdda, lvl, **places).items()]
 
 
 def main():

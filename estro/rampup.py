@@ -34,22 +34,9 @@ def first_rise(waves, threshold, signal="resetn"):
     return wholedeck.crossing(waves.times, values, threshold, True, 0.0)
 
 
-def vdda_at(waves, moment):
-    index = trimbench.first_sample(waves.times, moment)
-    if index == 0:
-        return waves.vdda[0]
-    before, after = index - 1, index
-    share = (moment - waves.times[before]) / (waves.times[after] - waves.times[before])
-    return waves.vdda[before] + share * (waves.vdda[after] - waves.vdda[before])
-
-
 def low_seeds(vdda, cold):
     """{node: volts} of the string, plates and VREF at vdda, with BIAS_OK up and the decision unseeded."""
-    seeds = {"xtop.bias_ok": vdda}
-    for line in nodesets.lines(vdda, LVL, decision="", comparator="", cold=cold):
-        node, volts = line.removeprefix(".nodeset v(").split(")=")
-        seeds[node] = float(volts)
-    return seeds
+    return {"xtop.bias_ok": vdda, **nodesets.values(vdda, LVL, decision="", comparator="", cold=cold)}
 
 
 def slow_rising_trip(bench, threshold):
@@ -76,10 +63,12 @@ def ramp_release(bench, duration, threshold):
     waves = wholedeck.transient(bench, f"0 to {TOP:g} V in {duration * 1e3:g} ms, {bench.temp:g} C", points,
                                 [(0, LVL)], duration + WAIT, duration / POINTS, seeds={},
                                 halt=f"stop when time gt {duration / 10:.9g} when v(resetn) gt {threshold:g}")
-    rise = first_rise(waves, threshold)
-    if rise is None:
+    release, state = tester.read_trip(waves.times, waves.vdda, waves.resetn, threshold, falling=False)
+    if state == "before":
+        raise tester.TesterError("RESETN is high at VDDA = 0")
+    if state != "crossed":
         raise tester.TesterError(f"RESETN did not rise within {WAIT * 1e3:g} ms of the {duration * 1e3:g} ms ramp's end")
-    return vdda_at(waves, rise)
+    return release
 
 
 def band_hold(bench, rising, threshold):

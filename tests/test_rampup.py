@@ -22,7 +22,8 @@ def test_release_is_read_on_vdda_at_the_first_rise():
     run = Run(2.4e-3)
     rise = rampup.first_rise(run, VCORE / 2)
     assert rise == pytest.approx(2.4e-3, abs=1e-6)
-    assert rampup.vdda_at(run, rise) == pytest.approx(2.64, abs=2e-3)
+    release, state = tester.read_trip(run.times, run.vdda, run.resetn, VCORE / 2, falling=False)
+    assert (release, state) == (pytest.approx(2.64, abs=2e-3), "crossed")
 
 
 def test_no_rise_is_none():
